@@ -1,0 +1,47 @@
+# IWADS output stage
+
+PDK_ROOT ?= $(error PDK_ROOT must point at the folder of process kits)
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIG := signoff/iwads.toml
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists cosim run test clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem, which an empty HOME lacks
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+cosim: build/cosim/test_logic.vvp
+
+build/cosim/test_logic.vvp: rtl/test_logic_cosim.sv rtl/test_logic.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -s test_logic_cosim -o $@ $^
+
+# steady switching at tt and 60 mA, with a plot of two cycles
+run: all
+	rm -rf build/run
+	signoff sim $(CONFIG) steady --corner tt --at iload=0.06 --out build/run
+	$(PYTHON) benches/plot_steady.py build/run/spec/steady/tt*/edges.dat build/steady_tt.png
+
+# the logic smoke deck reads a known frame back from SDO
+build/cosim/logic_cosim.log: benches/logic_cosim.sp build/cosim/test_logic.vvp
+	sed 's|\$$ROOT|$(CURDIR)|' benches/logic_cosim.sp > build/cosim/logic_cosim.sp
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cosim/
+	cd build/cosim && PDK=ihp-sg13g2 ngspice -b logic_cosim.sp > logic_cosim.log 2>&1
+	! grep -q "^Error" $@
+
+test: all build/cosim/logic_cosim.log
+	awk '/^xc_count /{x = $$3} /^dio_count /{d = $$3} END {print "logic smoke: xc_count", x, "dio_count", d; exit !(x == 5 && d == 4)}' build/cosim/logic_cosim.log
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

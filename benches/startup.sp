@@ -1,0 +1,67 @@
+* IWADS start-up from rest: EN rises with no coil current and VOUT at 0, 60 mA load
+.include ../spice/iwads.spice
+
+.param iload=0.06
+.param vddn={vdd/2-0.1} vssp={vdd/2+0.1}
+.param tper=10n tstart=2n ten=10n
+.param duty={(1.28+iload*3.3)/vdd}
+.csparam t_enable={ten}
+
+* rails: ideal source, 0.1 ohm, 10 nF bench capacitor at the pin
+vb vb_src 0 {vdd}
+rb vb_src vb 0.1
+cb vb cb_esr 10n
+rcb cb_esr 0 10m
+vn vn_src 0 {vddn}
+rn vn_src vddn 0.1
+cn vddn cn_esr 10n
+rcn cn_esr 0 10m
+vp vp_src 0 {vssp}
+rp vp_src vssp 0.1
+cp vssp cp_esr 10n
+rcp cp_esr 0 10m
+vd vd_src 0 {vddd}
+rd vd_src vddd 0.1
+cd vddd cd_esr 10n
+rcd cd_esr 0 10m
+
+* commands at VDDD levels through 100 ohm; EN rises at ten
+vpwm pwm_src 0 pulse(0 {vddd} {tstart} 50p 50p {duty*tper-50p} {tper})
+rpwm pwm_src pwm 100
+ven en_src 0 pwl(0 0 {ten} 0 {ten+50p} {vddd})
+ren en_src en 100
+vtest test_src 0 0
+rtest test_src test_en 100
+
+xdut vb vssp vddn vddd 0 pwm en test_en vx pdr ndr xc_flag dio_flag iwads
+cxc xc_flag 0 5f
+cdio dio_flag 0 5f
+
+* coil (Q = 10 at 100 MHz), output capacitor and load
+l1 vx coil 40n ic=0
+rl1 coil vout 2.5
+cout vout cout_esr 2n
+rcout cout_esr 0 10m
+rload vout 0 {1.2/iload}
+
+.ic v(vout)=0 v(vb)={vdd} v(vddn)={vddn} v(vssp)={vssp} v(vddd)={vddd}
+.save v(vout) v(vx) v(pdr) v(ndr) v(pwm) i(l1)
+.tran 10p 1210n uic
+
+.control
+run
+meas tran vout_final avg v(vout) from=1110n to=1210n
+let band_high = 1.05*vout_final
+let band_low = 0.95*vout_final
+let t_high = 0
+let t_low = 0
+meas tran t_high when v(vout)=$&band_high cross=last
+meas tran t_low when v(vout)=$&band_low cross=last
+let t_last = t_high*(t_high gt t_low) + t_low*(t_low ge t_high)
+let settle_ns = 1e9*(t_last - t_enable)
+print settle_ns
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vout) v(vx) i(l1)
+.endc
+.end

@@ -1,0 +1,36 @@
+* MS alone: PDR from VB towards pds with the high side armed and M6 held off
+.include ../spice/iwads.spice
+
+.param vddn={vdd/2-0.1} vssp={vdd/2+0.1}
+
+vb vb_src 0 {vdd}
+rb vb_src vb 0.1
+vn vn_src 0 {vddn}
+rn vn_src vddn 0.1
+vp vp_src 0 {vssp}
+rp vp_src vssp 0.1
+cp vssp 0 1n
+
+* cmd at the level shifter's swing, 50 ps edge, through 100 ohm
+vcmd cmd_src 0 pulse({vssp} {vdd} 1n 50p 50p 20n 40n)
+rcmd cmd_src cmd 100
+
+* VX held at 0 keeps PFB low, so M6 stays off and only MS moves PDR
+xhd vb vssp cmd pfb pdr pds arm 0 hs_driver
+xms vb pdr pds 0 hs_startup
+xhs vb pdr pfb vx vddn hs_switch
+rvx vx 0 1
+
+.csparam vb_level={vdd}
+.csparam vssp_level={vssp}
+.tran 2p 12n
+.control
+run
+let armed = (vb_level + vssp_level)/2
+meas tran t_arm when v(arm)=$&armed rise=1
+let pdr_level = vb_level - 0.5
+meas tran t_pdr when v(pdr)=$&pdr_level fall=1
+let ms_time_ns = 1e9*(t_pdr - t_arm)
+print ms_time_ns
+.endc
+.end

@@ -1,0 +1,89 @@
+* IWADS steady switching at one load, nominal duty
+.include ../spice/iwads.spice
+
+.param iload=0.06
+.param vddn={vdd/2-0.1} vssp={vdd/2+0.1}
+.param tper=10n tstart=2n
+.param duty={(1.28+iload*3.3)/vdd}
+.param ripple={1.2*(1-duty)*tper/40n}
+
+* rails: ideal source, 0.1 ohm, 10 nF bench capacitor at the pin
+vb vb_src 0 {vdd}
+rb vb_src vb 0.1
+cb vb cb_esr 10n
+rcb cb_esr 0 10m
+vn vn_src 0 {vddn}
+rn vn_src vddn 0.1
+cn vddn cn_esr 10n
+rcn cn_esr 0 10m
+vp vp_src 0 {vssp}
+rp vp_src vssp 0.1
+cp vssp cp_esr 10n
+rcp cp_esr 0 10m
+vd vd_src 0 {vddd}
+rd vd_src vddd 0.1
+cd vddd cd_esr 10n
+rcd cd_esr 0 10m
+
+* commands at VDDD levels through 100 ohm
+vpwm pwm_src 0 pulse(0 {vddd} {tstart} 50p 50p {duty*tper-50p} {tper})
+rpwm pwm_src pwm 100
+ven en_src 0 {vddd}
+ren en_src en 100
+vtest test_src 0 0
+rtest test_src test_en 100
+
+xdut vb vssp vddn vddd 0 pwm en test_en vx pdr ndr xc_flag dio_flag iwads
+cxc xc_flag 0 5f
+cdio dio_flag 0 5f
+
+* coil (Q = 10 at 100 MHz), output capacitor and load
+l1 vx coil 40n ic={iload-ripple/2}
+rl1 coil vout 2.5
+cout vout cout_esr 2n
+rcout cout_esr 0 10m
+vload vout load 0
+rload load 0 {1.2/iload}
+
+.ic v(vout)=1.2 v(vb)={vdd} v(vddn)={vddn} v(vssp)={vssp} v(vddd)={vddd}
+.save v(vx) v(pdr) v(ndr) v(pwm) v(vout) v(vb_src) v(vn_src) v(vp_src) v(vd_src)
+.save i(vb) i(vn) i(vp) i(vd) i(vload) i(l1)
+.save @n.xdut.xstage.xhs.xm1.nsg13_lv_pmos[ids] @n.xdut.xstage.xls.xm4.nsg13_lv_nmos[ids]
+.tran 20p 402n uic
+
+.control
+run
+
+* figures over the last ten cycles
+let p_vb = -v(vb_src)*i(vb)
+let p_vn = -v(vn_src)*i(vn)
+let p_vp = -v(vp_src)*i(vp)
+let p_vd = -v(vd_src)*i(vd)
+let p_out = v(vout)*i(vload)
+meas tran pin_vb avg p_vb from=302n to=402n
+meas tran pin_vn avg p_vn from=302n to=402n
+meas tran pin_vp avg p_vp from=302n to=402n
+meas tran pin_vd avg p_vd from=302n to=402n
+meas tran pout avg p_out from=302n to=402n
+meas tran vout_v avg v(vout) from=302n to=402n
+meas tran vout_pp pp v(vout) from=302n to=402n
+meas tran il_valley min i(l1) from=302n to=402n
+meas tran il_peak max i(l1) from=302n to=402n
+
+* a source that absorbs power on average counts as zero
+let pin = pin_vb*(pin_vb gt 0) + pin_vn*(pin_vn gt 0) + pin_vp*(pin_vp gt 0) + pin_vd*(pin_vd gt 0)
+let efficiency_pct = 100*pout/pin
+let ripple_pct = 100*vout_pp/2/vout_v
+let il_valley_ma = 1000*il_valley
+let il_peak_ma = 1000*il_peak
+print efficiency_pct ripple_pct il_valley_ma il_peak_ma
+
+* edge figures come from benches/edges.py
+let i_hs = @n.xdut.xstage.xhs.xm1.nsg13_lv_pmos[ids]
+let i_ls = @n.xdut.xstage.xls.xm4.nsg13_lv_nmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata edges.dat v(vx) v(pdr) v(ndr) v(pwm) i_hs i_ls
+.endc
+
+.end

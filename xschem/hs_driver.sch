@@ -1,0 +1,174 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {High-side latch driver: M5 pulls PDR up, M6-M7 pull it down once PFB has risen} 0 -760 0 0 0.4 0.4 {}
+T {The NMOS sit in the substrate (vss); their sources ride on VSSP.} 0 -720 0 0 0.25 0.25 {}
+C {iopin.sym} 0 -660 0 1 {name=p1 lab=vb}
+C {iopin.sym} 0 -630 0 1 {name=p2 lab=vssp}
+C {ipin.sym} 0 -600 0 0 {name=p3 lab=cmd}
+C {ipin.sym} 0 -570 0 0 {name=p4 lab=pfb}
+C {iopin.sym} 0 -540 0 1 {name=p5 lab=pdr}
+C {iopin.sym} 0 -510 0 1 {name=p6 lab=pds}
+C {opin.sym} 0 -480 0 0 {name=p7 lab=arm}
+C {iopin.sym} 0 -450 0 1 {name=p8 lab=vss}
+T {taper from cmd, fan-out about 4} 200 -680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=M11
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 180 -560 0 0 {name=l1 lab=cmd}
+C {lab_pin.sym} 220 -590 0 1 {name=l2 lab=vb}
+C {lab_pin.sym} 220 -560 0 1 {name=l3 lab=vb}
+C {lab_pin.sym} 220 -530 0 1 {name=l4 lab=a1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -460 0 0 {name=M12
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {input load seen by the level shifter} 120 -420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 -460 0 0 {name=l5 lab=cmd}
+C {lab_pin.sym} 220 -490 0 1 {name=l6 lab=a1}
+C {lab_pin.sym} 220 -460 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 220 -430 0 1 {name=l8 lab=vssp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -560 0 0 {name=M13
+l=0.13u
+w=16u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -560 0 0 {name=l9 lab=a1}
+C {lab_pin.sym} 420 -590 0 1 {name=l10 lab=vb}
+C {lab_pin.sym} 420 -560 0 1 {name=l11 lab=vb}
+C {lab_pin.sym} 420 -530 0 1 {name=l12 lab=a2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -460 0 0 {name=M14
+l=0.13u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -460 0 0 {name=l13 lab=a1}
+C {lab_pin.sym} 420 -490 0 1 {name=l14 lab=a2}
+C {lab_pin.sym} 420 -460 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 420 -430 0 1 {name=l16 lab=vssp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -560 0 0 {name=M15
+l=0.13u
+w=60u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -560 0 0 {name=l17 lab=a2}
+C {lab_pin.sym} 620 -590 0 1 {name=l18 lab=vb}
+C {lab_pin.sym} 620 -560 0 1 {name=l19 lab=vb}
+C {lab_pin.sym} 620 -530 0 1 {name=l20 lab=a3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -460 0 0 {name=M16
+l=0.13u
+w=30u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -460 0 0 {name=l21 lab=a2}
+C {lab_pin.sym} 620 -490 0 1 {name=l22 lab=a3}
+C {lab_pin.sym} 620 -460 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 620 -430 0 1 {name=l24 lab=vssp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -560 0 0 {name=M17
+l=0.13u
+w=220u
+ng=22
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 780 -560 0 0 {name=l25 lab=a3}
+C {lab_pin.sym} 820 -590 0 1 {name=l26 lab=vb}
+C {lab_pin.sym} 820 -560 0 1 {name=l27 lab=vb}
+C {lab_pin.sym} 820 -530 0 1 {name=l28 lab=arm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -460 0 0 {name=M18
+l=0.13u
+w=110u
+ng=11
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {drives 1.5 pF of M5 and M7 gate} 740 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 -460 0 0 {name=l29 lab=a3}
+C {lab_pin.sym} 820 -490 0 1 {name=l30 lab=arm}
+C {lab_pin.sym} 820 -460 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 820 -430 0 1 {name=l32 lab=vssp}
+T {output latch} 200 -330 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -260 0 0 {name=M5
+l=0.13u
+w=500u
+ng=50
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {turns M1 off: 5 ohm into 7 pF of gate, PDR past mid in 40 ps} 260 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 -260 0 0 {name=l33 lab=arm}
+C {lab_pin.sym} 220 -290 0 1 {name=l34 lab=vb}
+C {lab_pin.sym} 220 -260 0 1 {name=l35 lab=vb}
+C {lab_pin.sym} 220 -230 0 1 {name=l36 lab=pdr}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -160 0 0 {name=M6
+l=0.5u
+w=600u
+ng=60
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {sense device in an isolated p-well on pds: no body effect, and L = 0.5 um} 260 -180 0 0 0.2 0.2 {}
+T {lowers VTN6 further (reverse short-channel effect), so the trip comes early} 260 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 -160 0 0 {name=l37 lab=pfb}
+C {lab_pin.sym} 220 -190 0 1 {name=l38 lab=pdr}
+C {lab_pin.sym} 220 -160 0 1 {name=l39 lab=pds}
+C {lab_pin.sym} 220 -130 0 1 {name=l40 lab=pds}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=M7
+l=0.13u
+w=200u
+ng=20
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {arming switch, 4 ohm at VGS = 1.1 V} 260 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 -60 0 0 {name=l41 lab=arm}
+C {lab_pin.sym} 220 -90 0 1 {name=l42 lab=pds}
+C {lab_pin.sym} 220 -60 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 220 -30 0 1 {name=l44 lab=vssp}
+C {sg13g2_pr/cap_cpara.sym} 900 -260 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
+T {arm: strap to M5 and M7} 920 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 -290 0 1 {name=l45 lab=arm}
+C {lab_pin.sym} 900 -230 0 1 {name=l46 lab=vssp}
+C {sg13g2_pr/cap_cpara.sym} 900 -160 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
+T {pds: M6 to M7 and MS} 920 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 -190 0 1 {name=l47 lab=pds}
+C {lab_pin.sym} 900 -130 0 1 {name=l48 lab=vssp}
+C {sg13g2_pr/isolbox.sym} 560 -100 0 0 {name=D1
+model=isolbox
+l=14u
+w=70u
+spiceprefix=X
+}
+T {isolation of M6: p-well on pds, n-ring and buried layer on VB} 600 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 560 -160 0 1 {name=l49 lab=pds}
+C {lab_pin.sym} 560 -100 0 1 {name=l50 lab=vb}
+C {lab_pin.sym} 560 -40 0 1 {name=l51 lab=vss}

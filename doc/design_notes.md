@@ -1,0 +1,43 @@
+# Design notes
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix. Figures come from `signoff sim signoff/iwads.toml BENCH --corner CORNER` runs of the bench named, unless the entry says otherwise.
+
+## VOUT sits at the zero-voltage-switching boundary
+
+The first full runs (steady, tt, 60 mA, with behavioural stand-ins for the shifters) gave VOUT of 1.09 to 1.14 V against the 1.164 V floor. The latches make every rising edge wait until the coil current has turned negative, so at the nominal duty the low side is released with the current near zero and VX rises as a slow LC resonance (about 1 ns), not as a fast charge by a -15 mA valley. Longer high-side on-time did not help by itself: the valley then stays positive, VX dives into the low-side diode until the current reverses, and the next rising edge slips by as much as was gained.
+
+Fix: less charge on VX and an on-time extension. M2 went from 3000 to 1500 um and M3 from 1500 to 450 um (the node charge from 0 to 2.4 V fell from 13 pC to under 7 pC), while M1 stayed at 3000 um for resistance. The input stage now holds the falling edge of cmd_hs back by an RC delay (rppd and MIM, about 0.8 ns in all), which turns the high side off later and gives back the volt-seconds lost on the rising edge. With the real shifters, steady at tt and 60 mA gave 1.099 V with no extension, 1.170 V with R1 at 14 um, 1.177 V at 20 um, and 1.181 V at 26 um with 160 ps of diode conduction. R1 is 20 um.
+
+## No zero-voltage switching at 2.2 V and 60 mA
+
+At VB = 2.2 V the nominal duty is 0.672, which leaves about 3.3 ns for the current to fall from its peak. It needs about 4 ns (2 L I / VOUT) to reach zero, so the low side is released with positive current and VX sits on the low-side diode until the current reverses. Exploration runs with stand-in shifters gave 0.53 ns of diode conduction per cycle and VOUT of 1.08 V at ss_cold. This is set by the coil, the duty formula and the topology, not by a block: with 40 nH a self-timed release of the low side (a zero-current detector) would be needed to avoid it. The rows are listed as pending with their figures.
+
+## Low-side latch: margin against trip point
+
+The plan's first cut put M9's n-well on VB to raise its threshold. Its hold-off margin came out at 0.5 V at every corner, far above the plan's estimate, because NFB rests near VSSP - VTN3 and M9 only conducts well below VDDN - VTP9; but the trip (NDR at half swing on a slow fall of VX) was only 0.21 V at ss_cold against the 0.4 V target. Moving the n-well to M9's source raised the trip to 0.35 V and left 0.31 to 0.44 V of margin. A wider M9 (400 um) reached 0.37 V, but its gate loads NFB and cost 7 mV of VOUT at tt, so M9 stays at 250 um and the trip at ss_cold is listed as pending. This also removed the VB port that ls_driver had needed.
+
+## High-side trip too late at ss_cold
+
+With M6 in the substrate the body effect (VSB near VSSP) kept VTN6 high: the trip was at 1.87 V (L = 0.3 um) and 1.84 V (L = 0.5 um, 600 um) at ss_cold, against 1.8 V. M6 now sits in an isolated p-well on pds (the kit's isolbox, n-ring on VB), which brought the trip to 1.73 V at ss_cold and left 0.27 to 0.40 V of hold-off margin.
+
+## Start-up device too weak
+
+MS at 2/0.5 um took 8.8 ns at tt to pull PDR from VB to VB - 0.5 V. At 8/0.5 um it takes 1.8 ns at ff_hot and 2.6 ns at ss_cold (startup_device bench), inside the 1.3 to 4 ns window.
+
+## Ports added for the substrate
+
+hs_driver and hs_startup have NMOS devices in the substrate (and M6's isolation), which the port lists of the plan left unconnected. Both got a vss port at the end.
+
+## Level shifter did not flip at ss_cold
+
+PMOS clamps gated at VSSP only brought a node down to VSSP + |VTP|, at the latch's trip point in a 1.0 V domain. The clamps are now gated at VDDN with their n-wells on VB, and the full latch was replaced by keepers and strong pull-ups armed by a delayed copy of their own node. Flips then took nanoseconds, because the rising node charged the idle chain's cascode from 0 V, so the chains were shrunk to hold state only and the edges arrive through 54 fF MIM capacitors. An arming delay that was too short left a node 70 mV from the rail, creeping through the keeper for 5 ns (0.8 uA apparent static current); L = 0.8 um fixed it.
+
+## Rising-edge lead too long
+
+The rising-edge lead, from the high side's arm to the low side's release, is the down shifter, the AOI gate of the input stage and ls_driver's three-stage taper in series: 399 ps at tt and 653 ps at ss_cold (shifters bench), against 300 ps. The down shifter was cut from 376 to 204 ps at ss_cold (a 4 um input NMOS against the body effect, and a 120 fF coupling capacitor). A taper of larger stages for ls_driver (24/12 and 120/50 um) measured 407 ps at tt, no better, and was dropped. The row is listed as pending.
+
+## Detector timing spread
+
+A kit rppd charging a MIM capacitor spreads from 0.81 to 1.21 of nominal over the locked corners, more than the +/-16 % that a 250 to 350 ps window allows, and the trip inverter at VDDD = 1.08 V adds up to 150 ps at ss_cold. The first cut flags correctly at tt, ff_hot and fs_hot and misses the 350 ps events at ss_cold (both detectors) and sf_hot (det_xc). A second cut, with the timer discharged from VDDD towards an NMOS-heavy trip inverter so that ln(VDDD/Vtrip) moves against RC, held the timer core alone to 328 to 391 ps, but the two ways an overlap forms (PDR falling into a high NDR, or NDR rising under a low PDR) then reached the timer with different delays and only tt and ff_hot passed. The first cut is kept, and the rows at ss_cold and sf_hot are pending.
+
+Smaller faults met on the way: a sense node of det_dio shared the hold node's net name and flagged constantly; the det_dio reference followed VX through the sense device's gate until a 37 fF MIM held it; a current-pushing down-shift of PDR clamped its latch at VDDD - VT and was replaced by capacitive coupling.
