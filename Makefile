@@ -29,7 +29,7 @@ build/cosim/test_logic.vvp: rtl/test_logic_cosim.sv rtl/test_logic.sv
 # steady switching at tt and 60 mA, with a plot of two cycles
 run: all
 	rm -rf build/run
-	signoff sim $(CONFIG) steady --corner tt --at iload=0.06 --out build/run
+	signoff sim $(CONFIG) steady --corner tt --at iload=0.06 --samples 0 --out build/run
 	$(PYTHON) benches/plot_steady.py build/run/spec/steady/tt*/edges.dat build/steady_tt.png
 
 # the logic smoke deck reads a known frame back from SDO

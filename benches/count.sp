@@ -79,7 +79,7 @@ rload vout 0 {1.2/iload}
 .ic v(vout)=1.2 v(vb)={vdd} v(vddn)={vddn} v(vssp)={vssp} v(vddd)={vddd}
 .save v(sdo) v(frame) v(xc_flag) v(dio_flag) v(vx) v(pdr) v(ndr) v(pwm)
 .save i(vdet_d) i(vdet_n) i(vdet_b)
-.tran 20p 952n uic
+.tran 50p 952n uic
 
 .control
 run

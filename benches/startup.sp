@@ -1,5 +1,5 @@
 * IWADS start-up from rest: EN rises with no coil current and VOUT at 0, 60 mA load
-.include ../spice/iwads.spice
+.include ../spice/output_stage.spice
 
 .param iload=0.06
 .param vddn={vdd/2-0.1} vssp={vdd/2+0.1}
@@ -30,12 +30,10 @@ vpwm pwm_src 0 pulse(0 {vddd} {tstart} 50p 50p {duty*tper-50p} {tper})
 rpwm pwm_src pwm 100
 ven en_src 0 pwl(0 0 {ten} 0 {ten+50p} {vddd})
 ren en_src en 100
-vtest test_src 0 0
-rtest test_src test_en 100
 
-xdut vb vssp vddn vddd 0 pwm en test_en vx pdr ndr xc_flag dio_flag iwads
-cxc xc_flag 0 5f
-cdio dio_flag 0 5f
+* The detectors are left out: with TEST_EN low they are off and draw a few uA (detector
+* bench), and the count bench runs the stage with them.
+xdut vb vssp vddn vddd 0 pwm en vx pdr ndr output_stage
 
 * coil (Q = 10 at 100 MHz), output capacitor and load
 l1 vx coil 40n ic=0
@@ -46,7 +44,7 @@ rload vout 0 {1.2/iload}
 
 .ic v(vout)=0 v(vb)={vdd} v(vddn)={vddn} v(vssp)={vssp} v(vddd)={vddd}
 .save v(vout) v(vx) v(pdr) v(ndr) v(pwm) i(l1)
-.tran 10p 1210n uic
+.tran 50p 1210n uic
 
 .control
 run

@@ -1,5 +1,5 @@
 * IWADS steady switching at one load, nominal duty
-.include ../spice/iwads.spice
+.include ../spice/output_stage.spice
 
 .param iload=0.06
 .param vddn={vdd/2-0.1} vssp={vdd/2+0.1}
@@ -30,12 +30,10 @@ vpwm pwm_src 0 pulse(0 {vddd} {tstart} 50p 50p {duty*tper-50p} {tper})
 rpwm pwm_src pwm 100
 ven en_src 0 {vddd}
 ren en_src en 100
-vtest test_src 0 0
-rtest test_src test_en 100
 
-xdut vb vssp vddn vddd 0 pwm en test_en vx pdr ndr xc_flag dio_flag iwads
-cxc xc_flag 0 5f
-cdio dio_flag 0 5f
+* The detectors are left out: with TEST_EN low they are off and draw a few uA (detector
+* bench), and the count bench runs the stage with them.
+xdut vb vssp vddn vddd 0 pwm en vx pdr ndr output_stage
 
 * coil (Q = 10 at 100 MHz), output capacitor and load
 l1 vx coil 40n ic={iload-ripple/2}
@@ -48,7 +46,7 @@ rload load 0 {1.2/iload}
 .ic v(vout)=1.2 v(vb)={vdd} v(vddn)={vddn} v(vssp)={vssp} v(vddd)={vddd}
 .save v(vx) v(pdr) v(ndr) v(pwm) v(vout) v(vb_src) v(vn_src) v(vp_src) v(vd_src)
 .save i(vb) i(vn) i(vp) i(vd) i(vload) i(l1)
-.save @n.xdut.xstage.xhs.xm1.nsg13_lv_pmos[ids] @n.xdut.xstage.xls.xm4.nsg13_lv_nmos[ids]
+.save @n.xdut.xhs.xm1.nsg13_lv_pmos[ids] @n.xdut.xls.xm4.nsg13_lv_nmos[ids]
 .tran 20p 402n uic
 
 .control
@@ -79,8 +77,8 @@ let il_peak_ma = 1000*il_peak
 print efficiency_pct ripple_pct il_valley_ma il_peak_ma
 
 * edge figures come from benches/edges.py
-let i_hs = @n.xdut.xstage.xhs.xm1.nsg13_lv_pmos[ids]
-let i_ls = @n.xdut.xstage.xls.xm4.nsg13_lv_nmos[ids]
+let i_hs = @n.xdut.xhs.xm1.nsg13_lv_pmos[ids]
+let i_ls = @n.xdut.xls.xm4.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
 wrdata edges.dat v(vx) v(pdr) v(ndr) v(pwm) i_hs i_ls

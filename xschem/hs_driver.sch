@@ -122,7 +122,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {turns M1 off: 5 ohm into 7 pF of gate, PDR past mid in 40 ps} 260 -290 0 0 0.2 0.2 {}
+T {turns M1 off: 5 ohm into 5 pF of gate, PDR past mid in about 40 ps} 260 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -260 0 0 {name=l33 lab=arm}
 C {lab_pin.sym} 220 -290 0 1 {name=l34 lab=vb}
 C {lab_pin.sym} 220 -260 0 1 {name=l35 lab=vb}

@@ -17,7 +17,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {weak: PDR from VB to VB - 0.5 V in 1.3 ns (ff_hot) to 4 ns (ss_cold),} 260 -220 0 0 0.2 0.2 {}
+T {weak: PDR from VB to VB - 0.5 V in 1.5 ns at ff_hot and 2.6 ns at ss_cold (1.3 to 4 ns allowed),} 260 -220 0 0 0.2 0.2 {}
 T {so M6 wins the race in normal switching} 260 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -200 0 0 {name=l1 lab=vb}
 C {lab_pin.sym} 220 -230 0 1 {name=l2 lab=pdr}

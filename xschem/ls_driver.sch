@@ -94,7 +94,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {arming switch: with M9, 12 ohm into 1.4 pF of M4 gate} 260 -280 0 0 0.2 0.2 {}
+T {arming switch: with M9, 12 ohm into 1.9 pF of M4 gate} 260 -280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -260 0 0 {name=l25 lab=g}
 C {lab_pin.sym} 220 -290 0 1 {name=l26 lab=vddn}
 C {lab_pin.sym} 220 -260 0 1 {name=l27 lab=vddn}
@@ -121,7 +121,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {turns M4 off: 4 ohm into 1.4 pF} 260 -60 0 0 0.2 0.2 {}
+T {turns M4 off: 4 ohm into 1.9 pF} 260 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -60 0 0 {name=l33 lab=g}
 C {lab_pin.sym} 220 -90 0 1 {name=l34 lab=ndr}
 C {lab_pin.sym} 220 -60 0 1 {name=l35 lab=vss}

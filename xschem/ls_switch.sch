@@ -26,19 +26,20 @@ C {lab_pin.sym} 220 -400 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -370 0 1 {name=l4 lab=nfb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=M4
 l=0.13u
-w=600u
-ng=60
+w=1200u
+ng=120
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {1.2 ohm at VGS = 1.1 V; 1.4 pF of gate for ls_driver} 260 -270 0 0 0.2 0.2 {}
+T {0.6 ohm at VGS = 1.1 V: with M3, VX stays above -0.3 V at the 140 mA peak at sf_hot;} 260 -270 0 0 0.2 0.2 {}
+T {it loads VX only through NFB while M3 conducts} 260 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -250 0 0 {name=l5 lab=ndr}
 C {lab_pin.sym} 220 -280 0 1 {name=l6 lab=nfb}
 C {lab_pin.sym} 220 -250 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 220 -220 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 700 -400 0 0 {name=C1 model=cparasitic C=100f spiceprefix=X}
-T {NDR: Metal2 over 60 gate fingers and the driver strap} 720 -400 0 0 0.2 0.2 {}
+T {NDR: Metal2 over 120 gate fingers and the driver strap} 720 -400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -430 0 1 {name=l9 lab=ndr}
 C {lab_pin.sym} 700 -370 0 1 {name=l10 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 700 -300 0 0 {name=C2 model=cparasitic C=40f spiceprefix=X}

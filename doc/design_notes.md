@@ -6,7 +6,11 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 The first full runs (steady, tt, 60 mA, with behavioural stand-ins for the shifters) gave VOUT of 1.09 to 1.14 V against the 1.164 V floor. The latches make every rising edge wait until the coil current has turned negative, so at the nominal duty the low side is released with the current near zero and VX rises as a slow LC resonance (about 1 ns), not as a fast charge by a -15 mA valley. Longer high-side on-time did not help by itself: the valley then stays positive, VX dives into the low-side diode until the current reverses, and the next rising edge slips by as much as was gained.
 
-Fix: less charge on VX and an on-time extension. M2 went from 3000 to 1500 um and M3 from 1500 to 450 um (the node charge from 0 to 2.4 V fell from 13 pC to under 7 pC), while M1 stayed at 3000 um for resistance. The input stage now holds the falling edge of cmd_hs back by an RC delay (rppd and MIM, about 0.8 ns in all), which turns the high side off later and gives back the volt-seconds lost on the rising edge. With the real shifters, steady at tt and 60 mA gave 1.099 V with no extension, 1.170 V with R1 at 14 um, 1.177 V at 20 um, and 1.181 V at 26 um with 160 ps of diode conduction. R1 is 20 um.
+Fix: less charge on VX and an on-time extension. M2 went from 3000 to 1500 um and M3 from 1500 to 450 um (the node charge from 0 to 2.4 V fell from 13 pC to under 7 pC), while M1 stayed at 3000 um for resistance and M4 grew instead of M3 (next entry). The input stage now holds the falling edge of cmd_hs back by an RC delay (rppd and MIM, about 0.8 ns in all), which turns the high side off later and gives back the volt-seconds lost on the rising edge. With the real shifters, steady at tt and 60 mA gave 1.099 V with no extension, 1.170 V with R1 at 14 um, 1.177 V at 20 um, and 1.181 V at 26 um with 160 ps of diode conduction. R1 is 20 um.
+
+## VX below -0.3 V while the low side conducts, at 100 C
+
+The first whole sign-off run (M3 450 um, M4 600 um) gave 218 ps a cycle below -0.3 V at ff_hot and 148 ps at sf_hot, 60 mA. This was not the body diode: the low side's channel (about 2.6 ohm at 27 C and half as much again at 100 C) drops more than 0.3 V at the 140 mA peak, and the same drop would put M3's gate-drain voltage past the 1.65 V oxide limit at 2.6 V. Larger switches load VX, so VOUT at tt falls: 600/1000 um gave 1.163 V, 800/1400 um 1.148 V. M4 alone carries the increase, because it loads VX only through NFB while M3 conducts: with M3 at 450 um and M4 at 1200 um the figure is 38 ps at sf_hot and VOUT at tt is 1.168 V (steady, R1 at 20 um; a longer R1 again ran into rising-edge diode conduction, 160 ps at 23 um with 600/1000 um).
 
 ## No zero-voltage switching at 2.2 V and 60 mA
 
@@ -14,7 +18,7 @@ At VB = 2.2 V the nominal duty is 0.672, which leaves about 3.3 ns for the curre
 
 ## Low-side latch: margin against trip point
 
-The plan's first cut put M9's n-well on VB to raise its threshold. Its hold-off margin came out at 0.5 V at every corner, far above the plan's estimate, because NFB rests near VSSP - VTN3 and M9 only conducts well below VDDN - VTP9; but the trip (NDR at half swing on a slow fall of VX) was only 0.21 V at ss_cold against the 0.4 V target. Moving the n-well to M9's source raised the trip to 0.35 V and left 0.31 to 0.44 V of margin. A wider M9 (400 um) reached 0.37 V, but its gate loads NFB and cost 7 mV of VOUT at tt, so M9 stays at 250 um and the trip at ss_cold is listed as pending. This also removed the VB port that ls_driver had needed.
+The plan's first cut put M9's n-well on VB to raise its threshold. Its hold-off margin came out at 0.5 V at every corner, far above the plan's estimate, because NFB rests near VSSP - VTN3 and M9 only conducts well below VDDN - VTP9; but the trip (NDR at half swing on a slow fall of VX) was only 0.21 V at ss_cold against the 0.4 V target. Moving the n-well to M9's source raised the trip to 0.35 V and left 0.31 to 0.44 V of margin. A wider M9 (400 um) reached 0.37 V, but its gate loads NFB and cost 7 mV of VOUT at tt, so M9 stays at 250 um. Once M4 grew to 1200 um (below), NFB carries more charge and the whole run gives 0.31 V at ss_cold and 0.39 V at fs_hot (0.48 V at tt), with 0.32 to 0.46 V of margin; the trip is listed as pending. Moving the well also removed the VB port that ls_driver had needed.
 
 ## High-side trip too late at ss_cold
 
@@ -22,7 +26,7 @@ With M6 in the substrate the body effect (VSB near VSSP) kept VTN6 high: the tri
 
 ## Start-up device too weak
 
-MS at 2/0.5 um took 8.8 ns at tt to pull PDR from VB to VB - 0.5 V. At 8/0.5 um it takes 1.8 ns at ff_hot and 2.6 ns at ss_cold (startup_device bench), inside the 1.3 to 4 ns window.
+MS at 2/0.5 um took 8.8 ns at tt to pull PDR from VB to VB - 0.5 V. At 8/0.5 um it takes 1.5 ns at ff_hot and 2.6 ns at ss_cold in the whole run (startup_device bench), inside the 1.3 to 4 ns window.
 
 ## Ports added for the substrate
 
@@ -41,3 +45,7 @@ The rising-edge lead, from the high side's arm to the low side's release, is the
 A kit rppd charging a MIM capacitor spreads from 0.81 to 1.21 of nominal over the locked corners, more than the +/-16 % that a 250 to 350 ps window allows, and the trip inverter at VDDD = 1.08 V adds up to 150 ps at ss_cold. The first cut flags correctly at tt, ff_hot and fs_hot and misses the 350 ps events at ss_cold (both detectors) and sf_hot (det_xc). A second cut, with the timer discharged from VDDD towards an NMOS-heavy trip inverter so that ln(VDDD/Vtrip) moves against RC, held the timer core alone to 328 to 391 ps, but the two ways an overlap forms (PDR falling into a high NDR, or NDR rising under a low PDR) then reached the timer with different delays and only tt and ff_hot passed. The first cut is kept, and the rows at ss_cold and sf_hot are pending.
 
 Smaller faults met on the way: a sense node of det_dio shared the hold node's net name and flagged constantly; the det_dio reference followed VX through the sense device's gate until a 37 fF MIM held it; a current-pushing down-shift of PDR clamped its latch at VDDD - VT and was replaced by capacitive coupling.
+
+## Sign-off too slow for CI
+
+The first whole run, with reltol = 1e-4, 5 to 20 ps steps and the detectors in every deck, was on course for about 380 CPU-min (a count run took 16 min, a start-up run 11 min). Steady at tt with reltol = 1e-3 gave the same figures (VOUT within 0.1 mV, dead times within 1 ps) in half the time, so the project runs at reltol = 1e-3 with gear integration. The detectors are off in steady and start-up runs, so those decks simulate output_stage alone and only the count bench carries them.
