@@ -1,17 +1,10 @@
 * High-side latch without MS: hold-off margin and trip point on a slow rise of VX
 .include ../spice/iwads.spice
 
-.param vddn={vdd/2-0.1} vssp={vdd/2+0.1}
 .csparam vb_level={vdd}
 .csparam vssp_level={vssp}
 
-vb vb_src 0 {vdd}
-rb vb_src vb 0.1
-vn vn_src 0 {vddn}
-rn vn_src vddn 0.1
-vp vp_src 0 {vssp}
-rp vp_src vssp 0.1
-cp vssp 0 1n
+.include rails.spice
 
 * high side on, released at 1 ns; VX falls in 1 ns; re-armed at 3 ns, before PFB creeps;
 * then a slow rise of VX from 4 to 14 ns

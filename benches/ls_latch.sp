@@ -1,17 +1,9 @@
 * Low-side latch: hold-off margin and trip point on a slow fall of VX
 .include ../spice/iwads.spice
 
-.param vddn={vdd/2-0.1} vssp={vdd/2+0.1}
 .csparam vddn_level={vddn}
 
-vb vb_src 0 {vdd}
-rb vb_src vb 0.1
-vn vn_src 0 {vddn}
-rn vn_src vddn 0.1
-cn vddn 0 1n
-vp vp_src 0 {vssp}
-rp vp_src vssp 0.1
-cp vssp 0 1n
+.include rails.spice
 
 * low side on, released at 1 ns; VX rises in 1 ns; re-armed at 3 ns, before NFB creeps;
 * then a slow fall of VX from 4 to 14 ns

@@ -1,28 +1,11 @@
 * Shifters: arm-before-release lead at both PWM edges, shifter currents
 
-.param vddn={vdd/2-0.1} vssp={vdd/2+0.1}
 .param tper=10n tstart=2n
 .csparam hs_mid={0.75*vdd+0.05}
 .csparam ls_mid={vdd/4-0.05}
 .csparam in_mid={vddd/2}
 
-* rails: ideal source, 0.1 ohm, 10 nF bench capacitor at the pin
-vb vb_src 0 {vdd}
-rb vb_src vb 0.1
-cb vb cb_esr 10n
-rcb cb_esr 0 10m
-vn vn_src 0 {vddn}
-rn vn_src vddn 0.1
-cn vddn cn_esr 10n
-rcn cn_esr 0 10m
-vp vp_src 0 {vssp}
-rp vp_src vssp 0.1
-cp vssp cp_esr 10n
-rcp cp_esr 0 10m
-vd vd_src 0 {vddd}
-rd vd_src vddd 0.1
-cd vddd cd_esr 10n
-rcd cd_esr 0 10m
+.include rails.spice
 
 * commands at VDDD levels through 100 ohm
 vpwm pwm_src 0 pulse(0 {vddd} {tstart} 50p 50p {tper/2-50p} {tper})

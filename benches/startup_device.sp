@@ -1,15 +1,7 @@
 * MS alone: PDR from VB towards pds with the high side armed and M6 held off
 .include ../spice/iwads.spice
 
-.param vddn={vdd/2-0.1} vssp={vdd/2+0.1}
-
-vb vb_src 0 {vdd}
-rb vb_src vb 0.1
-vn vn_src 0 {vddn}
-rn vn_src vddn 0.1
-vp vp_src 0 {vssp}
-rp vp_src vssp 0.1
-cp vssp 0 1n
+.include rails.spice
 
 * cmd at the level shifter's swing, 50 ps edge, through 100 ohm
 vcmd cmd_src 0 pulse({vssp} {vdd} 1n 50p 50p 20n 40n)

@@ -2,28 +2,11 @@
 .include ../spice/output_stage.spice
 
 .param iload=0.06
-.param vddn={vdd/2-0.1} vssp={vdd/2+0.1}
 .param tper=10n tstart=2n
 .param duty={(1.28+iload*3.3)/vdd}
 .param ripple={1.2*(1-duty)*tper/40n}
 
-* rails: ideal source, 0.1 ohm, 10 nF bench capacitor at the pin
-vb vb_src 0 {vdd}
-rb vb_src vb 0.1
-cb vb cb_esr 10n
-rcb cb_esr 0 10m
-vn vn_src 0 {vddn}
-rn vn_src vddn 0.1
-cn vddn cn_esr 10n
-rcn cn_esr 0 10m
-vp vp_src 0 {vssp}
-rp vp_src vssp 0.1
-cp vssp cp_esr 10n
-rcp cp_esr 0 10m
-vd vd_src 0 {vddd}
-rd vd_src vddd 0.1
-cd vddd cd_esr 10n
-rcd cd_esr 0 10m
+.include rails.spice
 
 * commands at VDDD levels through 100 ohm
 vpwm pwm_src 0 pulse(0 {vddd} {tstart} 50p 50p {duty*tper-50p} {tper})
