@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - VX leaves the rails by a diode drop during start-up and after EN falls, so M3 sees about 2.0 V of oxide.
      - serious
      - Oxide and drain-source limits of 1.65 V and 2.0 V held for 50 ps or more in steady switching; start-up and EN-fall excursions reported.
-     - Stress bench (pending).
+     - ``stress`` bench: rows ``stress_oxide`` and ``stress_drain_source`` at every corner; it prints the start-up and EN-fall figures beside them.
    * - R8
      - MS reaches M1's threshold in about 1 ns at ff_hot and fs_hot, before M6 trips after a 500 ps lead.
      - minor

@@ -1,0 +1,95 @@
+"""benches/stress.py on piecewise-linear waveforms with known answers."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "stress.py"
+COLUMNS = ["time", "v(vb)", "v(vssp)", "v(vddn)", "v(pdr)", "v(xdut.pfb)", "v(vx)", "v(xdut.nfb)", "v(ndr)"]
+PS = 1e-12
+
+# a resting high side: every device well inside its limits
+REST = {"v(vb)": 2.4, "v(vssp)": 1.3, "v(vddn)": 1.1, "v(pdr)": 1.3, "v(xdut.pfb)": 2.4, "v(vx)": 2.4,
+        "v(xdut.nfb)": 1.0, "v(ndr)": 0.0}
+ARGS = ["--enable", "1e-9", "--steady", "10e-9", "20e-9", "--disable", "22e-9"]
+END = 30e-9
+
+
+def write(folder, events, columns=COLUMNS, garble=None):
+    """events: (column, start, width, level) plateaus on the rest levels, with 1 ps edges."""
+    times = {0.0, END}
+    for _, start, width, _ in events:
+        times |= {start - PS, start, start + width, start + width + PS}
+    rows = []
+    for time in sorted(times):
+        values = dict(REST)
+        for column, start, width, level in events:
+            if start <= time <= start + width:
+                values[column] = level
+        rows.append([time] + [values[name] for name in COLUMNS[1:]])
+    lines = [" ".join(columns)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
+    if garble:
+        lines[1] = lines[1].replace(lines[1].split()[2], garble)
+    path = folder / "stress.dat"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(path, args=ARGS):
+    done = subprocess.run([sys.executable, str(SCRIPT), str(path), *args], capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+def test_rest_levels(tmp_path):
+    code, figures, _ = run(write(tmp_path, []))
+    assert code == 0
+    # M2's gate (VDDN) sits 1.3 V under PFB and VX; M3 holds 1.4 V from VX to NFB
+    assert figures["ox_steady_v"] == pytest.approx(1.3, abs=1e-3)
+    assert figures["vds_steady_v"] == pytest.approx(1.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(12e-9, 16e-9), (16e-9, 12e-9)])
+def test_short_spike_is_not_held(tmp_path, order):
+    # VX at -0.5 V for 70 ps and at -1.0 V for 30 ps: M3 sees VSSP - VX
+    plateau, spike = order
+    events = [("v(vx)", plateau, 70 * PS, -0.5), ("v(vx)", spike, 30 * PS, -1.0)]
+    code, figures, _ = run(write(tmp_path, events))
+    assert code == 0
+    assert figures["ox_steady_v"] == pytest.approx(1.8, abs=0.01)
+
+
+def test_phases_are_apart(tmp_path):
+    # a 2.1 V drain-source on M1 during start-up and 2.3 V after EN falls, none in steady switching
+    events = [("v(xdut.pfb)", 5e-9, 200 * PS, 0.3), ("v(xdut.pfb)", 25e-9, 200 * PS, 0.1)]
+    code, figures, _ = run(write(tmp_path, events))
+    assert code == 0
+    assert figures["vds_startup_v"] == pytest.approx(2.1, abs=0.01)
+    assert figures["vds_enfall_v"] == pytest.approx(2.3, abs=0.01)
+    assert figures["vds_steady_v"] == pytest.approx(1.4, abs=0.01)
+
+
+def test_missing_file_fails(tmp_path):
+    code, figures, error = run(tmp_path / "absent.dat")
+    assert code != 0 and not figures and "cannot read" in error
+
+
+def test_missing_column_fails(tmp_path):
+    code, figures, error = run(write(tmp_path, [], columns=COLUMNS[:-1] + ["v(other)"]))
+    assert code != 0 and not figures and "v(ndr)" in error
+
+
+def test_garbled_number_fails(tmp_path):
+    code, figures, _ = run(write(tmp_path, [], garble="1.2e+0x"))
+    assert code != 0 and not figures
+
+
+def test_window_outside_run_fails(tmp_path):
+    args = ["--enable", "1e-9", "--steady", "10e-9", "40e-9", "--disable", "42e-9"]
+    code, figures, error = run(write(tmp_path, []), args)
+    assert code != 0 and not figures and "not inside the run" in error

@@ -49,3 +49,7 @@ Smaller faults met on the way: a sense node of det_dio shared the hold node's ne
 ## Sign-off too slow for CI
 
 The first whole run, with reltol = 1e-4, 5 to 20 ps steps and the detectors in every deck, was on course for about 380 CPU-min (a count run took 16 min, a start-up run 11 min). Steady at tt with reltol = 1e-3 gave the same figures (VOUT within 0.1 mV, dead times within 1 ps) in half the time, so the project runs at reltol = 1e-3 with gear integration. The detectors are off in steady and start-up runs, so those decks simulate output_stage alone and only the count bench carries them.
+
+## Oxide stress at 2.6 V
+
+The stress bench (start-up from rest, ten cycles of steady switching at 60 mA, then EN falling) holds M3's gate-drain voltage to 1.656 V at ff_hot and 1.658 V at sf_hot for 50 ps, against 1.65 V: after the falling edge VX stays below -0.25 V for a little longer than 50 ps before M4 has fully turned on. At tt the worst is 1.544 V. At ss_cold the figure is 1.864 V, with VX on the low-side diode (the 2.2 V entry above). Start-up and EN falling reach 1.86 to 2.17 V of oxide and 1.97 to 2.26 V of drain-source, as the plan expected; they are reported, not held to the limit. The steady rows are pending.
