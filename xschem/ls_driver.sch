@@ -80,7 +80,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {drives 1.1 pF of M8 and M10 gate} 540 -410 0 0 0.2 0.2 {}
+T {drives 1.6 pF of M8 and M10 gate} 540 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 -460 0 0 {name=l21 lab=b2}
 C {lab_pin.sym} 620 -490 0 1 {name=l22 lab=g}
 C {lab_pin.sym} 620 -460 0 1 {name=l23 lab=vss}
@@ -88,13 +88,14 @@ C {lab_pin.sym} 620 -430 0 1 {name=l24 lab=vss}
 T {output latch} 200 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -260 0 0 {name=M8
 l=0.13u
-w=400u
-ng=40
+w=800u
+ng=80
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {arming switch: with M9, 12 ohm into 1.9 pF of M4 gate} 260 -280 0 0 0.2 0.2 {}
+T {arming switch, wide so that M9 alone sets the drive into 1.9 pF of M4 gate;} 260 -280 0 0 0.2 0.2 {}
+T {at 400 um VX stayed below -0.25 V a little too long at 2.6 V (stress bench)} 260 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -260 0 0 {name=l25 lab=g}
 C {lab_pin.sym} 220 -290 0 1 {name=l26 lab=vddn}
 C {lab_pin.sym} 220 -260 0 1 {name=l27 lab=vddn}
