@@ -14,7 +14,7 @@ The first whole sign-off run (M3 450 um, M4 600 um) gave 218 ps a cycle below -0
 
 ## No zero-voltage switching at 2.2 V and 60 mA
 
-At VB = 2.2 V the nominal duty is 0.672, which leaves about 3.3 ns for the current to fall from its peak. It needs about 4 ns (2 L I / VOUT) to reach zero, so the low side is released with positive current and VX sits on the low-side diode until the current reverses. Exploration runs with stand-in shifters gave 0.53 ns of diode conduction per cycle and VOUT of 1.08 V at ss_cold. This is set by the coil, the duty formula and the topology, not by a block: with 40 nH a self-timed release of the low side (a zero-current detector) would be needed to avoid it. The rows are listed as pending with their figures.
+At VB = 2.2 V the nominal duty is 0.672, which leaves about 3.3 ns for the current to fall from its peak. It needs about 4 ns (2 L I / VOUT) to reach zero, so the low side is released with positive current and VX sits on the low-side diode until the current reverses. Exploration runs with stand-in shifters gave 0.53 ns of diode conduction per cycle and VOUT of 1.08 V at ss_cold; the whole sign-off run gives 1.39 ns and 1.107 V at ss_cold, and 229 ps and 1.063 V at fs_hot. det_dio sees it too: the count bench reads 62 diode events in a window of normal switching at ss_cold, and at fs_hot five extra diode events after the five forced overlaps. This is set by the coil, the duty formula and the topology, not by a block: with 40 nH a self-timed release of the low side (a zero-current detector) would be needed to avoid it. The rows are listed as pending with their figures.
 
 ## Low-side latch: margin against trip point
 
@@ -38,7 +38,7 @@ PMOS clamps gated at VSSP only brought a node down to VSSP + |VTP|, at the latch
 
 ## Rising-edge lead too long
 
-The rising-edge lead, from the high side's arm to the low side's release, is the down shifter, the AOI gate of the input stage and ls_driver's three-stage taper in series: 399 ps at tt and 653 ps at ss_cold (shifters bench), against 300 ps. The down shifter was cut from 376 to 204 ps at ss_cold (a 4 um input NMOS against the body effect, and a 120 fF coupling capacitor). A taper of larger stages for ls_driver (24/12 and 120/50 um) measured 407 ps at tt, no better, and was dropped. The row is listed as pending.
+The rising-edge lead, from the high side's arm to the low side's release, is the down shifter, the AOI gate of the input stage and ls_driver's three-stage taper in series: 399 ps at tt and 653 ps at ss_cold (shifters bench), against 300 ps. The down shifter was cut from 376 to 204 ps at ss_cold (a 4 um input NMOS against the body effect, and a 120 fF coupling capacitor). A taper of larger stages for ls_driver (24/12 and 120/50 um) measured 407 ps at tt, no better, and was dropped. Widening M8 for the stress rows (below) loads the taper more, and the whole run now gives 425 ps at tt and 684 ps at ss_cold. The row is listed as pending.
 
 ## Detector timing spread
 
