@@ -6,52 +6,13 @@ import bisect
 import math
 import sys
 
+from wrdata import MeasurementError, read_columns
+
 COLUMNS = ("time", "v(vx)", "v(pdr)", "v(ndr)", "v(pwm)", "i_hs", "i_ls")
 XC_CURRENT = 5e-3
 DIODE_MARGIN = 0.3
 MIN_CYCLES = 2
 PERIOD_TOLERANCE = 0.05
-
-
-class MeasurementError(Exception):
-    pass
-
-
-def read_columns(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise MeasurementError(f"{path} is empty")
-
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise MeasurementError(f"{path} has no column {', '.join(missing)} (columns: {' '.join(header)})")
-
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise MeasurementError(f"{path} line {number}: {len(words)} values under {len(header)} columns")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError(f"{path} line {number}: not a number in {' '.join(words)}") from None
-        if not all(map(math.isfinite, row)):
-            raise MeasurementError(f"{path} line {number}: a value is not finite")
-        rows.append(row)
-
-    columns = {}
-    for name in COLUMNS:
-        position = header.index(name)
-        columns[name] = [row[position] for row in rows]
-    times = columns["time"]
-    for number in range(1, len(times)):
-        if times[number] < times[number - 1]:
-            raise MeasurementError(f"{path} line {number + 2}: time runs backwards")
-    return columns
 
 
 def crossings(times, values, level, rising, start, end=math.inf):
@@ -188,7 +149,7 @@ def main(argv=None):
     try:
         if not (args.vb > 0 and args.period > 0 and math.isfinite(args.start)):
             raise MeasurementError("--vb and --period must be positive and --start finite")
-        figures = measure(read_columns(args.datafile), args.vb, args.period, args.start)
+        figures = measure(read_columns(args.datafile, COLUMNS), args.vb, args.period, args.start)
     except MeasurementError as error:
         print(f"edges.py: {error}", file=sys.stderr)
         return 1

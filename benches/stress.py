@@ -7,6 +7,8 @@ import sys
 
 import numpy
 
+from wrdata import MeasurementError, read_columns
+
 COLUMNS = ("time", "v(vb)", "v(vssp)", "v(vddn)", "v(pdr)", "v(xdut.pfb)", "v(vx)", "v(xdut.nfb)", "v(ndr)")
 HOLD = 50e-12
 STEP = 1e-12
@@ -20,31 +22,9 @@ DEVICES = {
 }
 
 
-class MeasurementError(Exception):
-    pass
-
-
-def read_columns(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    if len(lines) < 2:
-        raise MeasurementError(f"{path} holds no samples")
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise MeasurementError(f"{path} has no column {', '.join(missing)}")
-    try:
-        table = numpy.array([[float(word) for word in words] for words in lines[1:]])
-    except ValueError:
-        raise MeasurementError(f"{path}: a value is not a number") from None
-    if table.shape[1] != len(header) or not numpy.all(numpy.isfinite(table)):
-        raise MeasurementError(f"{path}: a row is short or holds a value that is not finite")
-    if numpy.any(numpy.diff(table[:, 0]) < 0):
-        raise MeasurementError(f"{path}: time runs backwards")
-    return {name: table[:, header.index(name)] for name in COLUMNS}
+def read_table(path):
+    columns = read_columns(path, COLUMNS)
+    return {name: numpy.array(values) for name, values in columns.items()}
 
 
 def held(times, values, start, end):
@@ -79,7 +59,7 @@ def main(argv=None):
     parser.add_argument("--disable", type=float, required=True, help="time EN falls (s)")
     args = parser.parse_args(argv)
     try:
-        columns = read_columns(args.data)
+        columns = read_table(args.data)
         end = float(columns["time"][-1])
         windows = {"startup": (args.enable, args.steady[0]), "steady": tuple(args.steady), "enfall": (args.disable, end)}
         figures = {}
