@@ -17,7 +17,7 @@ IWADS is the output stage of a 100 MHz integrated buck converter on IHP SG13G2. 
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of this design (15 min on 8 cores, 102 CPU-min), with every leaf cell simulated from its schematic with estimated wire loads. Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`. At tt and 60 mA the stage converts at 71.0 % to 1.168 V with no cross-conduction, 31 ps of diode conduction a cycle and dead times of 74 ps (high to low) and 888 ps (low to high); at 20 mA the dead times are 114 ps and 224 ps. It settles from rest in 87 ns, and the test logic reads five of five forced overlaps and nothing in normal switching.
+The table is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of this design (16 min on 8 cores, 109 CPU-min of ngspice), with every leaf cell simulated from its schematic with estimated wire loads. Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`. At tt and 60 mA the stage converts at 71.0 % to 1.168 V with no cross-conduction, 31 ps of diode conduction a cycle and dead times of 74 ps (high to low) and 888 ps (low to high); at 20 mA the dead times are 114 ps and 224 ps. It settles from rest in 87 ns, and the test logic reads five of five forced overlaps and nothing in normal switching.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
