@@ -3,8 +3,6 @@
 
 .param forced=0 iload=0.06
 .param tper=10n tstart=2n
-.param duty={(1.28+iload*3.3)/vdd}
-.param ripple={1.2*(1-duty)*tper/40n}
 * TEST_EN rises 10 cycles after the charged start; the window counts from the third PWM edge after it
 .param ttest={tstart+9.5*tper}
 .param twindow={tstart+12*tper}
@@ -13,10 +11,10 @@
 .csparam t_test={ttest}
 
 .include rails.spice
+.include converter.spice
+.param il_start={iload-1.2*(1-duty)*tper/80n} vout_start=1.2
 
-* commands at VDDD levels through 100 ohm
-vpwm pwm_src 0 pulse(0 {vddd} {tstart} 50p 50p {duty*tper-50p} {tper})
-rpwm pwm_src pwm 100
+* EN and TEST_EN at VDDD levels through 100 ohm
 ven en_src 0 {vddd}
 ren en_src en 100
 vtest test_src 0 pwl(0 0 {ttest} 0 {ttest+50p} {vddd})
@@ -52,14 +50,6 @@ atest_out [sdo_d frame_d] [sdo frame] logic_out
 csdo sdo 0 5f
 cframe frame 0 5f
 
-* coil (Q = 10 at 100 MHz), output capacitor and load
-l1 vx coil 40n ic={iload-ripple/2}
-rl1 coil vout 2.5
-cout vout cout_esr 2n
-rcout cout_esr 0 10m
-rload vout 0 {1.2/iload}
-
-.ic v(vout)=1.2 v(vb)={vdd} v(vddn)={vddn} v(vssp)={vssp} v(vddd)={vddd}
 .save v(sdo) v(frame) v(xc_flag) v(dio_flag) v(vx) v(pdr) v(ndr) v(pwm)
 .save i(vdet_d) i(vdet_n) i(vdet_b)
 .tran 50p 952n uic

@@ -3,14 +3,13 @@
 
 .param iload=0.06
 .param tper=10n tstart=2n ten=10n
-.param duty={(1.28+iload*3.3)/vdd}
 .csparam t_enable={ten}
 
 .include rails.spice
+.include converter.spice
+.param il_start=0 vout_start=0
 
-* commands at VDDD levels through 100 ohm; EN rises at ten
-vpwm pwm_src 0 pulse(0 {vddd} {tstart} 50p 50p {duty*tper-50p} {tper})
-rpwm pwm_src pwm 100
+* EN at VDDD levels through 100 ohm, rising at ten
 ven en_src 0 pwl(0 0 {ten} 0 {ten+50p} {vddd})
 ren en_src en 100
 
@@ -18,14 +17,6 @@ ren en_src en 100
 * bench), and the count bench runs the stage with them.
 xdut vb vssp vddn vddd 0 pwm en vx pdr ndr output_stage
 
-* coil (Q = 10 at 100 MHz), output capacitor and load
-l1 vx coil 40n ic=0
-rl1 coil vout 2.5
-cout vout cout_esr 2n
-rcout cout_esr 0 10m
-rload vout 0 {1.2/iload}
-
-.ic v(vout)=0 v(vb)={vdd} v(vddn)={vddn} v(vssp)={vssp} v(vddd)={vddd}
 .save v(vout) v(vx) v(pdr) v(ndr) v(pwm) i(l1)
 .tran 50p 1210n uic
 

@@ -3,14 +3,12 @@
 
 .param iload=0.06
 .param tper=10n tstart=2n
-.param duty={(1.28+iload*3.3)/vdd}
-.param ripple={1.2*(1-duty)*tper/40n}
 
 .include rails.spice
+.include converter.spice
+.param il_start={iload-1.2*(1-duty)*tper/80n} vout_start=1.2
 
-* commands at VDDD levels through 100 ohm
-vpwm pwm_src 0 pulse(0 {vddd} {tstart} 50p 50p {duty*tper-50p} {tper})
-rpwm pwm_src pwm 100
+* EN at VDDD levels through 100 ohm
 ven en_src 0 {vddd}
 ren en_src en 100
 
@@ -18,15 +16,6 @@ ren en_src en 100
 * bench), and the count bench runs the stage with them.
 xdut vb vssp vddn vddd 0 pwm en vx pdr ndr output_stage
 
-* coil (Q = 10 at 100 MHz), output capacitor and load
-l1 vx coil 40n ic={iload-ripple/2}
-rl1 coil vout 2.5
-cout vout cout_esr 2n
-rcout cout_esr 0 10m
-vload vout load 0
-rload load 0 {1.2/iload}
-
-.ic v(vout)=1.2 v(vb)={vdd} v(vddn)={vddn} v(vssp)={vssp} v(vddd)={vddd}
 .save v(vx) v(pdr) v(ndr) v(pwm) v(vout) v(vb_src) v(vn_src) v(vp_src) v(vd_src)
 .save i(vb) i(vn) i(vp) i(vd) i(vload) i(l1)
 .save @n.xdut.xhs.xm1.nsg13_lv_pmos[ids] @n.xdut.xls.xm4.nsg13_lv_nmos[ids]

@@ -169,6 +169,7 @@ w=70u
 spiceprefix=X
 }
 T {isolation of M6: p-well on pds, n-ring and buried layer on VB} 600 -110 0 0 0.2 0.2 {}
+T {70 x 14 um: a box around M6's 60 fingers of 10 um} 600 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 -160 0 1 {name=l49 lab=pds}
 C {lab_pin.sym} 560 -100 0 1 {name=l50 lab=vb}
 C {lab_pin.sym} 560 -40 0 1 {name=l51 lab=vss}

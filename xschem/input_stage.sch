@@ -245,7 +245,8 @@ C {lab_pin.sym} 760 310 0 1 {name=l109 lab=vddd}
 C {lab_pin.sym} 720 340 0 0 {name=l110 lab=pwm}
 C {lab_pin.sym} 760 370 0 1 {name=l111 lab=dly1}
 C {lab_pin.sym} 760 340 0 1 {name=l112 lab=vddd}
-T {charges the RC on a falling PWM edge} 850 320 0 0 0.2 0.2 {}
+T {charges the RC on a falling PWM edge; 2 um so its own delay is small against RC} 850 320 0 0 0.2 0.2 {}
+T {half the PMOS: the rising PWM edge is not timed} 850 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 480 0 0 {name=M22
 l=0.13u
 w=1u
@@ -293,7 +294,7 @@ C {lab_pin.sym} 760 870 0 1 {name=l121 lab=vddd}
 C {lab_pin.sym} 720 900 0 0 {name=l122 lab=dly2}
 C {lab_pin.sym} 760 930 0 1 {name=l123 lab=dly3}
 C {lab_pin.sym} 760 900 0 1 {name=l124 lab=vddd}
-T {threshold near VDDD/2} 850 880 0 0 0.2 0.2 {}
+T {2/1 um: threshold near VDDD/2, so the delay is about 0.7 RC} 850 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 1040 0 0 {name=M24
 l=0.13u
 w=1u
@@ -318,7 +319,7 @@ C {lab_pin.sym} 760 1150 0 1 {name=l129 lab=vddd}
 C {lab_pin.sym} 720 1180 0 0 {name=l130 lab=dly3}
 C {lab_pin.sym} 760 1210 0 1 {name=l131 lab=dly4}
 C {lab_pin.sym} 760 1180 0 1 {name=l132 lab=vddd}
-T {squares up the slow ramp} 850 1160 0 0 0.2 0.2 {}
+T {2/1 um inverters square up the slow ramp and drive only M1B and M3B} 850 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 1320 0 0 {name=M26
 l=0.13u
 w=1u

@@ -88,8 +88,8 @@ make test
 | `xschem/` | leaf cells, one block a schematic |
 | `spice/` | `output_stage.spice` and `iwads.spice`, the levels above the leaf cells |
 | `rtl/` | `test_logic.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks, the edge measurement script and the plot script |
-| `tests/` | unit tests of the measurement script; `tests/faults/` holds planted faults |
+| `benches/` | ngspice decks with their shared rails and converter includes, the measurement scripts and the plot script |
+| `tests/` | unit tests of the measurement scripts; `tests/faults/` holds planted faults |
 | `signoff/` | the configuration, the locked limits and the list of pending items |
 | `doc/` | design notes and the design review table |
 | `.ci/run` | the continuous-integration script |
