@@ -17,7 +17,7 @@ IWADS is the output stage of a 100 MHz integrated buck converter on IHP SG13G2. 
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of this design (16 min on 8 cores, 109 CPU-min of ngspice), with every leaf cell simulated from its schematic with estimated wire loads. Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`. At tt and 60 mA the stage converts at 71.0 % to 1.168 V with no cross-conduction, 31 ps of diode conduction a cycle and dead times of 74 ps (high to low) and 888 ps (low to high); at 20 mA the dead times are 114 ps and 224 ps. It settles from rest in 87 ns, and the test logic reads five of five forced overlaps and nothing in normal switching.
+The table is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of this design (19 min on 8 cores, 121 CPU-min of ngspice), with every leaf cell simulated from its schematic with estimated wire loads. Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`. At tt and 60 mA the stage converts at 71.0 % to 1.168 V with no cross-conduction, 31 ps of diode conduction a cycle and dead times of 74 ps (high to low) and 888 ps (low to high); at 20 mA the dead times are 114 ps and 224 ps. It settles from rest in 87 ns, and the test logic reads five of five forced overlaps and nothing in normal switching.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The table is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ra
 | cross-conduction count of a window with five forced 1 ns overlaps | at least 5, at most 5 | 5 |  | tt forced=5 | met on the schematic |
 | worst dead-time error of the model against transistors | at most 25 |  | % |  | not measured |
 | output ripple at 60 mA on the model, half peak-to-peak over VOUT | at most 5 |  | % |  | not measured (stretch) |
-| supply current of both detectors when enabled, normal switching at 60 mA | at most 300 | 36.689 | uA | ff_hot forced=0 | met on the schematic (stretch) |
+| supply current of both detectors when enabled, normal switching at 60 mA | at most 300 | 36.69 | uA | ff_hot forced=0 | met on the schematic (stretch) |
 | failed checks of the self-checking logic bench around the model | at most 0 |  |  |  | not measured |
 | outputs still unknown after reset in Icarus | at most 0 |  |  |  | not measured |
 | worst setup slack, slow corner, 5 percent derate | at least 0 |  | ns |  | not measured |
