@@ -8,7 +8,7 @@ import sys
 
 from wrdata import MeasurementError, read_columns
 
-COLUMNS = ("time", "v(vx)", "v(pdr)", "v(ndr)", "v(pwm)", "i_hs", "i_ls")
+COLUMNS = ("time", "v(vx)", "v(pdr)", "v(ndr)", "v(pwm)", "i_hs", "i_ls", "v(vb)", "v(xdut.pfb)", "v(xdut.nfb)")
 XC_CURRENT = 5e-3
 DIODE_MARGIN = 0.3
 MIN_CYCLES = 2
@@ -58,6 +58,15 @@ def time_where(times, conditions, start, end):
     return total
 
 
+def forward(magnitudes, high, low):
+    """Channel current signed by the voltage across the device: positive from high to low.
+
+    PSP's ids is a magnitude in either direction. It falls to zero where the voltage
+    across the channel does, so the signed current stays continuous.
+    """
+    return [current if above >= below else -current for current, above, below in zip(magnitudes, high, low)]
+
+
 def pwm_edges(columns, period, start):
     times, pwm = columns["time"], columns["v(pwm)"]
     after = [value for time, value in zip(times, pwm) if time >= start]
@@ -105,9 +114,11 @@ def measure(columns, vb, period, start):
 
     cycles, falls = pwm_edges(columns, period, start)
 
-    # cross-conduction per edge
+    # cross-conduction per edge, counting only M1's current from VB and M4's to ground
     edges = sorted([rise for rise, _ in cycles] + falls + [cycles[-1][1]])
-    both_on = [(columns["i_hs"], XC_CURRENT, True), (columns["i_ls"], XC_CURRENT, True)]
+    i_hs = forward(columns["i_hs"], columns["v(vb)"], columns["v(xdut.pfb)"])
+    i_ls = forward(columns["i_ls"], columns["v(xdut.nfb)"], [0.0] * len(times))
+    both_on = [(i_hs, XC_CURRENT, True), (i_ls, XC_CURRENT, True)]
     xc = [time_where(times, both_on, left, right) for left, right in zip(edges, edges[1:])]
 
     # diode conduction per cycle

@@ -16,7 +16,7 @@ ren en_src en 100
 * bench), and the count bench runs the stage with them.
 xdut vb vssp vddn vddd 0 pwm en vx pdr ndr output_stage
 
-.save v(vx) v(pdr) v(ndr) v(pwm) v(vout) v(vb_src) v(vn_src) v(vp_src) v(vd_src)
+.save v(vx) v(pdr) v(ndr) v(pwm) v(vout) v(vb) v(xdut.pfb) v(xdut.nfb) v(vb_src) v(vn_src) v(vp_src) v(vd_src)
 .save i(vb) i(vn) i(vp) i(vd) i(vload) i(l1)
 .save @n.xdut.xhs.xm1.nsg13_lv_pmos[ids] @n.xdut.xls.xm4.nsg13_lv_nmos[ids]
 .tran 20p 402n uic
@@ -48,12 +48,12 @@ let il_valley_ma = 1000*il_valley
 let il_peak_ma = 1000*il_peak
 print efficiency_pct ripple_pct il_valley_ma il_peak_ma
 
-* edge figures come from benches/edges.py
+* edge figures come from benches/edges.py, which signs the currents by VB - PFB and NFB
 let i_hs = @n.xdut.xhs.xm1.nsg13_lv_pmos[ids]
 let i_ls = @n.xdut.xls.xm4.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata edges.dat v(vx) v(pdr) v(ndr) v(pwm) i_hs i_ls
+wrdata edges.dat v(vx) v(pdr) v(ndr) v(pwm) i_hs i_ls v(vb) v(xdut.pfb) v(xdut.nfb)
 .endc
 
 .end

@@ -9,7 +9,7 @@ import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "edges.py"
 NAMES = ["xc_max_ps", "diode_max_ps", "dthl_ps", "dthl_max_ps", "dthl_min_ps", "dtlh_ps", "dtlh_max_ps", "dtlh_min_ps"]
-COLUMNS = ["time", "v(vx)", "v(pdr)", "v(ndr)", "v(pwm)", "i_hs", "i_ls"]
+COLUMNS = ["time", "v(vx)", "v(pdr)", "v(ndr)", "v(pwm)", "i_hs", "i_ls", "v(vb)", "v(xdut.pfb)", "v(xdut.nfb)"]
 
 VB = 2.4
 VDDN = VB / 2 - 0.1
@@ -46,12 +46,16 @@ class Signal:
         return before + (after - before) * (time - left) / (right - left)
 
 
-def steady(cycles, rise_overlap=None, fall_overlap=None, dip=None, overshoot=None, dthl=None, dtlh=None):
+def steady(cycles, rise_overlap=None, fall_overlap=None, dip=None, overshoot=None, dthl=None, dtlh=None,
+           reverse_low=None):
     """Waveforms of whole PWM periods and a partial one after them.
 
     Per-period lists are in ps. rise_overlap and overshoot take one more entry, for the rising
     edge of the partial period. A dthl of None leaves NDR low from that falling edge on.
+    reverse_low marks rising edges at which M4 conducts in reverse (NFB below ground, current
+    from ground into VX) while it overlaps M1.
     """
+    reverse_low = reverse_low or [False] * (cycles + 1)
     rise_overlap = rise_overlap or [GAP] * (cycles + 1)
     fall_overlap = fall_overlap or [GAP] * cycles
     dip = dip or [0] * cycles
@@ -60,6 +64,7 @@ def steady(cycles, rise_overlap=None, fall_overlap=None, dip=None, overshoot=Non
     dtlh = dtlh or [1000] * cycles
 
     pwm, vx = Signal(0.0), Signal(-0.05)
+    vb, pfb, nfb = Signal(VB), Signal(VB), Signal(0.02)
     pdr, ndr = Signal(VB), Signal(VDDN)
     i_hs, i_ls = Signal(0.0), Signal(50e-3)
     ndr_stuck = False
@@ -72,6 +77,9 @@ def steady(cycles, rise_overlap=None, fall_overlap=None, dip=None, overshoot=Non
         if not ndr_stuck:
             ndr.add(ramp(rise + 300 * PS, VDDN / 2, VDDN, 0.0, 100 * PS))
         i_ls.add(ramp(rise + (400 + rise_overlap[cycle]) * PS, 5e-3, 50e-3, 0.0, 40 * PS))
+        if reverse_low[cycle]:
+            # NFB sits at -20 mV from before the overlap until M4 is off
+            nfb.add([(rise + 100 * PS, 0.02), (rise + 110 * PS, -0.02), (rise + 700 * PS, -0.02), (rise + 710 * PS, 0.02)])
         i_hs.add(ramp(rise + 400 * PS, 5e-3, 0.0, 50e-3, 40 * PS))
         if overshoot[cycle]:
             vx.add(ramp(rise + 450 * PS, VB + 0.3, -0.05, VB + 0.5, 300 * PS))
@@ -99,7 +107,8 @@ def steady(cycles, rise_overlap=None, fall_overlap=None, dip=None, overshoot=Non
     # Every corner is a sample, so linear interpolation is exact, and uneven filler steps put
     # the threshold crossings between samples.
     end = FIRST_RISE + cycles * PERIOD + TAIL
-    signals = {"v(vx)": vx, "v(pdr)": pdr, "v(ndr)": ndr, "v(pwm)": pwm, "i_hs": i_hs, "i_ls": i_ls}
+    signals = {"v(vx)": vx, "v(pdr)": pdr, "v(ndr)": ndr, "v(pwm)": pwm, "i_hs": i_hs, "i_ls": i_ls,
+               "v(vb)": vb, "v(xdut.pfb)": pfb, "v(xdut.nfb)": nfb}
     times = {corner[0] for signal in signals.values() for corner in signal.corners}
     time, step = 0.0, 0
     while time < end:
@@ -154,6 +163,23 @@ def test_overlap_outside_window_ignored(tmp_path):
     data = steady(3, rise_overlap=[80, GAP, GAP, 90], fall_overlap=[GAP, GAP, 25])
     path = write(tmp_path / "steady.txt", data)
     assert figures(path, start=8e-9)["xc_max_ps"] == pytest.approx(25, abs=1)
+
+
+@pytest.mark.parametrize("reverse_low", [[True, False, False, False], [False, False, True, False]])
+def test_reverse_low_side_is_not_cross_conduction(tmp_path, reverse_low):
+    # a 90 ps hard commutation, M4 feeding VX from ground, beside a 30 ps forward overlap
+    rise_overlap = [90, GAP, 30, GAP] if reverse_low[0] else [30, GAP, 90, GAP]
+    data = steady(3, rise_overlap=rise_overlap, reverse_low=reverse_low)
+    assert figures(write(tmp_path / "steady.txt", data))["xc_max_ps"] == pytest.approx(30, abs=1)
+
+
+def test_reverse_high_side_is_not_cross_conduction(tmp_path):
+    # PFB above VB: M1 carries current back into VB while M4 still conducts
+    data = steady(3, rise_overlap=[60, GAP, GAP, GAP])
+    times = data["time"]
+    data["v(xdut.pfb)"] = [VB + 0.02 if FIRST_RISE + 300 * PS < time < FIRST_RISE + 800 * PS else VB
+                           for time in times]
+    assert figures(write(tmp_path / "steady.txt", data))["xc_max_ps"] == pytest.approx(0, abs=1)
 
 
 def test_no_overlap(tmp_path):
