@@ -8,7 +8,7 @@ CONFIG := signoff/iwads.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim run test clean
+.PHONY: all netlists cosim run test crossings clean
 
 all: netlists cosim
 
@@ -42,6 +42,20 @@ build/cosim/logic_cosim.log: benches/logic_cosim.sp build/cosim/test_logic.vvp
 test: all build/cosim/logic_cosim.log
 	awk '/^xc_count /{x = $$3} /^dio_count /{d = $$3} END {print "logic smoke: xc_count", x, "dio_count", d; exit !(x == 5 && d == 4)}' build/cosim/logic_cosim.log
 	$(PYTHON) -m pytest -q tests
+
+# block benches at the crossings of the ranges, outside CI (make -j4 crossings)
+CROSS_CORNERS := ss_2v6_cold ff_2v2_hot ff_wcs ss_bcs
+CROSS_BENCHES := ls_latch hs_latch startup_device shifters detector
+CROSS_LOGS := $(foreach bench,$(CROSS_BENCHES),$(CROSS_CORNERS:%=build/crossings/$(bench).%.log))
+
+build/crossings/%.log: all
+	@mkdir -p build/crossings
+	-signoff sim benches/crossings.toml $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) --samples 0 --out build/crossings/$* > $@ 2>&1
+
+crossings: $(CROSS_LOGS)
+	@echo "| Run | Row | Verdict |" > build/crossings/table.md
+	@echo "|---|---|---|" >> build/crossings/table.md
+	@awk -f benches/crossings.awk $(CROSS_LOGS) >> build/crossings/table.md; status=$$?; cat build/crossings/table.md; exit $$status
 
 clean:
 	rm -rf build

@@ -72,3 +72,18 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - minor
      - Operating points corrected.
      - The ``steady`` bench prints ``il_valley_ma`` and ``il_peak_ma``.
+
+Review of the first cut
+-----------------------
+
+The first cut was read again after its clean-clone sign-off run, its steady bench was swept over duty at 2.2 V, and the period budget at 2.2 V was recomputed from those figures. The resulting amendment (the second high-side trigger MF) was then worked through by a reviewer who had no part in it. These reviews worked by reading and arithmetic. R18 came from reading the cross-conduction measurement against a one-transistor run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by

@@ -11,13 +11,13 @@ C {iopin.sym} 0 -220 0 1 {name=p3 lab=pds}
 C {iopin.sym} 0 -190 0 1 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MS
 l=0.5u
-w=8u
+w=7.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {weak: PDR from VB to VB - 0.5 V in 1.5 ns at ff_hot and 2.6 ns at ss_cold (1.3 to 4 ns allowed),} 260 -220 0 0 0.2 0.2 {}
+T {weak: PDR from VB to VB - 0.5 V in 1.6 ns at ff_hot, 1.4 ns at ss with 2.6 V and -20 C, 2.9 ns at ss_cold (1.3 to 4 ns),} 260 -220 0 0 0.2 0.2 {}
 T {so M6 wins the race in normal switching} 260 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -200 0 0 {name=l1 lab=vb}
 C {lab_pin.sym} 220 -230 0 1 {name=l2 lab=pdr}
