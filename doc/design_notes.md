@@ -53,3 +53,9 @@ The first whole run, with reltol = 1e-4, 5 to 20 ps steps and the detectors in e
 ## Oxide stress at 2.6 V
 
 The stress bench (start-up from rest, ten cycles of steady switching at 60 mA, then EN falling) holds M3's gate-drain voltage to 1.656 V at ff_hot and 1.658 V at sf_hot for 50 ps, against 1.65 V: after the falling edge VX stays below -0.25 V for a little longer than 50 ps before M4 has fully turned on. M4 had doubled to 1200 um with M8 left at 400 um; M8 at 800 um charges the larger gate faster and brought the figure to 1.648 V at ff_hot and 1.646 V at sf_hot (stress bench, exploration configuration), with VOUT at tt unchanged at 1.168 V. At tt the worst is 1.544 V. At ss_cold the figure is 1.864 V, with VX on the low-side diode (the 2.2 V entry above). Start-up and EN falling reach 1.86 to 2.17 V of oxide and 1.97 to 2.26 V of drain-source, as the plan expected; they are reported, not held to the limit. The steady rows are pending at ss_cold.
+
+## Drain-source stress after EN falls
+
+With EN low both drivers hold their switches off, so the coil current that flows when EN falls drives VX a diode drop outside the rails, and the off stack splits VB plus that drop unevenly (for example M2 with PFB near VDDN + |VTP2| and VX at -0.7 V). The stress bench, which drops EN 6 ns into a period, measured 1.97 to 2.26 V of drain-source (2.26 V at sf_hot) and up to 2.17 V of oxide after EN falls. Start-up and EN falling are now held to 2.0 V of drain-source as project rows of the stress bench (stress_startup_drain_source and stress_enfall_drain_source).
+
+Attempt 1 held the low side on while EN is low: cmd_ls became NOT(en AND pwm AND ack), so EN falling acts like a PWM falling edge and the coil current decays through the low side. On a copy of the design (not kept), the stress bench gave 1.71 V at tt and 1.76 V at sf_hot after EN falls, with start-up settling in 96 ns at tt and 108 ns at ss_cold. The change went to a fresh review before it was built, and the review found four serious cases that it leaves open (design review, R19 to R22): EN falling while the valley current is still negative releases the high side into VX above VB + 0.5 V for up to 1.3 ns at 20 mA and 2.6 V; EN falling inside the rising-edge handshake lets MF and the re-armed low side overlap; the level shifter's latch has no defined state at power-up, and with the low side held on an armed high side would shoot through; and re-enabling within about 50 ns releases the low side against up to 170 mA of reverse current. Each needs a block of its own (EN latched while PWM is low, a minimum EN-low time, a power-on reset in the VSSP..VB domain), so the change was not built, and the EN-fall row stays pending with the first cut's figures.
