@@ -2,15 +2,19 @@
 
 PDK_ROOT ?= $(error PDK_ROOT must point at the folder of process kits)
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 CONFIG := signoff/iwads.toml
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim run test clean
+DRAWN := ls_driver hs_startup
+FIGURES := $(DRAWN:%=doc/layout_%.png)
 
-all: netlists cosim
+.PHONY: all netlists gds figures cosim run test clean
+
+all: netlists gds cosim
 
 netlists: $(NETLISTS)
 
@@ -19,6 +23,20 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# the drawing script writes every drawn cell; it takes seconds, so it always runs
+gds:
+	@mkdir -p build/gds
+	rm -f $(DRAWN:%=build/gds/%.gds)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/gds -r layout/draw_drivers.py
+	@for cell in $(DRAWN); do test -s build/gds/$$cell.gds || exit 1; done
+
+# pictures of the drawn cells for the design notes, committed with this target
+figures: gds
+	for cell in $(DRAWN); do \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png \
+	    -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp -r layout/picture.py || exit 1; \
+	done
 
 cosim: build/cosim/test_logic.vvp
 

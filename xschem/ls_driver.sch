@@ -127,11 +127,3 @@ C {lab_pin.sym} 180 -60 0 0 {name=l33 lab=g}
 C {lab_pin.sym} 220 -90 0 1 {name=l34 lab=ndr}
 C {lab_pin.sym} 220 -60 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 220 -30 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -260 0 0 {name=C1 model=cparasitic C=25f spiceprefix=X}
-T {g: strap to M8 and M10} 920 -260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 -290 0 1 {name=l37 lab=g}
-C {lab_pin.sym} 900 -230 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -160 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
-T {n1: M8 to M9} 920 -160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 -190 0 1 {name=l39 lab=n1}
-C {lab_pin.sym} 900 -130 0 1 {name=l40 lab=vss}

@@ -1,0 +1,356 @@
+# Drawn cells of the IWADS output stage, from the kit's PCells (klayout -zz -r layout/draw_drivers.py)
+import os
+import pya
+
+OUT = globals().get("out", "build/gds")
+
+# layers (GDS layer, datatype)
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+PSD = (14, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+
+# rules used by the straps (um)
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+VIA_SIZE = 0.19
+VIA_SPACE = 0.29       # V1.b1 and V2.b1, arrays of 4 x 4 and more
+VIA_MARGIN = 0.06
+
+# device straps (um)
+GATE_GAP = 0.30        # active to poly gate bar
+GATE_BAR = 0.36        # poly gate bar height
+GATE_EXT = 1.00        # gate bar beyond the first finger, room for the gate strap
+SOURCE_GAP = 0.40      # active to source bar
+SOURCE_BAR = 0.60
+DRAIN_PAD = 0.26       # Metal1 under the drain vias
+DRAIN_BAR_MAX = 1.6    # Metal2 drain bar height, kept low against its overlap on the sources
+STRAP = 0.60           # Metal2 gate strap width
+
+# rings and floorplan (um)
+TAP = 1.0              # ntap1 and ptap1 width
+TAP_JOINT = 0.12       # the side taps stop short of the corners, Cnt.b
+RING_GAP = 0.80        # device to ring
+DEVICE_GAP = 1.60      # device to device in a row
+WELL_GAP = 2.60        # ring to ring of two n-wells on different nets
+CHANNEL = 5.0          # between the PMOS and NMOS rings
+TRACK = 0.60           # Metal2 channel track width
+RAIL = 2.0             # Metal2 over the rail sides of the rings
+
+# ls_driver sizes: W, L, fingers, exactly as the schematic
+LS_TAPER = [
+    # (PMOS, NMOS) of each stage
+    (("M11", 4.0, 0.13, 1), ("M12", 2.0, 0.13, 1)),
+    (("M13", 16.0, 0.13, 2), ("M14", 8.0, 0.13, 1)),
+    (("M15", 80.0, 0.13, 8), ("M16", 40.0, 0.13, 4)),
+]
+LS_M8 = ("M8", 800.0, 0.13, 80)
+LS_M9 = ("M9", 250.0, 0.13, 25)
+LS_M10 = ("M10", 200.0, 0.13, 20)
+LS_M10_SHIFT = 2.0     # M10 sits left of M9, so that its gate strap clears M9's
+
+# hs_startup sizes
+HS_MS = ("MS", 8.0, 0.5, 1)
+
+
+# shapes
+
+def box(cell, layer, x0, y0, x1, y1):
+    layout = cell.layout()
+    cell.shapes(layout.layer(*layer)).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    return pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def cut_array(cell, layer, area, size, space, margin):
+    nx = max(1, int((area.width() - 2 * margin + space) / (size + space) + 1e-6))
+    ny = max(1, int((area.height() - 2 * margin + space) / (size + space) + 1e-6))
+    x0 = area.center().x - (nx * size + (nx - 1) * space) / 2
+    y0 = area.center().y - (ny * size + (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x = x0 + i * (size + space)
+            y = y0 + j * (size + space)
+            box(cell, layer, x, y, x + size, y + size)
+
+
+def via(cell, lower, upper, area):
+    """Vias between two metals over area, which both metals cover."""
+    cut = {METAL1: VIA1, METAL2: VIA2}[lower]
+    box(cell, lower, area.left, area.bottom, area.right, area.top)
+    box(cell, upper, area.left, area.bottom, area.right, area.top)
+    cut_array(cell, cut, area, VIA_SIZE, VIA_SPACE, VIA_MARGIN)
+
+
+def port(cell, layer, area, name):
+    box(cell, layer, area.left, area.bottom, area.right, area.top)
+    box(cell, PIN[layer], area.left, area.bottom, area.right, area.top)
+    text = pya.DText(name, pya.DTrans(area.center().x, area.center().y))
+    cell.shapes(cell.layout().layer(*PIN[layer])).insert(text)
+
+
+# structures
+
+class Device:
+    """Where a placed device's straps lie in the top cell."""
+
+    def __init__(self, trans, gate, source, drain, body):
+        self.gate = trans * gate          # Metal1 gate bar
+        self.source = trans * source      # Metal1 source bar
+        self.drain = trans * drain        # Metal2 drain bar
+        self.body = trans * body          # everything drawn
+
+
+def mos(top, kind, size, x, y, flip=False):
+    """Draws a multi-finger device with its gate bar up (down when flipped) and its left end at x."""
+    name, width, length, fingers = size
+    layout = top.layout()
+    finger = width / fingers
+    # the PCell leaves a finger under 0.3 um or off the 10 nm grid without contacts
+    assert finger >= 0.3 and abs(finger * 100 - round(finger * 100)) < 1e-6, name
+    pcell = layout.create_cell(kind, "SG13_dev", {
+        "w": "%gu" % width, "l": "%gu" % length, "ng": str(fingers)})
+    cell = layout.create_cell("%s_%s" % (top.name, name))
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(GATE_EXT, 0)))
+
+    # the PCell draws each pin shape a second time on the drawing layer
+    def shapes(layer):
+        found = {(b.left, b.bottom, b.right, b.top) for b in
+                 (s.dbox for s in pcell.shapes(layout.layer(*layer)).each() if s.is_box())}
+        return [pya.DBox(x0 + GATE_EXT, y0, x1 + GATE_EXT, y1) for x0, y0, x1, y1 in sorted(found)]
+
+    strips = shapes(METAL1)
+    gates = shapes(POLY)
+    assert len(strips) == fingers + 1 and len(gates) == fingers, name
+
+    # gate bar
+    bar_bottom = finger + GATE_GAP
+    for poly in gates:
+        box(cell, POLY, poly.left, poly.top - 0.01, poly.right, bar_bottom + 0.01)
+    poly_bar = box(cell, POLY, 0, bar_bottom, gates[-1].right, bar_bottom + GATE_BAR)
+    contacts = pya.DBox(poly_bar.left, poly_bar.bottom + 0.03, poly_bar.right, poly_bar.top - 0.03)
+    cut_array(cell, CONT, contacts, CONT_SIZE, CONT_SPACE, 0.10)
+    gate = box(cell, METAL1, 0, bar_bottom + 0.03, gates[-1].right, bar_bottom + GATE_BAR - 0.03)
+
+    # source bar
+    source = box(cell, METAL1, 0, -SOURCE_GAP - SOURCE_BAR, strips[-1].right, -SOURCE_GAP)
+    for strip in strips[0::2]:
+        box(cell, METAL1, strip.left, source.top, strip.right, strip.bottom)
+
+    # drain bar
+    height = min(DRAIN_BAR_MAX, finger - 0.4)
+    bottom = (finger - height) / 2
+    drains = strips[1::2]
+    for strip in drains:
+        middle = strip.center().x
+        pad = box(cell, METAL1, middle - DRAIN_PAD / 2, bottom, middle + DRAIN_PAD / 2, bottom + height)
+        cut_array(cell, VIA1, pad, VIA_SIZE, VIA_SPACE, 0.035)
+    drain = box(cell, METAL2, drains[0].center().x - 0.15, bottom, drains[-1].center().x + 0.15, bottom + height)
+
+    body = pya.DBox(0, source.bottom, strips[-1].right, poly_bar.top)
+    trans = pya.DTrans(pya.DTrans.M0 if flip else pya.DTrans.R0, x, y)
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return Device(trans, gate, source, drain, body)
+
+
+def ring(top, kind, outer):
+    """A tap ring of four ntap1 or ptap1 PCells inside outer; returns its four Metal1 sides."""
+    layout = top.layout()
+    sides = [
+        pya.DBox(outer.left, outer.bottom, outer.right, outer.bottom + TAP),
+        pya.DBox(outer.left, outer.top - TAP, outer.right, outer.top),
+        pya.DBox(outer.left, outer.bottom + TAP, outer.left + TAP, outer.top - TAP),
+        pya.DBox(outer.right - TAP, outer.bottom + TAP, outer.right, outer.top - TAP),
+    ]
+    for side in sides:
+        piece = side if side.width() > side.height() else side.enlarged(0, -TAP_JOINT)
+        tap = layout.create_cell(kind, "SG13_dev", {"w": "%gu" % piece.width(), "l": "%gu" % piece.height()})
+        top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(piece.left, piece.bottom)))
+        box(top, ACTIV, side.left, side.bottom, side.right, side.top)
+        if kind == "ptap1":
+            box(top, PSD, side.left - 0.03, side.bottom - 0.03, side.right + 0.03, side.top + 0.03)
+        box(top, METAL1, side.left, side.bottom, side.right, side.top)
+    if kind == "ntap1":
+        box(top, NWELL, outer.left - 0.24, outer.bottom - 0.24, outer.right + 0.24, outer.top + 0.24)
+    return dict(zip(("bottom", "top", "left", "right"), sides))
+
+
+def around(bodies, gap):
+    total = bodies[0].dup()
+    for body in bodies[1:]:
+        total += body
+    return total.enlarged(gap + TAP, gap + TAP)
+
+
+def source_to_rail(top, device, side):
+    """Joins a source bar to the ring side beside it."""
+    source = device.source
+    if side.center().y > source.center().y:
+        box(top, METAL1, source.left, source.bottom, source.right, side.bottom + 0.1)
+    else:
+        box(top, METAL1, source.left, side.top - 0.1, source.right, source.top)
+
+
+def rail(top, side, name):
+    area = side.enlarged(0, (RAIL - TAP) / 2)
+    via(top, METAL1, METAL2, side)
+    port(top, METAL2, area, name)
+
+
+def gate_strap(top, device, y):
+    """Metal2 from the device's gate bar at its left end to y."""
+    gate = device.gate
+    landing = pya.DBox(gate.left + 0.1, gate.bottom, gate.left + 0.1 + STRAP, gate.top)
+    via(top, METAL1, METAL2, landing)
+    return box(top, METAL2, landing.left, landing.center().y, landing.right, y)
+
+
+def drain_strap(top, upper, lower, x0, x1):
+    """Metal3 from one drain bar down to another, between x0 and x1."""
+    for device in (upper, lower):
+        via(top, METAL2, METAL3, pya.DBox(x0, device.drain.bottom, x1, device.drain.top))
+    return box(top, METAL3, x0, lower.drain.center().y, x1, upper.drain.center().y)
+
+
+def track(top, x0, x1, y):
+    return box(top, METAL2, x0, y - TRACK / 2, x1, y + TRACK / 2)
+
+
+# cells
+
+def reach(size):
+    """Finger width and the gate bar beyond it."""
+    name, width, length, fingers = size
+    return width / fingers + GATE_GAP + GATE_BAR
+
+
+def gate_pair(top, p, n):
+    """One Metal2 strap from a PMOS gate bar down to the NMOS gate bar below it."""
+    strap = gate_strap(top, p, n.gate.center().y)
+    via(top, METAL1, METAL2, pya.DBox(strap.left, n.gate.bottom, strap.right, n.gate.top))
+    return strap
+
+
+def output(top, p, n):
+    """Metal3 from the PMOS drain bar to the NMOS drain bar, at their right end."""
+    x1 = min(p.drain.right, n.drain.right)
+    x0 = max(x1 - 1.0, p.drain.left, n.drain.left)
+    return drain_strap(top, p, n, x0, x1)
+
+
+def link(top, strap, x1, y):
+    """Channel track from an output strap to the gate strap at x1."""
+    via(top, METAL2, METAL3, pya.DBox(strap.left, y - TRACK / 2, strap.right, y + TRACK / 2))
+    return track(top, strap.left, x1, y)
+
+
+def draw_ls_driver(layout):
+    top = layout.create_cell("ls_driver")
+
+    # rows: PMOS sources up at y = 0, NMOS sources down at n_row
+    p_reach = max(reach(size) for size in [p for p, n in LS_TAPER] + [LS_M8, LS_M9])
+    n_reach = max(reach(size) for size in [n for p, n in LS_TAPER] + [LS_M10])
+    p_ring_bottom = -p_reach - RING_GAP - TAP
+    channel_top, channel_bottom = p_ring_bottom, p_ring_bottom - CHANNEL
+    n_row = channel_bottom - TAP - RING_GAP - n_reach
+
+    # taper
+    stages = []
+    x = 0.0
+    for p_size, n_size in LS_TAPER:
+        p = mos(top, "pmos", p_size, x, 0.0, flip=True)
+        n = mos(top, "nmos", n_size, x, n_row)
+        stages.append((p, n))
+        x = max(p.body.right, n.body.right) + DEVICE_GAP
+
+    # latch pair in two n-wells, then M10 under M9
+    m8 = mos(top, "pmos", LS_M8, x, 0.0, flip=True)
+    p_ring = ring(top, "ntap1", around([p.body for p, n in stages] + [m8.body], RING_GAP))
+    m9_left = p_ring["right"].right + WELL_GAP + TAP + RING_GAP
+    m9 = mos(top, "pmos", LS_M9, m9_left, 0.0, flip=True)
+    m9_ring = ring(top, "ntap1", around([m9.body], RING_GAP))
+    m10 = mos(top, "nmos", LS_M10, m9_left - LS_M10_SHIFT, n_row)
+    n_ring = ring(top, "ptap1", around([n.body for p, n in stages] + [m10.body], RING_GAP))
+
+    # rails
+    for p, n in stages:
+        source_to_rail(top, p, p_ring["top"])
+        source_to_rail(top, n, n_ring["bottom"])
+    source_to_rail(top, m8, p_ring["top"])
+    source_to_rail(top, m10, n_ring["bottom"])
+    rail(top, p_ring["top"], "vddn")
+    rail(top, n_ring["bottom"], "vss")
+
+    # taper chain through the channel: cmd, b1, b2, then g to M8 and M10
+    y_track = channel_bottom + 1.5
+    straps = [gate_pair(top, p, n) for p, n in stages]
+    port(top, METAL2, pya.DBox(straps[0].left, y_track - TRACK / 2, straps[0].right, y_track + TRACK / 2), "cmd")
+    outputs = [output(top, p, n) for p, n in stages]
+    for strap, following in zip(outputs, straps[1:]):
+        link(top, strap, following.right, y_track)
+    gate_strap(top, m8, y_track)
+    m10_strap = gate_strap(top, m10, y_track)
+    link(top, outputs[-1], m10_strap.right, y_track)
+
+    # n1: M8 drain bar across to M9's ring, which ties M9's source and well
+    drain = m8.drain
+    box(top, METAL2, drain.right, drain.bottom, m9_ring["left"].right, drain.top)
+    via(top, METAL1, METAL2, pya.DBox(m9_ring["left"].left, drain.bottom, m9_ring["left"].right, drain.top))
+    source_to_rail(top, m9, m9_ring["top"])
+
+    # nfb to M9's gate, ndr from M9 to M10
+    nfb = gate_strap(top, m9, channel_top - 1.2)
+    port(top, METAL2, pya.DBox(nfb.left, nfb.bottom, nfb.right, nfb.bottom + 0.6), "nfb")
+    x0 = max(m9.drain.left, m10.drain.left)
+    x1 = min(m9.drain.right, m10.drain.right)
+    ndr = drain_strap(top, m9, m10, x0, x1)
+    port(top, METAL3, pya.DBox(ndr.left, channel_bottom + 2.5, ndr.right, channel_top - 0.5), "ndr")
+    return top
+
+
+def draw_hs_startup(layout):
+    top = layout.create_cell("hs_startup")
+    ms = mos(top, "nmos", HS_MS, 0.0, 0.0)
+    taps = ring(top, "ptap1", around([ms.body], RING_GAP))
+    rail(top, taps["right"], "vss")
+
+    # vb on the gate, pds on the source, pdr on the drain
+    above = taps["top"].top + 1.0
+    below = taps["bottom"].bottom - 1.0
+    vb = gate_strap(top, ms, above)
+    port(top, METAL2, pya.DBox(vb.left, above - 0.8, vb.right, above), "vb")
+    source = ms.source
+    landing = pya.DBox(source.left + 0.1, source.bottom, source.left + 0.1 + STRAP, source.top)
+    via(top, METAL1, METAL2, landing)
+    box(top, METAL2, landing.left, landing.top, landing.right, below)
+    port(top, METAL2, pya.DBox(landing.left, below, landing.right, below + 0.8), "pds")
+    drain = ms.drain
+    via(top, METAL2, METAL3, drain)
+    box(top, METAL3, drain.left, drain.bottom, drain.right, above)
+    port(top, METAL3, pya.DBox(drain.left, above - 0.8, drain.right, above), "pdr")
+    return top
+
+
+CELLS = {
+    "ls_driver": draw_ls_driver,
+    "hs_startup": draw_hs_startup,
+}
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    for name, draw in CELLS.items():
+        layout = pya.Layout()
+        layout.dbu = 0.001
+        layout.technology_name = "sg13g2"
+        draw(layout)
+        layout.write(os.path.join(OUT, name + ".gds"))
+
+
+main()
