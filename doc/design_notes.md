@@ -53,3 +53,40 @@ The first whole run, with reltol = 1e-4, 5 to 20 ps steps and the detectors in e
 ## Oxide stress at 2.6 V
 
 The stress bench (start-up from rest, ten cycles of steady switching at 60 mA, then EN falling) holds M3's gate-drain voltage to 1.656 V at ff_hot and 1.658 V at sf_hot for 50 ps, against 1.65 V: after the falling edge VX stays below -0.25 V for a little longer than 50 ps before M4 has fully turned on. M4 had doubled to 1200 um with M8 left at 400 um; M8 at 800 um charges the larger gate faster and brought the figure to 1.648 V at ff_hot and 1.646 V at sf_hot (stress bench, exploration configuration), with VOUT at tt unchanged at 1.168 V. At tt the worst is 1.544 V. At ss_cold the figure is 1.864 V, with VX on the low-side diode (the 2.2 V entry above). Start-up and EN falling reach 1.86 to 2.17 V of oxide and 1.97 to 2.26 V of drain-source, as the plan expected; they are reported, not held to the limit. The steady rows are pending at ss_cold.
+
+## Layout of ls_driver and hs_startup
+
+ls_driver and hs_startup are drawn by the KLayout script `layout/draw_drivers.py` from the kit's PCells, and `make gds` writes their GDS into build/. Every size sits at the top of the script, each structure (a multi-finger device with its straps, a tap ring, a rail) is one function, and each cell is drawn by one function, so a third cell is one more function and one more entry in the script's table of cells. The signoff flow extracts both cells with Magic, and the whole-circuit benches now simulate the extracted netlists in place of the schematics, which have lost their wire loads.
+
+Each device is a single PCell with the schematic's W, L and finger count. Its poly fingers are joined by a contacted poly bar on one side, its sources by Metal1 to the tap ring on the other, and its drains through columns of Via1 to a Metal2 bar across the fingers.
+
+ls_driver has two rows facing each other across a 5 um channel. The PMOS row (M11, M13, M15 and M8) is flipped so that its gate bars face down, and sits in one n-well with an ntap1 ring on VDDN. M9 stands beside M8 in its own n-well, whose ntap1 ring is on n1, 2.6 um from the VDDN ring because wells on different nets need 1.8 um (NW.b1). M8 and M9 have the same 10 um fingers in the same orientation. The NMOS row (M12, M14, M16, and M10 under M9) sits in one ptap1 ring on VSS. Each taper stage has one Metal2 strap from the PMOS gate bar to the NMOS gate bar and one Metal3 strap between the drain bars, and the channel carries cmd, b1, b2 and g on one Metal2 track. n1 runs from M8's drain bar on Metal2 to M9's ring, which also ties M9's source. NDR is a 7.5 um Metal3 strap from M9's drain bar to M10's. VDDN and VSS have 2 um Metal2 over the outer ring sides. hs_startup is MS alone in a ptap1 ring on VSS, with vb and pds on Metal2 and pdr on Metal3.
+
+![ls_driver](layout_ls_driver.png)
+
+![hs_startup](layout_hs_startup.png)
+
+The two pictures are made by `make figures` from the GDS in build/.
+
+| Figure | ls_driver | hs_startup |
+|---|---|---|
+| area | 2936 um2 | 88 um2 |
+| wiring capacitance (extraction, "c") | 238 fF | 4.3 fF |
+| block row, tt | 277 ps | 1.520 ns |
+| block row, ss_cold | 439 ps | 2.002 ns |
+| block row, ff_hot | 197 ps | 1.439 ns |
+| block row, limit | at most 500 ps | 1.3 to 4 ns |
+
+The figures come from `signoff run signoff/ls_driver.toml` and `signoff run signoff/hs_startup.toml`, which pass. The ls_driver row is the delay from cmd falling to NDR at half swing, into a kit sg13_lv_nmos of M4's size, with NFB held low (ls_driver_delay bench). Its limit leaves about 14 % over the ss_cold figure, so a layout change that slows the release of the low side shows up. The delay from cmd rising to NDR is 295 ps at tt. The extracted cell is faster than its schematic without wire loads (309 ps and 323 ps at tt) although it carries 238 fF of wiring, since its devices carry the junction areas that Magic measures finger by finger in place of those that the kit's wrapper computes. The hs_startup row is MS pulling the gate of M1 from VB to VB - 0.5 V once M7 arms pds, with M5 and M7 of hs_driver written as kit devices in the deck (ms_pull bench). It reads less than the startup_device bench with the extracted cell (1.954 ns at tt and 1.519 ns at ff_hot), which also carries M6's drain and the rest of hs_driver on PDR and pds.
+
+Most of ls_driver's wiring is on n1 and g. M8's 80 interleaved Metal1 fingers couple n1 to VDDN by 91 fF, and g has 35 fF to VDDN and 17 fF to VSS along M8's gate bar and the channel track, against the 15 fF and 25 fF that the schematic had estimated. With the extracted ls_driver, `signoff sim signoff/iwads.toml ls_latch --corner tt` gives a hold-off margin of 0.371 V and a trip of 0.485 V (0.371 V and 0.486 V on the schematic without wire loads). At ss_cold the trip is 0.312 V, against 0.314 V on the schematic with its wire loads, and it stays pending. At sf_hot the margin is 0.323 V.
+
+Failures met while the cells were drawn:
+
+- The PCell draws each pin shape a second time on its drawing layer, so the first count of Metal1 strips found twice as many as fingers and the script stopped. Duplicate shapes are now dropped before the strips are counted.
+- LVS refused ls_driver's schematic, because its cap_cpara wire loads (25 fF on g, 15 fF on n1) count as ideal elements there. They were removed with their notes.
+- DRC found 254 Via2 spacing errors (V2.b1). Via arrays larger than 3 by 3 need 0.29 um between cuts, not 0.22 um. Every via array now uses 0.29 um.
+- DRC found 68 contact spacing errors (Cnt.b) at the corners of the tap rings, where the contact rows of two abutting ntap1 or ptap1 PCells came 0.14 um apart. The side taps now stop 0.12 um short of the corners, and plain Activ (with pSD for a ptap1) fills the joint.
+- The first cut had 3 um Metal2 drain bars and 246 fF of wiring. Bars of 1.6 um gave 238 fF. The rest is the finger coupling above, which a folded device of this width cannot avoid.
+
+The planted fault ls_driver_gate_contact (in tests/faults) moves M10's gate contact from the g strap onto the NDR strap, and fails LVS of ls_driver. The fault m9_gate_on_vddn now changes the layout as well as the schematic, because the whole-circuit benches simulate the extracted ls_driver. With it, LVS still matches the changed schematic, and the ls_latch bench at tt gives no margin at all, since NDR never rises and the onset measure finds nothing, as it did with the schematic fault alone.
