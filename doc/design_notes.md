@@ -81,6 +81,8 @@ The figures come from `signoff run signoff/ls_driver.toml` and `signoff run sign
 
 Most of ls_driver's wiring is on n1 and g. M8's 80 interleaved Metal1 fingers couple n1 to VDDN by 91 fF, and g has 35 fF to VDDN and 17 fF to VSS along M8's gate bar and the channel track, against the 15 fF and 25 fF that the schematic had estimated. With the extracted ls_driver, `signoff sim signoff/iwads.toml ls_latch --corner tt` gives a hold-off margin of 0.371 V and a trip of 0.485 V (0.371 V and 0.486 V on the schematic without wire loads). At ss_cold the trip is 0.312 V, against 0.314 V on the schematic with its wire loads, and it stays pending. At sf_hot the margin is 0.323 V.
 
+The whole stage moves little with both cells extracted. Steady switching at tt and 60 mA (`signoff sim signoff/iwads.toml steady --corner tt --at iload=0.06`) gives 1.1688 V at 71.0 % with no cross-conduction, 32 ps of diode conduction and dead times of 74 ps and 915 ps (888 ps on the schematic). The stress bench holds the oxide to 1.648 V at ff_hot and 1.646 V at sf_hot, as before, and the startup_device bench gives 1.519 ns at ff_hot.
+
 Failures met while the cells were drawn:
 
 - The PCell draws each pin shape a second time on its drawing layer, so the first count of Metal1 strips found twice as many as fingers and the script stopped. Duplicate shapes are now dropped before the strips are counted.
