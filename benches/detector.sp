@@ -62,9 +62,13 @@ Vvx vx_src 0 pwl(0 {vb_rail}
 + 61.5n 0 {61.5n+0.5n} {vx_over} 62.1n {vx_over} 62.2n {vb_rail})
 Rvx vx_src vx 5
 
-* detectors
-Xxc vddd vddn vssp vb 0 test_en pdr ndr xc_flag det_xc
-Xdio vddd 0 test_en vx dio_flag det_dio
+* detectors, with an ammeter in each supply pin
+Vxc_vddd vddd xc_vddd 0
+Vxc_vddn vddn xc_vddn 0
+Vxc_vb vb xc_vb 0
+Vdio_vddd vddd dio_vddd 0
+Xxc xc_vddd xc_vddn vssp xc_vb 0 test_en pdr ndr xc_flag det_xc
+Xdio dio_vddd 0 test_en vx dio_flag det_dio
 
 * test logic inputs
 Cxc_pin xc_flag 0 5f
@@ -102,14 +106,19 @@ Bdio_high dio_high 0 V = v(dio_flag) > vddd/2 ? 1 : 0
 .meas tran dio_flag_ps param='dio_flag_s*1e12'
 
 * supply current of both detectors, normal switching enabled and disabled
-.meas tran vb_en avg i(Vvb) from=2n to=22n
-.meas tran vddn_en avg i(Vvddn) from=2n to=22n
-.meas tran vddd_en avg i(Vvddd) from=2n to=22n
-.meas tran vb_off avg i(Vvb) from=42n to=62n
-.meas tran vddn_off avg i(Vvddn) from=42n to=62n
-.meas tran vddd_off avg i(Vvddd) from=42n to=62n
-.meas tran idet_ua param='-(vb_en+vddn_en+vddd_en)*1e6'
-.meas tran idet_off_ua param='-(vb_off+vddn_off+vddd_off)*1e6'
+* Read at the pins: the 10 nF rail capacitors put about 0.5 uA of integration error into a rail
+* source's average.
+.meas tran vb_en avg i(Vxc_vb) from=2n to=22n
+.meas tran vddn_en avg i(Vxc_vddn) from=2n to=22n
+.meas tran vddd_en avg par('i(Vxc_vddd)+i(Vdio_vddd)') from=2n to=22n
+.meas tran vb_off avg i(Vxc_vb) from=42n to=62n
+.meas tran vddn_off avg i(Vxc_vddn) from=42n to=62n
+.meas tran vddd_off avg par('i(Vxc_vddd)+i(Vdio_vddd)') from=42n to=62n
+.meas tran idet_ua param='(vb_en+vddn_en+vddd_en)*1e6'
+.meas tran idet_off_ua param='(vb_off+vddn_off+vddd_off)*1e6'
+
+* drain-source voltage of det_dio's sense cascode M3 (drain on VX, source sense_source)
+.meas tran dio_sense_vds_v max par('v(vx)-v(xdio.sense_source)')
 
 * sense reference after enable
 .meas tran dio_ref_v find v(xdio.sense_gate) at=2n

@@ -102,199 +102,376 @@ C {lab_pin.sym} 1280 550 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 1240 520 0 0 {name=l55 lab=en_n}
 C {lab_pin.sym} 1280 520 0 1 {name=l56 lab=vss}
 T {NOR} 1390 500 0 0 0.15 0.15 {}
-T {event stretch} 0 660 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l57 lab=vddd}
-C {lab_pin.sym} 20 810 0 1 {name=l58 lab=event_n}
-C {lab_pin.sym} -20 780 0 0 {name=l59 lab=event}
-C {lab_pin.sym} 20 780 0 1 {name=l60 lab=vddd}
-T {event inverter, 2:1 for equal edges} 130 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 780 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 750 0 1 {name=l61 lab=event_n}
-C {lab_pin.sym} 440 810 0 1 {name=l62 lab=vss}
-C {lab_pin.sym} 400 780 0 0 {name=l63 lab=event}
-C {lab_pin.sym} 440 780 0 1 {name=l64 lab=vss}
-T {event inverter} 550 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 780 0 0 {name=M22 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 750 0 1 {name=l65 lab=vddd}
-C {lab_pin.sym} 860 810 0 1 {name=l66 lab=stretch_mid}
-C {lab_pin.sym} 820 780 0 0 {name=l67 lab=event_n}
-C {lab_pin.sym} 860 780 0 1 {name=l68 lab=vddd}
-T {two gate delays keep the timer charging after the event} 970 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 780 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 750 0 1 {name=l69 lab=stretch_mid}
-C {lab_pin.sym} 1280 810 0 1 {name=l70 lab=vss}
-C {lab_pin.sym} 1240 780 0 0 {name=l71 lab=event_n}
-C {lab_pin.sym} 1280 780 0 1 {name=l72 lab=vss}
-T {stretch stage} 1390 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 780 0 0 {name=M24 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 750 0 1 {name=l73 lab=vddd}
-C {lab_pin.sym} 1700 810 0 1 {name=l74 lab=event_late_n}
-C {lab_pin.sym} 1660 780 0 0 {name=l75 lab=stretch_mid}
-C {lab_pin.sym} 1700 780 0 1 {name=l76 lab=vddd}
-T {stretch stage} 1810 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 750 0 1 {name=l77 lab=event_late_n}
-C {lab_pin.sym} 2120 810 0 1 {name=l78 lab=vss}
-C {lab_pin.sym} 2080 780 0 0 {name=l79 lab=stretch_mid}
-C {lab_pin.sym} 2120 780 0 1 {name=l80 lab=vss}
-T {stretch stage} 2230 760 0 0 0.15 0.15 {}
-T {timer} 0 920 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l81 lab=vddd}
-C {lab_pin.sym} 20 1070 0 1 {name=l82 lab=timer_top}
-C {lab_pin.sym} -20 1040 0 0 {name=l83 lab=event_n}
-C {lab_pin.sym} 20 1040 0 1 {name=l84 lab=vddd}
-T {switch well below R30 so the rppd sets the slope} 130 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1040 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1010 0 1 {name=l85 lab=vddd}
-C {lab_pin.sym} 440 1070 0 1 {name=l86 lab=timer_top}
-C {lab_pin.sym} 400 1040 0 0 {name=l87 lab=event_late_n}
-C {lab_pin.sym} 440 1040 0 1 {name=l88 lab=vddd}
-T {keeps charging through the stretch} 550 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 1040 0 0 {name=R30 w=0.5u l=46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 1010 0 1 {name=l89 lab=timer_top}
-C {lab_pin.sym} 840 1070 0 1 {name=l90 lab=timer}
-T {about 24 kohm, with C30 sets the 300 ps trip at tt} 970 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1040 0 0 {name=C30 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 1010 0 1 {name=l91 lab=timer}
-C {lab_pin.sym} 1260 1070 0 1 {name=l92 lab=vss}
-T {13.5 fF MIM, well above the gate and junction load} 1390 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1040 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1010 0 1 {name=l93 lab=timer}
-C {lab_pin.sym} 1700 1070 0 1 {name=l94 lab=reset_mid}
-C {lab_pin.sym} 1660 1040 0 0 {name=l95 lab=trip_n}
-C {lab_pin.sym} 1700 1040 0 1 {name=l96 lab=vss}
-T {reset before a trip} 1810 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1040 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1010 0 1 {name=l97 lab=timer}
-C {lab_pin.sym} 2120 1070 0 1 {name=l98 lab=reset_mid}
-C {lab_pin.sym} 2080 1040 0 0 {name=l99 lab=hold_done}
-C {lab_pin.sym} 2120 1040 0 1 {name=l100 lab=vss}
-T {reset after the hold, beats M35} 2230 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1040 0 0 {name=M34 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 1010 0 1 {name=l101 lab=reset_mid}
-C {lab_pin.sym} 2540 1070 0 1 {name=l102 lab=reset_low}
-C {lab_pin.sym} 2500 1040 0 0 {name=l103 lab=event_n}
-C {lab_pin.sym} 2540 1040 0 1 {name=l104 lab=vss}
-T {reset only with no event} 2650 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1040 0 0 {name=M36 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2960 1010 0 1 {name=l105 lab=reset_low}
-C {lab_pin.sym} 2960 1070 0 1 {name=l106 lab=vss}
-C {lab_pin.sym} 2920 1040 0 0 {name=l107 lab=event_late_n}
-C {lab_pin.sym} 2960 1040 0 1 {name=l108 lab=vss}
-T {and no stretched event} 3070 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 1040 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3380 1010 0 1 {name=l109 lab=timer}
-C {lab_pin.sym} 3380 1070 0 1 {name=l110 lab=vss}
-C {lab_pin.sym} 3340 1040 0 0 {name=l111 lab=en_n}
-C {lab_pin.sym} 3380 1040 0 1 {name=l112 lab=vss}
-T {clears the timer while disabled} 3490 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3780 1040 0 0 {name=M35 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3800 1010 0 1 {name=l113 lab=vddd}
-C {lab_pin.sym} 3800 1070 0 1 {name=l114 lab=timer}
-C {lab_pin.sym} 3760 1040 0 0 {name=l115 lab=trip_n}
-C {lab_pin.sym} 3800 1040 0 1 {name=l116 lab=vddd}
-T {weak latch-up of the timer after a trip} 3910 1020 0 0 0.15 0.15 {}
-T {trip and hold} 0 1180 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l117 lab=vddd}
-C {lab_pin.sym} 20 1330 0 1 {name=l118 lab=trip_n}
-C {lab_pin.sym} -20 1300 0 0 {name=l119 lab=timer}
-C {lab_pin.sym} 20 1300 0 1 {name=l120 lab=vddd}
-T {trip inverter, 1:1 puts the trip a little below VDDD/2} 130 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1300 0 0 {name=M41 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1270 0 1 {name=l121 lab=trip_n}
-C {lab_pin.sym} 440 1330 0 1 {name=l122 lab=vss}
-C {lab_pin.sym} 400 1300 0 0 {name=l123 lab=timer}
-C {lab_pin.sym} 440 1300 0 1 {name=l124 lab=vss}
-T {trip inverter} 550 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1300 0 0 {name=M42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1270 0 1 {name=l125 lab=vddd}
-C {lab_pin.sym} 860 1330 0 1 {name=l126 lab=trip}
-C {lab_pin.sym} 820 1300 0 0 {name=l127 lab=trip_n}
-C {lab_pin.sym} 860 1300 0 1 {name=l128 lab=vddd}
-T {small load on trip_n} 970 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1300 0 0 {name=M43 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1270 0 1 {name=l129 lab=trip}
-C {lab_pin.sym} 1280 1330 0 1 {name=l130 lab=vss}
-C {lab_pin.sym} 1240 1300 0 0 {name=l131 lab=trip_n}
-C {lab_pin.sym} 1280 1300 0 1 {name=l132 lab=vss}
-T {buffer} 1390 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1300 0 0 {name=M44 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1270 0 1 {name=l133 lab=vddd}
-C {lab_pin.sym} 1700 1330 0 1 {name=l134 lab=trip_late_n}
-C {lab_pin.sym} 1660 1300 0 0 {name=l135 lab=trip}
-C {lab_pin.sym} 1700 1300 0 1 {name=l136 lab=vddd}
-T {drives hold switch and output} 1810 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1300 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1270 0 1 {name=l137 lab=trip_late_n}
-C {lab_pin.sym} 2120 1330 0 1 {name=l138 lab=vss}
-C {lab_pin.sym} 2080 1300 0 0 {name=l139 lab=trip}
-C {lab_pin.sym} 2120 1300 0 1 {name=l140 lab=vss}
-T {buffer} 2230 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1300 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 1270 0 1 {name=l141 lab=vddd}
-C {lab_pin.sym} 2540 1330 0 1 {name=l142 lab=hold_top}
-C {lab_pin.sym} 2500 1300 0 0 {name=l143 lab=trip_late_n}
-C {lab_pin.sym} 2540 1300 0 1 {name=l144 lab=vddd}
-T {hold charge switch} 2650 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2940 1300 0 0 {name=R46 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2940 1270 0 1 {name=l145 lab=hold_top}
-C {lab_pin.sym} 2940 1330 0 1 {name=l146 lab=hold}
-T {about 26 kohm, hold of 400 ps or more} 3070 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3360 1300 0 0 {name=C46 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 3360 1270 0 1 {name=l147 lab=hold}
-C {lab_pin.sym} 3360 1330 0 1 {name=l148 lab=vss}
-T {13.5 fF MIM} 3490 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3780 1300 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3800 1270 0 1 {name=l149 lab=hold}
-C {lab_pin.sym} 3800 1330 0 1 {name=l150 lab=vss}
-C {lab_pin.sym} 3760 1300 0 0 {name=l151 lab=trip_late_n}
-C {lab_pin.sym} 3800 1300 0 1 {name=l152 lab=vss}
-T {fast hold reset} 3910 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1300 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 1270 0 1 {name=l153 lab=vddd}
-C {lab_pin.sym} 4220 1330 0 1 {name=l154 lab=hold_n}
-C {lab_pin.sym} 4180 1300 0 0 {name=l155 lab=hold}
-C {lab_pin.sym} 4220 1300 0 1 {name=l156 lab=vddd}
-T {hold threshold near VDDD/2} 4330 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4620 1300 0 0 {name=M49 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4640 1270 0 1 {name=l157 lab=hold_n}
-C {lab_pin.sym} 4640 1330 0 1 {name=l158 lab=vss}
-C {lab_pin.sym} 4600 1300 0 0 {name=l159 lab=hold}
-C {lab_pin.sym} 4640 1300 0 1 {name=l160 lab=vss}
-T {hold inverter} 4750 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5040 1300 0 0 {name=M50 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5060 1270 0 1 {name=l161 lab=vddd}
-C {lab_pin.sym} 5060 1330 0 1 {name=l162 lab=hold_done}
-C {lab_pin.sym} 5020 1300 0 0 {name=l163 lab=hold_n}
-C {lab_pin.sym} 5060 1300 0 1 {name=l164 lab=vddd}
-T {hold buffer} 5170 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5460 1300 0 0 {name=M51 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5480 1270 0 1 {name=l165 lab=hold_done}
-C {lab_pin.sym} 5480 1330 0 1 {name=l166 lab=vss}
-C {lab_pin.sym} 5440 1300 0 0 {name=l167 lab=hold_n}
-C {lab_pin.sym} 5480 1300 0 1 {name=l168 lab=vss}
-T {hold buffer} 5590 1280 0 0 0.15 0.15 {}
-T {output} 0 1440 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M52 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l169 lab=vddd}
-C {lab_pin.sym} 20 1590 0 1 {name=l170 lab=flag}
-C {lab_pin.sym} -20 1560 0 0 {name=l171 lab=trip_late_n}
-C {lab_pin.sym} 20 1560 0 1 {name=l172 lab=vddd}
-T {drives 5 fF logic input and wire in 20 ps} 130 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1560 0 0 {name=M53 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1530 0 1 {name=l173 lab=flag}
-C {lab_pin.sym} 440 1590 0 1 {name=l174 lab=vss}
-C {lab_pin.sym} 400 1560 0 0 {name=l175 lab=trip_late_n}
-C {lab_pin.sym} 440 1560 0 1 {name=l176 lab=vss}
-T {flag driver} 550 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1560 0 0 {name=C52 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 840 1530 0 1 {name=l177 lab=flag}
-C {lab_pin.sym} 840 1590 0 1 {name=l178 lab=vss}
-T {wire to the test logic} 970 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1560 0 0 {name=C30P model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1260 1530 0 1 {name=l179 lab=timer}
-C {lab_pin.sym} 1260 1590 0 1 {name=l180 lab=vss}
-T {timer wire} 1390 1540 0 0 0.15 0.15 {}
+T {event stretch: the timer keeps running for ten gate delays after the event} 0 660 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M100 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l501 lab=vddd}
+C {lab_pin.sym} 20 810 0 1 {name=l502 lab=stretch1}
+C {lab_pin.sym} -20 780 0 0 {name=l503 lab=event}
+C {lab_pin.sym} 20 780 0 1 {name=l504 lab=vddd}
+T {stretch stage, minimum size} 130 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 780 0 0 {name=M101 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 750 0 1 {name=l505 lab=stretch1}
+C {lab_pin.sym} 440 810 0 1 {name=l506 lab=vss}
+C {lab_pin.sym} 400 780 0 0 {name=l507 lab=event}
+C {lab_pin.sym} 440 780 0 1 {name=l508 lab=vss}
+T {stretch stage: its delay tracks the trip} 550 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 780 0 0 {name=M102 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 750 0 1 {name=l509 lab=vddd}
+C {lab_pin.sym} 860 810 0 1 {name=l510 lab=stretch2}
+C {lab_pin.sym} 820 780 0 0 {name=l511 lab=stretch1}
+C {lab_pin.sym} 860 780 0 1 {name=l512 lab=vddd}
+T {stretch stage, minimum size} 970 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 780 0 0 {name=M103 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 750 0 1 {name=l513 lab=stretch2}
+C {lab_pin.sym} 1280 810 0 1 {name=l514 lab=vss}
+C {lab_pin.sym} 1240 780 0 0 {name=l515 lab=stretch1}
+C {lab_pin.sym} 1280 780 0 1 {name=l516 lab=vss}
+T {stretch stage: its delay tracks the trip} 1390 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 780 0 0 {name=M104 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 750 0 1 {name=l517 lab=vddd}
+C {lab_pin.sym} 1700 810 0 1 {name=l518 lab=stretch3}
+C {lab_pin.sym} 1660 780 0 0 {name=l519 lab=stretch2}
+C {lab_pin.sym} 1700 780 0 1 {name=l520 lab=vddd}
+T {stretch stage, minimum size} 1810 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=M105 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 750 0 1 {name=l521 lab=stretch3}
+C {lab_pin.sym} 2120 810 0 1 {name=l522 lab=vss}
+C {lab_pin.sym} 2080 780 0 0 {name=l523 lab=stretch2}
+C {lab_pin.sym} 2120 780 0 1 {name=l524 lab=vss}
+T {stretch stage: its delay tracks the trip} 2230 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 780 0 0 {name=M106 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 750 0 1 {name=l525 lab=vddd}
+C {lab_pin.sym} 2540 810 0 1 {name=l526 lab=stretch4}
+C {lab_pin.sym} 2500 780 0 0 {name=l527 lab=stretch3}
+C {lab_pin.sym} 2540 780 0 1 {name=l528 lab=vddd}
+T {stretch stage, minimum size} 2650 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 780 0 0 {name=M107 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 750 0 1 {name=l529 lab=stretch4}
+C {lab_pin.sym} 2960 810 0 1 {name=l530 lab=vss}
+C {lab_pin.sym} 2920 780 0 0 {name=l531 lab=stretch3}
+C {lab_pin.sym} 2960 780 0 1 {name=l532 lab=vss}
+T {stretch stage: its delay tracks the trip} 3070 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 780 0 0 {name=M108 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 750 0 1 {name=l533 lab=vddd}
+C {lab_pin.sym} 3380 810 0 1 {name=l534 lab=stretch5}
+C {lab_pin.sym} 3340 780 0 0 {name=l535 lab=stretch4}
+C {lab_pin.sym} 3380 780 0 1 {name=l536 lab=vddd}
+T {stretch stage, minimum size} 3490 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 780 0 0 {name=M109 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3800 750 0 1 {name=l537 lab=stretch5}
+C {lab_pin.sym} 3800 810 0 1 {name=l538 lab=vss}
+C {lab_pin.sym} 3760 780 0 0 {name=l539 lab=stretch4}
+C {lab_pin.sym} 3800 780 0 1 {name=l540 lab=vss}
+T {stretch stage: its delay tracks the trip} 3910 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 780 0 0 {name=M110 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 750 0 1 {name=l541 lab=vddd}
+C {lab_pin.sym} 4220 810 0 1 {name=l542 lab=stretch6}
+C {lab_pin.sym} 4180 780 0 0 {name=l543 lab=stretch5}
+C {lab_pin.sym} 4220 780 0 1 {name=l544 lab=vddd}
+T {stretch stage, minimum size} 4330 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M111 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l545 lab=stretch6}
+C {lab_pin.sym} 20 1070 0 1 {name=l546 lab=vss}
+C {lab_pin.sym} -20 1040 0 0 {name=l547 lab=stretch5}
+C {lab_pin.sym} 20 1040 0 1 {name=l548 lab=vss}
+T {stretch stage: its delay tracks the trip} 130 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1040 0 0 {name=M112 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1010 0 1 {name=l549 lab=vddd}
+C {lab_pin.sym} 440 1070 0 1 {name=l550 lab=stretch7}
+C {lab_pin.sym} 400 1040 0 0 {name=l551 lab=stretch6}
+C {lab_pin.sym} 440 1040 0 1 {name=l552 lab=vddd}
+T {stretch stage, minimum size} 550 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1040 0 0 {name=M113 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1010 0 1 {name=l553 lab=stretch7}
+C {lab_pin.sym} 860 1070 0 1 {name=l554 lab=vss}
+C {lab_pin.sym} 820 1040 0 0 {name=l555 lab=stretch6}
+C {lab_pin.sym} 860 1040 0 1 {name=l556 lab=vss}
+T {stretch stage: its delay tracks the trip} 970 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1040 0 0 {name=M114 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1010 0 1 {name=l557 lab=vddd}
+C {lab_pin.sym} 1280 1070 0 1 {name=l558 lab=stretch8}
+C {lab_pin.sym} 1240 1040 0 0 {name=l559 lab=stretch7}
+C {lab_pin.sym} 1280 1040 0 1 {name=l560 lab=vddd}
+T {stretch stage, minimum size} 1390 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1040 0 0 {name=M115 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1010 0 1 {name=l561 lab=stretch8}
+C {lab_pin.sym} 1700 1070 0 1 {name=l562 lab=vss}
+C {lab_pin.sym} 1660 1040 0 0 {name=l563 lab=stretch7}
+C {lab_pin.sym} 1700 1040 0 1 {name=l564 lab=vss}
+T {stretch stage: its delay tracks the trip} 1810 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1040 0 0 {name=M116 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1010 0 1 {name=l565 lab=vddd}
+C {lab_pin.sym} 2120 1070 0 1 {name=l566 lab=stretch9}
+C {lab_pin.sym} 2080 1040 0 0 {name=l567 lab=stretch8}
+C {lab_pin.sym} 2120 1040 0 1 {name=l568 lab=vddd}
+T {stretch stage, minimum size} 2230 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1040 0 0 {name=M117 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 1010 0 1 {name=l569 lab=stretch9}
+C {lab_pin.sym} 2540 1070 0 1 {name=l570 lab=vss}
+C {lab_pin.sym} 2500 1040 0 0 {name=l571 lab=stretch8}
+C {lab_pin.sym} 2540 1040 0 1 {name=l572 lab=vss}
+T {stretch stage: its delay tracks the trip} 2650 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 1040 0 0 {name=M118 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 1010 0 1 {name=l573 lab=vddd}
+C {lab_pin.sym} 2960 1070 0 1 {name=l574 lab=event_late}
+C {lab_pin.sym} 2920 1040 0 0 {name=l575 lab=stretch9}
+C {lab_pin.sym} 2960 1040 0 1 {name=l576 lab=vddd}
+T {stretch stage, minimum size} 3070 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 1040 0 0 {name=M119 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 1010 0 1 {name=l577 lab=event_late}
+C {lab_pin.sym} 3380 1070 0 1 {name=l578 lab=vss}
+C {lab_pin.sym} 3340 1040 0 0 {name=l579 lab=stretch9}
+C {lab_pin.sym} 3380 1040 0 1 {name=l580 lab=vss}
+T {stretch stage: its delay tracks the trip} 3490 1020 0 0 0.15 0.15 {}
+T {run: event or its stretched copy} 0 1460 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1580 0 0 {name=M130 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1550 0 1 {name=l581 lab=vddd}
+C {lab_pin.sym} 20 1610 0 1 {name=l582 lab=run_stack}
+C {lab_pin.sym} -20 1580 0 0 {name=l583 lab=event}
+C {lab_pin.sym} 20 1580 0 1 {name=l584 lab=vddd}
+T {NOR of event and event_late} 130 1560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1580 0 0 {name=M131 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1550 0 1 {name=l585 lab=run_stack}
+C {lab_pin.sym} 440 1610 0 1 {name=l586 lab=run_n}
+C {lab_pin.sym} 400 1580 0 0 {name=l587 lab=event_late}
+C {lab_pin.sym} 440 1580 0 1 {name=l588 lab=vddd}
+T {NOR} 550 1560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1580 0 0 {name=M132 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1550 0 1 {name=l589 lab=run_n}
+C {lab_pin.sym} 860 1610 0 1 {name=l590 lab=vss}
+C {lab_pin.sym} 820 1580 0 0 {name=l591 lab=event}
+C {lab_pin.sym} 860 1580 0 1 {name=l592 lab=vss}
+T {fast start of the run} 970 1560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1580 0 0 {name=M133 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1550 0 1 {name=l593 lab=run_n}
+C {lab_pin.sym} 1280 1610 0 1 {name=l594 lab=vss}
+C {lab_pin.sym} 1240 1580 0 0 {name=l595 lab=event_late}
+C {lab_pin.sym} 1280 1580 0 1 {name=l596 lab=vss}
+T {NOR} 1390 1560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1580 0 0 {name=M134 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1550 0 1 {name=l597 lab=vddd}
+C {lab_pin.sym} 1700 1610 0 1 {name=l598 lab=run}
+C {lab_pin.sym} 1660 1580 0 0 {name=l599 lab=run_n}
+C {lab_pin.sym} 1700 1580 0 1 {name=l600 lab=vddd}
+T {run buffer} 1810 1560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1580 0 0 {name=M135 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1550 0 1 {name=l601 lab=run}
+C {lab_pin.sym} 2120 1610 0 1 {name=l602 lab=vss}
+C {lab_pin.sym} 2080 1580 0 0 {name=l603 lab=run_n}
+C {lab_pin.sym} 2120 1580 0 1 {name=l604 lab=vss}
+T {run buffer} 2230 1560 0 0 0.15 0.15 {}
+T {timer, first half: t1 charges through R10 until it passes the trip of M142-M143} 0 1860 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=M140 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1950 0 1 {name=l605 lab=vddd}
+C {lab_pin.sym} 20 2010 0 1 {name=l606 lab=t1_top}
+C {lab_pin.sym} -20 1980 0 0 {name=l607 lab=run_n}
+C {lab_pin.sym} 20 1980 0 1 {name=l608 lab=vddd}
+T {switch far below R10} 130 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 1980 0 0 {name=R10 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 1950 0 1 {name=l609 lab=t1_top}
+C {lab_pin.sym} 420 2010 0 1 {name=l610 lab=t1}
+T {about 15 kohm} 550 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1980 0 0 {name=C10 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1950 0 1 {name=l611 lab=t1}
+C {lab_pin.sym} 840 2010 0 1 {name=l612 lab=vss}
+T {13.5 fF sets the slope} 970 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1980 0 0 {name=M141 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1950 0 1 {name=l613 lab=t1}
+C {lab_pin.sym} 1280 2010 0 1 {name=l614 lab=vss}
+C {lab_pin.sym} 1240 1980 0 0 {name=l615 lab=run_n}
+C {lab_pin.sym} 1280 1980 0 1 {name=l616 lab=vss}
+T {clears t1 after the run} 1390 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1980 0 0 {name=M142 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1950 0 1 {name=l617 lab=vddd}
+C {lab_pin.sym} 1700 2010 0 1 {name=l618 lab=t1_n}
+C {lab_pin.sym} 1660 1980 0 0 {name=l619 lab=t1}
+C {lab_pin.sym} 1700 1980 0 1 {name=l620 lab=vddd}
+T {trip inverter, same as M150-M151} 1810 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1980 0 0 {name=M143 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1950 0 1 {name=l621 lab=t1_n}
+C {lab_pin.sym} 2120 2010 0 1 {name=l622 lab=vss}
+C {lab_pin.sym} 2080 1980 0 0 {name=l623 lab=t1}
+C {lab_pin.sym} 2120 1980 0 1 {name=l624 lab=vss}
+T {trip inverter} 2230 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1980 0 0 {name=M144 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 1950 0 1 {name=l625 lab=vddd}
+C {lab_pin.sym} 2540 2010 0 1 {name=l626 lab=t1_done}
+C {lab_pin.sym} 2500 1980 0 0 {name=l627 lab=t1_n}
+C {lab_pin.sym} 2540 1980 0 1 {name=l628 lab=vddd}
+T {buffer} 2650 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1980 0 0 {name=M145 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 1950 0 1 {name=l629 lab=t1_done}
+C {lab_pin.sym} 2960 2010 0 1 {name=l630 lab=vss}
+C {lab_pin.sym} 2920 1980 0 0 {name=l631 lab=t1_n}
+C {lab_pin.sym} 2960 1980 0 1 {name=l632 lab=vss}
+T {buffer} 3070 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 1980 0 0 {name=M146 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 1950 0 1 {name=l633 lab=t1_top}
+C {lab_pin.sym} 3380 2010 0 1 {name=l634 lab=t1}
+C {lab_pin.sym} 3340 1980 0 0 {name=l635 lab=t1_n}
+C {lab_pin.sym} 3380 1980 0 1 {name=l636 lab=vddd}
+T {positive feedback sharpens the trip} 3490 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3780 1980 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3780 1950 0 1 {name=l637 lab=t1}
+C {lab_pin.sym} 3780 2010 0 1 {name=l638 lab=vss}
+T {timer wire} 3910 1960 0 0 0.15 0.15 {}
+T {timer, second half: t2 falls through R11 until it passes the trip of M150-M151} 0 2380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=M147 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2470 0 1 {name=l639 lab=vddd}
+C {lab_pin.sym} 20 2530 0 1 {name=l640 lab=t2}
+C {lab_pin.sym} -20 2500 0 0 {name=l641 lab=run}
+C {lab_pin.sym} 20 2500 0 1 {name=l642 lab=vddd}
+T {precharge between runs} 130 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 2500 0 0 {name=R11 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 2470 0 1 {name=l643 lab=t2}
+C {lab_pin.sym} 420 2530 0 1 {name=l644 lab=t2_bottom}
+T {equal to R10} 550 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 840 2500 0 0 {name=C12 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 2470 0 1 {name=l645 lab=t2}
+C {lab_pin.sym} 840 2530 0 1 {name=l646 lab=vss}
+T {equal to C10} 970 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2500 0 0 {name=M148 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2470 0 1 {name=l647 lab=t2_bottom}
+C {lab_pin.sym} 1280 2530 0 1 {name=l648 lab=t2_stack}
+C {lab_pin.sym} 1240 2500 0 0 {name=l649 lab=t1_done}
+C {lab_pin.sym} 1280 2500 0 1 {name=l650 lab=vss}
+T {starts once t1 has tripped} 1390 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2500 0 0 {name=M149 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2470 0 1 {name=l651 lab=t2_stack}
+C {lab_pin.sym} 1700 2530 0 1 {name=l652 lab=vss}
+C {lab_pin.sym} 1660 2500 0 0 {name=l653 lab=run}
+C {lab_pin.sym} 1700 2500 0 1 {name=l654 lab=vss}
+T {stops with the run} 1810 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2500 0 0 {name=M150 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 2470 0 1 {name=l655 lab=vddd}
+C {lab_pin.sym} 2120 2530 0 1 {name=l656 lab=trip}
+C {lab_pin.sym} 2080 2500 0 0 {name=l657 lab=t2}
+C {lab_pin.sym} 2120 2500 0 1 {name=l658 lab=vddd}
+T {trip inverter: a rising and a falling half cancel its trip level} 2230 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 2500 0 0 {name=M151 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 2470 0 1 {name=l659 lab=trip}
+C {lab_pin.sym} 2540 2530 0 1 {name=l660 lab=vss}
+C {lab_pin.sym} 2500 2500 0 0 {name=l661 lab=t2}
+C {lab_pin.sym} 2540 2500 0 1 {name=l662 lab=vss}
+T {trip inverter} 2650 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 2500 0 0 {name=M152 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 2470 0 1 {name=l663 lab=t2}
+C {lab_pin.sym} 2960 2530 0 1 {name=l664 lab=t2_stack}
+C {lab_pin.sym} 2920 2500 0 0 {name=l665 lab=trip}
+C {lab_pin.sym} 2960 2500 0 1 {name=l666 lab=vss}
+T {positive feedback, only during the run} 3070 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3360 2500 0 0 {name=C13 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3360 2470 0 1 {name=l667 lab=t2}
+C {lab_pin.sym} 3360 2530 0 1 {name=l668 lab=vss}
+T {timer wire} 3490 2480 0 0 0.15 0.15 {}
+T {flag latch: set by the trip, cleared after the run and the hold} 0 2900 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3020 0 0 {name=M160 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2990 0 1 {name=l669 lab=flag_n}
+C {lab_pin.sym} 20 3050 0 1 {name=l670 lab=vss}
+C {lab_pin.sym} -20 3020 0 0 {name=l671 lab=trip}
+C {lab_pin.sym} 20 3020 0 1 {name=l672 lab=vss}
+T {set} 130 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3020 0 0 {name=M161 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 2990 0 1 {name=l673 lab=vddd}
+C {lab_pin.sym} 440 3050 0 1 {name=l674 lab=flag_q}
+C {lab_pin.sym} 400 3020 0 0 {name=l675 lab=flag_n}
+C {lab_pin.sym} 440 3020 0 1 {name=l676 lab=vddd}
+T {weak latch half} 550 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3020 0 0 {name=M162 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2990 0 1 {name=l677 lab=flag_q}
+C {lab_pin.sym} 860 3050 0 1 {name=l678 lab=vss}
+C {lab_pin.sym} 820 3020 0 0 {name=l679 lab=flag_n}
+C {lab_pin.sym} 860 3020 0 1 {name=l680 lab=vss}
+T {latch half} 970 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3020 0 0 {name=M163 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2990 0 1 {name=l681 lab=vddd}
+C {lab_pin.sym} 1280 3050 0 1 {name=l682 lab=flag_n}
+C {lab_pin.sym} 1240 3020 0 0 {name=l683 lab=flag_q}
+C {lab_pin.sym} 1280 3020 0 1 {name=l684 lab=vddd}
+T {keeper, loses to M160} 1390 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3020 0 0 {name=M164 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2990 0 1 {name=l685 lab=flag_n}
+C {lab_pin.sym} 1700 3050 0 1 {name=l686 lab=vss}
+C {lab_pin.sym} 1660 3020 0 0 {name=l687 lab=flag_q}
+C {lab_pin.sym} 1700 3020 0 1 {name=l688 lab=vss}
+T {keeper} 1810 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3020 0 0 {name=M165 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2990 0 1 {name=l689 lab=flag_q}
+C {lab_pin.sym} 2120 3050 0 1 {name=l690 lab=reset_mid}
+C {lab_pin.sym} 2080 3020 0 0 {name=l691 lab=run_n}
+C {lab_pin.sym} 2120 3020 0 1 {name=l692 lab=vss}
+T {clear only after the run} 2230 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 3020 0 0 {name=M166 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 2990 0 1 {name=l693 lab=reset_mid}
+C {lab_pin.sym} 2540 3050 0 1 {name=l694 lab=vss}
+C {lab_pin.sym} 2500 3020 0 0 {name=l695 lab=hold_done}
+C {lab_pin.sym} 2540 3020 0 1 {name=l696 lab=vss}
+T {and after the hold} 2650 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 3020 0 0 {name=M167 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 2990 0 1 {name=l697 lab=flag_q}
+C {lab_pin.sym} 2960 3050 0 1 {name=l698 lab=vss}
+C {lab_pin.sym} 2920 3020 0 0 {name=l699 lab=en_n}
+C {lab_pin.sym} 2960 3020 0 1 {name=l700 lab=vss}
+T {clear while disabled} 3070 3000 0 0 0.15 0.15 {}
+T {hold} 0 3420 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3540 0 0 {name=M170 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3510 0 1 {name=l701 lab=vddd}
+C {lab_pin.sym} 20 3570 0 1 {name=l702 lab=hold_top}
+C {lab_pin.sym} -20 3540 0 0 {name=l703 lab=flag_n}
+C {lab_pin.sym} 20 3540 0 1 {name=l704 lab=vddd}
+T {hold charge switch} 130 3520 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 3540 0 0 {name=R12 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 3510 0 1 {name=l705 lab=hold_top}
+C {lab_pin.sym} 420 3570 0 1 {name=l706 lab=hold}
+T {about 10 kohm, hold of 300 ps or more} 550 3520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 840 3540 0 0 {name=C14 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 3510 0 1 {name=l707 lab=hold}
+C {lab_pin.sym} 840 3570 0 1 {name=l708 lab=vss}
+T {13.5 fF MIM} 970 3520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3540 0 0 {name=M171 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3510 0 1 {name=l709 lab=hold}
+C {lab_pin.sym} 1280 3570 0 1 {name=l710 lab=vss}
+C {lab_pin.sym} 1240 3540 0 0 {name=l711 lab=flag_n}
+C {lab_pin.sym} 1280 3540 0 1 {name=l712 lab=vss}
+T {fast hold reset} 1390 3520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 3540 0 0 {name=M172 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 3510 0 1 {name=l713 lab=vddd}
+C {lab_pin.sym} 1700 3570 0 1 {name=l714 lab=hold_n}
+C {lab_pin.sym} 1660 3540 0 0 {name=l715 lab=hold}
+C {lab_pin.sym} 1700 3540 0 1 {name=l716 lab=vddd}
+T {hold threshold near VDDD/2} 1810 3520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3540 0 0 {name=M173 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 3510 0 1 {name=l717 lab=hold_n}
+C {lab_pin.sym} 2120 3570 0 1 {name=l718 lab=vss}
+C {lab_pin.sym} 2080 3540 0 0 {name=l719 lab=hold}
+C {lab_pin.sym} 2120 3540 0 1 {name=l720 lab=vss}
+T {hold inverter} 2230 3520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 3540 0 0 {name=M174 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 3510 0 1 {name=l721 lab=vddd}
+C {lab_pin.sym} 2540 3570 0 1 {name=l722 lab=hold_done}
+C {lab_pin.sym} 2500 3540 0 0 {name=l723 lab=hold_n}
+C {lab_pin.sym} 2540 3540 0 1 {name=l724 lab=vddd}
+T {hold buffer} 2650 3520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 3540 0 0 {name=M175 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 3510 0 1 {name=l725 lab=hold_done}
+C {lab_pin.sym} 2960 3570 0 1 {name=l726 lab=vss}
+C {lab_pin.sym} 2920 3540 0 0 {name=l727 lab=hold_n}
+C {lab_pin.sym} 2960 3540 0 1 {name=l728 lab=vss}
+T {hold buffer} 3070 3520 0 0 0.15 0.15 {}
+T {output} 0 3680 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3800 0 0 {name=M180 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3770 0 1 {name=l729 lab=vddd}
+C {lab_pin.sym} 20 3830 0 1 {name=l730 lab=flag}
+C {lab_pin.sym} -20 3800 0 0 {name=l731 lab=flag_n}
+C {lab_pin.sym} 20 3800 0 1 {name=l732 lab=vddd}
+T {drives 5 fF logic input and wire in 20 ps} 130 3780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 3800 0 0 {name=M181 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 3770 0 1 {name=l733 lab=flag}
+C {lab_pin.sym} 440 3830 0 1 {name=l734 lab=vss}
+C {lab_pin.sym} 400 3800 0 0 {name=l735 lab=flag_n}
+C {lab_pin.sym} 440 3800 0 1 {name=l736 lab=vss}
+T {flag driver} 550 3780 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 840 3800 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 840 3770 0 1 {name=l737 lab=flag}
+C {lab_pin.sym} 840 3830 0 1 {name=l738 lab=vss}
+T {wire to the test logic} 970 3780 0 0 0.15 0.15 {}
