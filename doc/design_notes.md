@@ -42,9 +42,83 @@ The rising-edge lead, from the high side's arm to the low side's release, is the
 
 ## Detector timing spread
 
-A kit rppd charging a MIM capacitor spreads from 0.81 to 1.21 of nominal over the locked corners, more than the +/-16 % that a 250 to 350 ps window allows, and the trip inverter at VDDD = 1.08 V adds up to 150 ps at ss_cold. The first cut flags correctly at tt, ff_hot and fs_hot and misses the 350 ps events at ss_cold (both detectors) and sf_hot (det_xc). A second cut, with the timer discharged from VDDD towards an NMOS-heavy trip inverter so that ln(VDDD/Vtrip) moves against RC, held the timer core alone to 328 to 391 ps, but the two ways an overlap forms (PDR falling into a high NDR, or NDR rising under a low PDR) then reached the timer with different delays and only tt and ff_hot passed. The first cut is kept, and the rows at ss_cold and sf_hot are pending.
+A kit rppd charging a MIM capacitor spreads from 0.81 to 1.21 of nominal over the locked corners, more than the +/-16 % that a 250 to 350 ps window allows, and the trip inverter at VDDD = 1.08 V adds up to 150 ps at ss_cold. The first cut flags correctly at tt, ff_hot and fs_hot and misses the 350 ps events at ss_cold (both detectors) and sf_hot (det_xc). A second cut, with the timer discharged from VDDD towards an NMOS-heavy trip inverter so that ln(VDDD/Vtrip) moves against RC, held the timer core alone to 328 to 391 ps, but the two ways an overlap forms (PDR falling into a high NDR, or NDR rising under a low PDR) then reached the timer with different delays and only tt and ff_hot passed.
 
 Smaller faults met on the way: a sense node of det_dio shared the hold node's net name and flagged constantly; the det_dio reference followed VX through the sense device's gate until a 37 fF MIM held it; a current-pushing down-shift of PDR clamped its latch at VDDD - VT and was replaced by capacitive coupling.
+
+### Where the spread comes from
+
+Timing the pieces of the timer on their own showed that the RC is not the main problem. A bare rppd and MIM reach half swing at 1.19 of nominal at ss_cold and 0.83 at ff_hot, but a timer read by an inverter moves by 1.5 and 0.73, because a minimum inverter at VDDD = 1.08 V needs 100 to 200 mV of overdrive on a slow ramp before its output moves, and that time is itself proportional to RC. Larger trip inverters, stronger charge switches and positive feedback on the timer node shortened the timer but kept those ratios. Any stage built from gates follows the same 1.5 to 0.7 spread, so a fixed threshold cannot come from one of them alone.
+
+### det_dio: two-phase timer inside a stretched run (third cut)
+
+det_dio now times in two equal halves. While the run lasts, t1 charges through R10 (rppd, 29 um) into C10 until the inverter M142-M143 trips, and then t2, precharged to VDDD, discharges through the equal R11 into C12 until the identical inverter M150-M151 trips. The time to charge up to a trip level plus the time to discharge down to the same level is 2 ln 2 RC to first order whatever the level, so the skew of sf_hot against fs_hot no longer moves the threshold. M146 and M152 close positive feedback on the timer nodes once the trip inverters move, and only while the run lasts.
+
+The run is the event or its copy delayed by ten minimum inverters (M100 to M119), and the trip must come before the run ends, so the threshold is the timer less the stretch. The stretch is made of gates, so it grows by about 1.6 at ss_cold and shrinks to 0.7 at ff_hot, and that cancels most of the gate part of the timer. The front end of det_dio also lengthens a 350 ps event more at ss_cold (455 ps at the event node) than at tt (391 ps), which brings ss_cold in line.
+
+The flag is an SR latch (M160 to M167) set by the trip and cleared once the run is over and the hold has passed, with TEST_EN low clearing it too. The hold resistor R12 went from 50 to 20 um: with 50 um the flag of the 350 ps event at ss_cold lasted 1.65 ns (25.50 to 27.15 ns in the detector bench) and was still high when the 250 ps event began at 27 ns, which read as a flagged short event.
+
+Threshold of det_dio, as the shortest flagged event of a width sweep (230 to 370 ps in 10 ps steps, 3 ns apart; the first cut in 20 ps steps up to 400 ps), simulated with the kit's corner models outside sign-off:
+
+| Corner | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| first cut | 320 | over 400 | 280 | 340 | 280 |
+| third cut | 330 | 330 | 300 | 300 | 300 |
+
+Rows of the detector bench (signoff sim signoff/iwads.toml detector --corner CORNER) with the third cut:
+
+| Corner | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| detector_dio_long | 1 | 1 | 1 | 1 | 1 |
+| detector_dio_short | 0 | 0 | 0 | 0 | 0 |
+| detector_dio_hold (ps) | 862 | 1301 | 712 | 949 | 971 |
+| detector_reference_start (mV) | 117 | 93 | 160 | 131 | 122 |
+
+Under mismatch (signoff sim signoff/iwads.toml detector_events --corner tt --samples 5) all five samples flag the 350 ps event and ignore the 250 ps one.
+
+### det_xc: attempts on the same timer
+
+The same timer was tried in det_xc, with its input stage changed as follows. Figures are event widths at the event node for a 350 ps overlap, from the same sweep set-up, for the PDR-formed and NDR-formed overlap and for det_dio's event beside them.
+
+1. As it is, the high-side input chain (M1 to M4, M28, M29) has its NMOS in the substrate with the source on VSSP, so their body effect makes the NMOS edges the slow ones (hs_high falls through M4 in 127 ps and rises in 65 ps at tt) and leaves them nearly off at ss_cold, where the high-side domain is only 1.0 V wide and det_xc never flags.
+2. With M2, M4 and M29 in an isolated p-well on VSSP (an isolbox, as for M6), stronger NOR and PDR inverters and a wider NDR gate, the high-side chain works at ss_cold. With M27 at 0.6 um the PDR-formed overlap measured 324, 409 and 431 ps at ss_cold, tt and sf_hot against 389, 376 and 364 ps for the NDR-formed one, and with M27 at 1 um and 24 fF coupling capacitors 424, 427 and 401 ps at ss_cold, tt and fs_hot against 389, 376 and 399 ps. The two ways still differ by up to 65 ps, in different directions at different corners, and the timer's own threshold in event width (about 366 ps at tt, 430 ps at ss_cold and 316 ps at ff_hot) is not flat without the extra lengthening that det_dio's front end gives at ss_cold, so ss_cold or fs_hot stayed out of the window in every variant.
+3. A longer stretch (14 stages) with a longer R (33 um) on top of attempt 2 flagged events of 230 ps at tt and could not find an operating point at ss_cold.
+
+det_xc keeps its first cut. Its thresholds from the same width sweep are:
+
+| Corner | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| PDR falling into a high NDR | 350 | over 370 | 290 | over 370 | 340 |
+| NDR rising under a low PDR | 340 | over 370 | 270 | over 370 | 280 |
+
+and its rows at ss_cold and sf_hot stay missed (detector bench, first cut):
+
+| Corner | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| detector_xc_long | 1 | 0 | 1 | 0 | 1 |
+| detector_xc_hold (ps) | 881 | 0 | 630 | 0 | 851 |
+
+Under mismatch at tt (detector_events, five samples) det_xc misses the PDR-formed 350 ps overlap in all five samples: its threshold for that way is 340 to 360 ps at tt, right at the event.
+
+### Current with TEST_EN low
+
+The detector bench reads the supply current at the detectors' own pins. A rail source's average also carries about 0.5 uA of integration error from the 10 nF rail capacitor, which at first made det_xc's VDDD pin look as if it drew current with TEST_EN low. At the pins, with TEST_EN low, det_dio draws under 0.05 uA at every corner, and det_xc draws 5.3 to 6.4 uA from VB and up to 0.76 uA from VDDD (sf_hot): its high-side chain follows PDR whatever TEST_EN says, and its MIMs push that edge into a latch held by M9.
+
+| Corner | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| idet_off_ua | 6.07 | 5.64 | 6.82 | 7.21 | 5.49 |
+
+Three ways to gate the chain were tried in det_xc (detector bench rows through the same corner models):
+
+1. A PMOS header (2 um) between VB and M1, its gate pulled to VB by an rhigh and down to VDDN + |VTP| through cascodes while TEST_EN is high, brought the off current to 0.09 to 0.30 uA, but the header's 0.5 to 0.7 V of drive delayed the PDR-formed overlap, so detector_xc_long failed at tt and fs_hot. A 4 um header with a 2 um M1 still lost that overlap at tt and fs_hot, and an 8 um header with a 3 um M1 kept the flags of the first cut but drew 3.3 to 5.3 uA with TEST_EN low.
+2. A footer under M2, switched by a PMOS from that header gate, pumped charge from VB to VSSP through M1, M2 and the footer (the node between M2 and the footer was pushed below VSSP by PDR's own edge), 2.3 to 3.0 uA.
+3. A 4 um header driven from an rhigh divider (0.45 of VB, so that its gate drive is 1.2 to 1.4 V without passing 1.65 V) still lost the PDR-formed overlap at tt and drew 3.4 to 4.4 uA with TEST_EN low.
+
+The row detector_off_current stays missed with the first cut.
+
+### Drain-source voltage of det_dio's sense cascode
+
+M3 of det_dio (x<instance>.xm3, drain on VX, gate on VDDD, source on sense_source, body on ground) holds the switch node off the sense pair. In the detector bench, where VX overshoots to VB + 0.5 V, its worst drain-source voltage (dio_sense_vds_v) is 2.077 V at tt, 2.079 V at ss_cold, 2.056 V at ff_hot, 2.246 V at sf_hot and 1.799 V at fs_hot. In the IP it is xdio.xm3 under iwads, and the stress bench can hold it to 2.0 V there.
 
 ## Sign-off too slow for CI
 
