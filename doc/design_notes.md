@@ -74,7 +74,7 @@ Rows of the detector bench (signoff sim signoff/iwads.toml detector --corner COR
 | detector_dio_hold (ps) | 862 | 1301 | 712 | 949 | 971 |
 | detector_reference_start (mV) | 117 | 93 | 160 | 131 | 122 |
 
-Under mismatch (signoff sim signoff/iwads.toml detector_events --corner tt --samples 5) all five samples flag the 350 ps event and ignore the 250 ps one.
+Under mismatch (signoff sim signoff/iwads.toml detector_events --corner tt --samples 5) all five samples flag the 350 ps event and ignore the 250 ps one. In the whole stage (signoff sim signoff/iwads.toml count, at tt and fs_hot) the count is 0 in a window of normal switching and 5 with five forced overlaps, and both detectors draw 20.1 uA (tt) and 31.0 uA (fs_hot) when enabled. At fs_hot det_dio still counts the five diode events that follow the forced overlaps, as the first cut did.
 
 ### det_xc: attempts on the same timer
 
