@@ -83,6 +83,7 @@ The same timer was tried in det_xc, with its input stage changed as follows. Fig
 1. As it is, the high-side input chain (M1 to M4, M28, M29) has its NMOS in the substrate with the source on VSSP, so their body effect makes the NMOS edges the slow ones (hs_high falls through M4 in 127 ps and rises in 65 ps at tt) and leaves them nearly off at ss_cold, where the high-side domain is only 1.0 V wide and det_xc never flags.
 2. With M2, M4 and M29 in an isolated p-well on VSSP (an isolbox, as for M6), stronger NOR and PDR inverters and a wider NDR gate, the high-side chain works at ss_cold. With M27 at 0.6 um the PDR-formed overlap measured 324, 409 and 431 ps at ss_cold, tt and sf_hot against 389, 376 and 364 ps for the NDR-formed one, and with M27 at 1 um and 24 fF coupling capacitors 424, 427 and 401 ps at ss_cold, tt and fs_hot against 389, 376 and 399 ps. The two ways still differ by up to 65 ps, in different directions at different corners, and the timer's own threshold in event width (about 366 ps at tt, 430 ps at ss_cold and 316 ps at ff_hot) is not flat without the extra lengthening that det_dio's front end gives at ss_cold, so ss_cold or fs_hot stayed out of the window in every variant.
 3. A longer stretch (14 stages) with a longer R (33 um) on top of attempt 2 flagged events of 230 ps at tt and could not find an operating point at ss_cold.
+4. An overlap sensed the way det_dio senses VX (a node pulled down through two NMOS gated by pdr_low and NDR against a PMOS load, then det_dio's NOR and timer with R10 and R11 at 22 um), with the isolated p-well, gave thresholds of 370 and 300 ps at tt (PDR-formed and NDR-formed), 290 and 250 ps at ff_hot and 310 and 280 ps at sf_hot, flagged nothing up to 370 ps at ss_cold and missed the PDR-formed overlap at fs_hot.
 
 det_xc keeps its first cut. Its thresholds from the same width sweep are:
 
