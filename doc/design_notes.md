@@ -78,7 +78,7 @@ Under mismatch (signoff sim signoff/iwads.toml detector_events --corner tt --sam
 
 ### det_xc: attempts on the same timer
 
-The same timer was tried in det_xc, with its input stage changed as follows. Figures are event widths at the event node for a 350 ps overlap, from the same sweep set-up, for the PDR-formed and NDR-formed overlap and for det_dio's event beside them.
+The same timer was tried in det_xc, with its input stage changed as follows. The widths in item 2 are those at the event node for a 350 ps overlap, and the thresholds in item 4 come from the same width sweep.
 
 1. As it is, the high-side input chain (M1 to M4, M28, M29) has its NMOS in the substrate with the source on VSSP, so their body effect makes the NMOS edges the slow ones (hs_high falls through M4 in 127 ps and rises in 65 ps at tt) and leaves them nearly off at ss_cold, where the high-side domain is only 1.0 V wide and det_xc never flags.
 2. With M2, M4 and M29 in an isolated p-well on VSSP (an isolbox, as for M6), stronger NOR and PDR inverters and a wider NDR gate, the high-side chain works at ss_cold. With M27 at 0.6 um the PDR-formed overlap measured 324, 409 and 431 ps at ss_cold, tt and sf_hot against 389, 376 and 364 ps for the NDR-formed one, and with M27 at 1 um and 24 fF coupling capacitors 424, 427 and 401 ps at ss_cold, tt and fs_hot against 389, 376 and 399 ps. The two ways still differ by up to 65 ps, in different directions at different corners, and the timer's own threshold in event width (about 366 ps at tt, 430 ps at ss_cold and 316 ps at ff_hot) is not flat without the extra lengthening that det_dio's front end gives at ss_cold, so ss_cold or fs_hot stayed out of the window in every variant.
@@ -103,7 +103,7 @@ Under mismatch at tt (detector_events, five samples) det_xc misses the PDR-forme
 
 ### Current with TEST_EN low
 
-The detector bench reads the supply current at the detectors' own pins. A rail source's average also carries about 0.5 uA of integration error from the 10 nF rail capacitor, which at first made det_xc's VDDD pin look as if it drew current with TEST_EN low. At the pins, with TEST_EN low, det_dio draws under 0.05 uA at every corner, and det_xc draws 5.3 to 6.4 uA from VB and up to 0.76 uA from VDDD (sf_hot): its high-side chain follows PDR whatever TEST_EN says, and its MIMs push that edge into a latch held by M9.
+The detector bench reads the supply current at the detectors' own pins. A rail source's average also carries about 0.5 uA of integration error from the 10 nF rail capacitor, which at first made det_xc's VDDD pin look as if it drew current with TEST_EN low. At the pins, with TEST_EN low, det_dio draws at most 0.17 uA (ff_hot, leakage), and det_xc draws 5.3 to 6.4 uA from VB and up to 0.76 uA from VDDD (sf_hot): its high-side chain follows PDR whatever TEST_EN says, and its MIMs push that edge into a latch held by M9.
 
 | Corner | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
