@@ -58,7 +58,7 @@ The run is the event or its copy delayed by ten minimum inverters (M100 to M119)
 
 The flag is an SR latch (M160 to M167) set by the trip and cleared once the run is over and the hold has passed, with TEST_EN low clearing it too. The hold resistor R12 went from 50 to 20 um: with 50 um the flag of the 350 ps event at ss_cold lasted 1.65 ns (25.50 to 27.15 ns in the detector bench) and was still high when the 250 ps event began at 27 ns, which read as a flagged short event.
 
-Threshold of det_dio, as the shortest flagged event of a width sweep (230 to 370 ps in 10 ps steps, 3 ns apart; the first cut in 20 ps steps up to 400 ps), simulated with the kit's corner models outside sign-off:
+Threshold of det_dio, as the shortest flagged event of a width sweep (230 to 370 ps in 10 ps steps, 3 ns apart; the first cut in 20 ps steps up to 400 ps), simulated with the kit's corner models by a width-sweep deck outside sign-off that is not kept in the project, so these two rows cannot be rerun from it:
 
 | Corner | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
@@ -119,7 +119,7 @@ The row detector_off_current stays missed with the first cut.
 
 ### Drain-source voltage of det_dio's sense cascode
 
-M3 of det_dio (x<instance>.xm3, drain on VX, gate on VDDD, source on sense_source, body on ground) holds the switch node off the sense pair. In the detector bench, where VX overshoots to VB + 0.5 V, its worst drain-source voltage (dio_sense_vds_v) is 2.077 V at tt, 2.079 V at ss_cold, 2.056 V at ff_hot, 2.246 V at sf_hot and 1.799 V at fs_hot. In the IP it is xdio.xm3 under iwads, and the stress bench can hold it to 2.0 V there.
+M3 of det_dio (drain on VX, gate on VDDD, source on sense_source, body on ground) holds the switch node off the sense pair. In the detector bench, where VX overshoots to VB + 0.5 V, its worst drain-source voltage (dio_sense_vds_v) is 2.077 V at tt, 2.079 V at ss_cold, 2.056 V at ff_hot, 2.246 V at sf_hot and 1.799 V at fs_hot. In the IP it is xdio.xm3 under iwads, and the stress bench can hold it to 2.0 V there.
 
 ## Sign-off too slow for CI
 
