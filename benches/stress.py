@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oxide and drain-source voltages of the four switch devices, held for 50 ps or more, from the stress bench's wrdata file."""
+"""Oxide and drain-source voltages of the devices on the switch node, held for 50 ps or more, from the stress bench's wrdata file."""
 
 import argparse
 import math
@@ -9,7 +9,8 @@ import numpy
 
 from wrdata import MeasurementError, read_columns
 
-COLUMNS = ("time", "v(vb)", "v(vssp)", "v(vddn)", "v(pdr)", "v(xdut.pfb)", "v(vx)", "v(xdut.nfb)", "v(ndr)")
+COLUMNS = ("time", "v(vb)", "v(vssp)", "v(vddn)", "v(pdr)", "v(xdut.pfb)", "v(vx)", "v(xdut.nfb)", "v(ndr)",
+           "v(vddd)", "v(xdio.sense_source)")
 HOLD = 50e-12
 STEP = 1e-12
 
@@ -19,6 +20,7 @@ DEVICES = {
     "m2": ("v(vddn)", "v(xdut.pfb)", "v(vx)"),
     "m3": ("v(vssp)", "v(xdut.nfb)", "v(vx)"),
     "m4": ("v(ndr)", None, "v(xdut.nfb)"),
+    "det_dio m3": ("v(vddd)", "v(xdio.sense_source)", "v(vx)"),
 }
 
 
@@ -38,7 +40,7 @@ def held(times, values, start, end):
 
 
 def stress(columns, start, end):
-    """Worst oxide and drain-source voltage over the four devices in a window."""
+    """Worst oxide and drain-source voltage over the devices in a window."""
     times = columns["time"]
     zero = numpy.zeros_like(times)
     oxide, drain_source = 0.0, 0.0

@@ -7,12 +7,13 @@ from pathlib import Path
 import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "stress.py"
-COLUMNS = ["time", "v(vb)", "v(vssp)", "v(vddn)", "v(pdr)", "v(xdut.pfb)", "v(vx)", "v(xdut.nfb)", "v(ndr)"]
+COLUMNS = ["time", "v(vb)", "v(vssp)", "v(vddn)", "v(pdr)", "v(xdut.pfb)", "v(vx)", "v(xdut.nfb)", "v(ndr)",
+           "v(vddd)", "v(xdio.sense_source)"]
 PS = 1e-12
 
 # a resting high side: every device well inside its limits
 REST = {"v(vb)": 2.4, "v(vssp)": 1.3, "v(vddn)": 1.1, "v(pdr)": 1.3, "v(xdut.pfb)": 2.4, "v(vx)": 2.4,
-        "v(xdut.nfb)": 1.0, "v(ndr)": 0.0}
+        "v(xdut.nfb)": 1.0, "v(ndr)": 0.0, "v(vddd)": 1.2, "v(xdio.sense_source)": 1.1}
 ARGS = ["--enable", "1e-9", "--steady", "10e-9", "20e-9", "--disable", "22e-9"]
 END = 30e-9
 
@@ -71,6 +72,17 @@ def test_phases_are_apart(tmp_path):
     assert code == 0
     assert figures["vds_startup_v"] == pytest.approx(2.1, abs=0.01)
     assert figures["vds_enfall_v"] == pytest.approx(2.3, abs=0.01)
+    assert figures["vds_steady_v"] == pytest.approx(1.4, abs=0.01)
+
+
+def test_detector_sense_device(tmp_path):
+    # det_dio's M3: VX at VB + 0.5 V over a source at 0.7 V for 100 ps after EN falls
+    events = [("v(vx)", 24e-9, 100 * PS, 2.9), ("v(xdio.sense_source)", 24e-9, 100 * PS, 0.7)]
+    code, figures, _ = run(write(tmp_path, events))
+    assert code == 0
+    assert figures["vds_enfall_v"] == pytest.approx(2.2, abs=0.01)
+    # M2's gate-drain (VDDN against VX) is the worst oxide, above the 1.7 V of det_dio's M3
+    assert figures["ox_enfall_v"] == pytest.approx(1.8, abs=0.01)
     assert figures["vds_steady_v"] == pytest.approx(1.4, abs=0.01)
 
 
