@@ -8,7 +8,7 @@ CONFIG := signoff/iwads.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim run test clean
+.PHONY: all netlists cosim run test zvs clean
 
 all: netlists cosim
 
@@ -42,6 +42,20 @@ build/cosim/logic_cosim.log: benches/logic_cosim.sp build/cosim/test_logic.vvp
 test: all build/cosim/logic_cosim.log
 	awk '/^xc_count /{x = $$3} /^dio_count /{d = $$3} END {print "logic smoke: xc_count", x, "dio_count", d; exit !(x == 5 && d == 4)}' build/cosim/logic_cosim.log
 	$(PYTHON) -m pytest -q tests
+
+# steady runs over duty at VB = 2.2 V and 60 mA, outside CI; a run folder for each point,
+# ZVS_JOBS of them at once
+ZVS_CORNERS := ss_cold fs_hot tt
+ZVS_DUTIES := 0.56 0.60 0.64 0.672 0.70
+ZVS_JOBS ?= 3
+
+zvs: netlists
+	rm -rf build/zvs
+	mkdir -p build/zvs
+	for corner in $(ZVS_CORNERS); do for duty in $(ZVS_DUTIES); do echo $$corner $$duty; done; done | \
+	  xargs -P $(ZVS_JOBS) -n 2 sh -c 'signoff sim $(CONFIG) steady --corner $$0 --at vdd=2.2 --at iload=0.06 \
+	    --at duty_set=$$1 --samples 0 -j 1 --out build/zvs/$$0_$$1 > build/zvs/$$0_$$1.log 2>&1; true'
+	$(PYTHON) benches/zvs_sweep.py build/zvs/*_*/ --png doc/zvs_duty_sweep.png
 
 clean:
 	rm -rf build

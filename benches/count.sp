@@ -21,7 +21,7 @@ vtest test_src 0 pwl(0 0 {ttest} 0 {ttest+50p} {vddd})
 rtest test_src test_en 100
 
 * the stage and its detectors, with the detectors' supplies measured apart
-xstage vb vssp vddn vddd 0 pwm en vx pdr ndr output_stage
+xdut vb vssp vddn vddd 0 pwm en vx pdr ndr output_stage
 vdet_d vddd vddd_det 0
 vdet_n vddn vddn_det 0
 vdet_b vb vb_det 0

@@ -13,7 +13,9 @@ rcmd cmd_src cmd 100
 vx vx_src 0 pwl(0 {vdd} 1.5n {vdd} 2.5n 0 4n 0 14n {vdd})
 rvx vx_src vx 1
 
-xhd vb vssp cmd pfb pdr pds arm 0 hs_driver
+* NDR held low keeps the second trigger (MF) off, so M6 alone moves PDR
+xhd vb vssp cmd pfb 0 pdr pds arm 0 hs_driver
+.ic v(xhd.k)={vdd}
 xhs vb pdr pfb vx vddn hs_switch
 
 .tran 5p 15n

@@ -23,7 +23,7 @@ vdown_n vddn vddn_down 0
 xdown vb_down vssp vddn_down 0 arm ack down_shifter
 
 * drivers, start-up device and switches as loads
-xhd vb vssp cmd_hv pfb pdr pds arm 0 hs_driver
+xhd vb vssp cmd_hv pfb ndr pdr pds arm 0 hs_driver
 xms vb pdr pds 0 hs_startup
 xld vddn 0 cmd_ls nfb ndr ls_driver
 xhs vb pdr pfb vx vddn hs_switch
@@ -33,7 +33,7 @@ xls vx ndr nfb 0 vssp ls_switch
 vx vx_src 0 {vdd/2}
 rx vx_src vx 10
 
-.ic v(vb)={vdd} v(vddn)={vddn} v(vssp)={vssp} v(vddd)={vddd}
+.ic v(vb)={vdd} v(vddn)={vddn} v(vssp)={vssp} v(vddd)={vddd} v(xhd.k)={vdd}
 .save v(pwm) v(cmd_hs) v(cmd_hv) v(arm) v(ack) v(cmd_ls) v(xld.g)
 .save i(vup_b) i(vup_d) i(vdown_b) i(vdown_n)
 .tran 2p 24n uic

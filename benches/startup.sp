@@ -17,7 +17,8 @@ ren en_src en 100
 * bench), and the count bench runs the stage with them.
 xdut vb vssp vddn vddd 0 pwm en vx pdr ndr output_stage
 
-.save v(vout) v(vx) v(pdr) v(ndr) v(pwm) i(l1)
+.save v(vout) v(vx) v(pdr) v(ndr) v(pwm) i(l1) v(vb) v(xdut.pfb) v(xdut.nfb)
+.save @n.xdut.xhs.xm1.nsg13_lv_pmos[ids] @n.xdut.xls.xm4.nsg13_lv_nmos[ids]
 .tran 50p 1210n uic
 
 .control
@@ -32,6 +33,16 @@ meas tran t_low when v(vout)=$&band_low cross=last
 let t_last = t_high*(t_high gt t_low) + t_low*(t_low ge t_high)
 let settle_ns = 1e9*(t_last - t_enable)
 print settle_ns
+
+* shoot-through over the first 20 cycles, where K and the latches start from rest: the time
+* in which M1 conducts from VB and M4 to ground, both above 5 mA, summed over every edge
+let hs_on = (@n.xdut.xhs.xm1.nsg13_lv_pmos[ids] gt 5m)*(v(vb) gt v(xdut.pfb))
+let ls_on = (@n.xdut.xls.xm4.nsg13_lv_nmos[ids] gt 5m)*(v(xdut.nfb) gt 0)
+let both_on = hs_on*ls_on
+let t_first = t_enable + 200n
+meas tran xc_start integ both_on from=$&t_enable to=$&t_first
+let xc_start_ps = 1e12*xc_start
+print xc_start_ps
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vout) v(vx) i(l1)

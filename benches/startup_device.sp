@@ -7,8 +7,9 @@
 vcmd cmd_src 0 pulse({vssp} {vdd} 1n 50p 50p 20n 40n)
 rcmd cmd_src cmd 100
 
-* VX held at 0 keeps PFB low, so M6 stays off and only MS moves PDR
-xhd vb vssp cmd pfb pdr pds arm 0 hs_driver
+* VX held at 0 keeps PFB low, so M6 stays off, and NDR held low keeps MF off: only MS moves PDR
+xhd vb vssp cmd pfb 0 pdr pds arm 0 hs_driver
+.ic v(xhd.k)={vdd}
 xms vb pdr pds 0 hs_startup
 xhs vb pdr pfb vx vddn hs_switch
 rvx vx 0 1

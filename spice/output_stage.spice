@@ -8,7 +8,7 @@ xup vddd vddn vssp vb vss cmd_hs cmd_hv level_shifter
 xdown vb vssp vddn vss arm ack down_shifter
 
 * drivers and start-up device
-xhd vb vssp cmd_hv pfb pdr pds arm vss hs_driver
+xhd vb vssp cmd_hv pfb ndr pdr pds arm vss hs_driver
 xms vb pdr pds vss hs_startup
 xld vddn vss cmd_ls nfb ndr ls_driver
 

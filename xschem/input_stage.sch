@@ -205,7 +205,7 @@ C {sg13g2_pr/cap_cpara.sym} 1100 1180 0 0 {name=C2 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1100 1150 0 1 {name=l59 lab=cmd_ls}
 C {lab_pin.sym} 1100 1210 0 1 {name=l60 lab=vss}
 T {wire to ls_driver} 1210 1160 0 0 0.2 0.2 {}
-T {on-time extension: the high side is turned off about 0.8 ns later than PWM falls, which} 700 -40 0 0 0.3 0.3 {}
+T {on-time extension: the high side is turned off about 0.7 ns later than PWM falls, which} 700 -40 0 0 0.3 0.3 {}
 T {makes up for the volt-seconds lost while VX rises at the rising edge} 700 -10 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 60 0 0 {name=M1B
 l=0.13u
@@ -261,15 +261,15 @@ C {lab_pin.sym} 760 510 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 760 480 0 1 {name=l116 lab=vss}
 C {sg13g2_pr/rppd.sym} 740 620 0 0 {name=R1
 w=0.5u
-l=20u
+l=13u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {10.5 kohm: with C3, 0.4 ns of RC delay; 14 um gave VOUT 1.170 V and} 850 600 0 0 0.2 0.2 {}
-T {26 um 160 ps of diode conduction at tt, 60 mA} 850 620 0 0 0.2 0.2 {}
+T {6.8 kohm: with C3, 0.26 ns of RC delay. Set with MF in hs_driver for the VOUT window at} 850 600 0 0 0.2 0.2 {}
+T {60 mA: 1.146 V at fs_hot and 1.250 V at sf_hot (20 um gave 1.250 V at tt)} 850 620 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 590 0 1 {name=l117 lab=dly1}
 C {lab_pin.sym} 740 650 0 1 {name=l118 lab=dly2}
 C {sg13g2_pr/cap_cmim.sym} 740 760 0 0 {name=C3

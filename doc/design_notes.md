@@ -6,7 +6,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 The first full runs (steady, tt, 60 mA, with behavioural stand-ins for the shifters) gave VOUT of 1.09 to 1.14 V against the 1.164 V floor. The latches make every rising edge wait until the coil current has turned negative, so at the nominal duty the low side is released with the current near zero and VX rises as a slow LC resonance (about 1 ns), not as a fast charge by a -15 mA valley. Longer high-side on-time did not help by itself: the valley then stays positive, VX dives into the low-side diode until the current reverses, and the next rising edge slips by as much as was gained.
 
-Fix: less charge on VX and an on-time extension. M2 went from 3000 to 1500 um and M3 from 1500 to 450 um (the node charge from 0 to 2.4 V fell from 13 pC to under 7 pC), while M1 stayed at 3000 um for resistance and M4 grew instead of M3 (next entry). The input stage now holds the falling edge of cmd_hs back by an RC delay (rppd and MIM, about 0.8 ns in all), which turns the high side off later and gives back the volt-seconds lost on the rising edge. With the real shifters, steady at tt and 60 mA gave 1.099 V with no extension, 1.170 V with R1 at 14 um, 1.177 V at 20 um, and 1.181 V at 26 um with 160 ps of diode conduction. R1 is 20 um.
+Fix: less charge on VX and an on-time extension. M2 went from 3000 to 1500 um and M3 from 1500 to 450 um (the node charge from 0 to 2.4 V fell from 13 pC to under 7 pC), while M1 stayed at 3000 um for resistance and M4 grew instead of M3 (next entry). The input stage now holds the falling edge of cmd_hs back by an RC delay (rppd and MIM, about 0.8 ns in all), which turns the high side off later and gives back the volt-seconds lost on the rising edge. With the real shifters, steady at tt and 60 mA gave 1.099 V with no extension, 1.170 V with R1 at 14 um, 1.177 V at 20 um, and 1.181 V at 26 um with 160 ps of diode conduction. R1 was 20 um until the second high-side trigger came in (next section).
 
 ## VX below -0.3 V while the low side conducts, at 100 C
 
@@ -14,7 +14,90 @@ The first whole sign-off run (M3 450 um, M4 600 um) gave 218 ps a cycle below -0
 
 ## No zero-voltage switching at 2.2 V and 60 mA
 
-At VB = 2.2 V the nominal duty is 0.672, which leaves about 3.3 ns for the current to fall from its peak. It needs about 4 ns (2 L I / VOUT) to reach zero, so the low side is released with positive current and VX sits on the low-side diode until the current reverses. Exploration runs with stand-in shifters gave 0.53 ns of diode conduction per cycle and VOUT of 1.08 V at ss_cold; the whole sign-off run gives 1.39 ns and 1.107 V at ss_cold, and 229 ps and 1.063 V at fs_hot. det_dio sees it too: the count bench reads 62 diode events in a window of normal switching at ss_cold, and at fs_hot five extra diode events after the five forced overlaps. This is set by the coil, the duty formula and the topology, not by a block: with 40 nH a self-timed release of the low side (a zero-current detector) would be needed to avoid it. The rows are listed as pending with their figures.
+At VB = 2.2 V the nominal duty is 0.672, which leaves about 3.3 ns for the current to fall from its peak. It needs about 4 ns (2 L I / VOUT) to reach zero, so the low side is released with positive current and VX sits on the low-side diode until the current reverses. Exploration runs with stand-in shifters gave 0.53 ns of diode conduction per cycle and VOUT of 1.08 V at ss_cold; the whole sign-off run gives 1.39 ns and 1.107 V at ss_cold, and 229 ps and 1.063 V at fs_hot. det_dio sees it too: the count bench reads 62 diode events in a window of normal switching at ss_cold, and at fs_hot five extra diode events after the five forced overlaps. With the soft rising edge alone this cannot be met by any duty (the sweep in the next section). The second high-side trigger (next section) makes the rising edge short and brings these rows in.
+
+## Second high-side trigger at 2.2 V
+
+The soft rising edge does not fit the period at VB = 2.2 V and 60 mA (previous entry), so the high side got a second trigger, as the architecture's section on the rising edge at low supply describes. MF, a 200 um NMOS from PDR to pds beside M6, is armed through M7 like M6 and gated by LSOFF, a copy of NDR's fall in the high-side domain. NDR reaches node K only through a 730 fF MIM capacitor (C3), so no DC path joins the two domains. K carries about 130 fF of its own, so it follows 0.85 of NDR's fall, from VB to about 0.15 V above VSSP. One inverter drives LSOFF (MF's gate) from K: an 80 um PMOS for the timed edge against a 4 um NMOS, so LSOFF rises as soon as K is a PMOS threshold below VB. A weak keeper (0.3/1 um) holds K in either state, and a 2 um PMOS gated by arm (MR) pulls K to VB while the high side is disarmed and clamps it when NDR rises. MF sits in its own isolated p-well on pds, as M6 does, because its source rides at VSSP and the substrate body effect would cost about 0.2 V of its 1.0 V gate drive at ss_cold. K starts at VB in every deck's start state (the .ic of the shared converter include, and of the block benches that hold hs_driver).
+
+MF now times nearly every rising edge. DTLH is 98 to 150 ps at 60 mA and 143 to 243 ps at 20 mA over the five corners, against 888 ps at tt before, and M6 still fires first where the valley current is strongly negative. The turn-on still waits for M4: MF is only gated by NDR's fall.
+
+### The MF race
+
+The block bench mf_race holds hs_driver with M1's gate (hs_switch) as PDR's load, and ls_driver releasing NDR into M4's gate from a 50 ps command through 100 ohm, 0.5 ns after the high side is armed. MS is left out so that PDR moves by MF alone, and VX is held at ground, which is the 60 mA case (the valley at 2.2 V is near zero) and keeps M6 off. The figure mf_delay_ps runs from NDR falling through 0.25 V to PDR falling through VB - 0.3 V. Its rows ask for at least 30 ps at every corner and under mismatch at ff_hot (5 samples), and at most 150 ps at ss_cold.
+
+The path was sized on this bench (`signoff sim signoff/iwads.toml mf_race --corner CORNER`):
+
+| MF path | tt (ps) | ss_cold (ps) | ff_hot (ps) |
+|---|---|---|---|
+| 96 fF into K with a 38 fF MIM divider to VB, three-stage taper | 810 | | |
+| 96 fF alone, three-stage taper | 395 | 725 | 250 |
+| 384 fF, one inverter with a 40 um PMOS | 109 | 200 | 67 |
+| 730 fF, one inverter with an 80 um PMOS (kept) | 75 | 134 | 45 |
+
+The divider left K only 0.7 V down in a 1.1 V domain, just at the trip inverter's threshold, and LSOFF crept up over 800 ps. A taper has NMOS stages with their sources on VSSP and their bodies on the substrate, which are slow in the 1.0 V domain at ss_cold, so the taper became one inverter whose timed edge is a PMOS. While K moves, NDR sees C3 in series with K's own capacitance, about 0.11 pF more on its fall (NDR crossed 0.25 V 1 ps later at ss_cold). On NDR's rise MR holds K, so the rise sees all 730 fF next to M4's gate.
+
+The kept path gives 74.6 ps at tt, 133.5 ps at ss_cold, 45.5 ps at ff_hot, 54.2 ps at sf_hot and 100.1 ps at fs_hot, and 42.8 to 47.9 ps over 5 mismatch samples at ff_hot. NDR is at 1 to 10 mV when PDR reaches VB - 0.3 V.
+
+### Attempt 1: MF, with R1 of the on-time extension at 13 um
+
+With MF in and R1 left at 20 um, the steady bench at 60 mA gave 1.250 V at tt (vout_typical allows 1.236 V) and 1.173 V at fs_hot, because the extension had been set for the slow soft edge. R1 at 13 um gave 1.146 V at fs_hot and 1.250 V at sf_hot, the two ends of the window, and extends the high side's on-time by about 0.7 ns at tt (0.8 ns at 20 um). The steady bench at both loads (`signoff sim signoff/iwads.toml steady --corner CORNER --at iload=ILOAD`):
+
+| Corner | VB (V) | iload (mA) | VOUT (V) | Efficiency (%) | Diode (ps) | Cross-conduction (ps) | DTHL (ps) | DTLH (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.4 | 60 | 1.2163 | 71.27 | 31 | 0 | 72 | 103 |
+| ss_cold | 2.2 | 60 | 1.1607 | 69.53 | 41 | 0 | 35 | 150 |
+| ff_hot | 2.6 | 60 | 1.2395 | 70.61 | 27 | 0 | 100 | 98 |
+| sf_hot | 2.6 | 60 | 1.2500 | 70.58 | 31 | 0 | 93 | 113 |
+| fs_hot | 2.2 | 60 | 1.1460 | 69.11 | 42 | 0 | 61 | 128 |
+| tt | 2.4 | 20 | 1.2949 | 65.94 | 25 | 0 | 112 | 157 |
+| ss_cold | 2.2 | 20 | 1.2932 | 68.74 | 35 | 0 | 73 | 243 |
+| ff_hot | 2.6 | 20 | 1.3000 | 62.27 | 14 | 0 | 135 | 143 |
+| sf_hot | 2.6 | 20 | 1.3198 | 63.14 | 20 | 0 | 128 | 168 |
+| fs_hot | 2.2 | 20 | 1.2547 | 66.57 | 35 | 0 | 104 | 210 |
+
+Before MF, tt at 60 mA gave 1.1683 V, 70.98 %, 31 ps of diode conduction, DTHL 74 ps and DTLH 888 ps, and 2.2 V gave 1387 ps of diode conduction and 1.107 V at ss_cold, 229 ps and 1.063 V at fs_hot. The hard part of the rising edge costs less than the diode conduction that it removes, so efficiency at tt rose by 0.3 points.
+
+The other rows that hs_driver touches, on the same design:
+
+| Bench | Figure | Result |
+|---|---|---|
+| hs_latch | hs_margin_v, hs_trip_headroom_v | 0.266 to 0.399 V, 0.465 to 0.739 V over the five corners, as before (NDR is held low there) |
+| startup_device | ms_time_ns | 1.53 ns at ff_hot to 2.68 ns at ss_cold |
+| shifters | lead_rise_ps | 296 to 681 ps, as before |
+| stress, ss_cold | ox_steady_v, vds_steady_v | 1.437 V and 1.818 V (1.855 V and 2.021 V before) |
+| count, ss_cold, forced = 0 | flags | 0 (62 before, all diode events) |
+| startup, ss_cold and ff_hot | settle_ns, xc_start_ps | 39.7 and 50.8 ns; no cross-conduction in the first 20 cycles |
+
+The startup bench now also prints xc_start_ps, the time in the first 20 cycles after EN rises in which M1 conducts from VB and M4 to ground, both above 5 mA. It is 0 at ss_cold and ff_hot, so K's start state gives no shoot-through burst.
+
+### Duty sweep at 2.2 V
+
+`make zvs` runs the steady bench at VB = 2.2 V and 60 mA over duty at ss_cold, fs_hot and tt (tt with VB set to 2.2 V), three runs at a time, and plots VOUT and diode time against duty. The duty comes from the decks' duty_set parameter, which replaces the nominal duty when it is given (`signoff sim signoff/iwads.toml steady --corner CORNER --at vdd=2.2 --at iload=0.06 --at duty_set=DUTY`).
+
+Before MF, on the first cut with R1 at 20 um:
+
+| Duty | ss_cold VOUT (V) | diode (ps) | DTLH (ps) | fs_hot VOUT (V) | diode (ps) | DTLH (ps) | tt VOUT (V) | diode (ps) | DTLH (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.560 | 1.0174 | 40 | 561 | 0.9799 | 42 | 516 | 0.9975 | 35 | 521 |
+| 0.600 | 1.0492 | 39 | 832 | 1.0291 | 42 | 678 | 1.0445 | 35 | 709 |
+| 0.640 | 1.0580 | 367 | 1053 | 1.0514 | 42 | 963 | 1.0621 | 35 | 985 |
+| 0.672 | 1.1068 | 1389 | 2025 | 1.0632 | 231 | 1119 | 1.0759 | 382 | 1121 |
+| 0.700 | 1.1131 | 1617 | 2233 | 1.0767 | 446 | 1257 | 1.0902 | 573 | 1251 |
+
+With MF and R1 at 13 um (attempt 1):
+
+| Duty | ss_cold VOUT (V) | diode (ps) | DTLH (ps) | fs_hot VOUT (V) | diode (ps) | DTLH (ps) | tt VOUT (V) | diode (ps) | DTLH (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.560 | 0.9926 | 41 | 157 | 0.9681 | 43 | 133 | 0.9832 | 36 | 131 |
+| 0.600 | 1.0540 | 41 | 154 | 1.0324 | 43 | 131 | 1.0488 | 36 | 129 |
+| 0.640 | 1.1139 | 40 | 151 | 1.0960 | 43 | 130 | 1.1138 | 36 | 127 |
+| 0.672 | 1.1609 | 41 | 150 | 1.1462 | 42 | 128 | 1.1648 | 35 | 126 |
+| 0.700 | 1.3013 | 763 | 615 | 1.1897 | 42 | 127 | 1.2092 | 45 | 125 |
+
+Before MF, DTLH grew with duty and VOUT flattened near 1.06 V once the soft edge no longer fitted the off-time. With MF, DTLH is flat and VOUT rises by about 1.5 V per unit of duty, as a buck should. `make zvs` also writes the plot of these figures, doc/zvs_duty_sweep.png, which is committed for the final design.
+
+The point at duty 0.70 at ss_cold is outside the nominal range and fails differently. The off-time there, less the on-time extension, is so short that ack (the down-shifted arm) has not fallen when PWM rises again, so the low side is released 0.5 ns before the high side is re-armed. NDR's fall drives K low even through MR, whose 2 um cannot hold K against C3, and the keeper latches it. M7 is off, so MF waits, and it turns the high side on as soon as arm rises. M4 is off by then, so there is no shoot-through, but VX sits on the low-side diode for 0.6 ns.
 
 ## Low-side latch: margin against trip point
 
@@ -52,4 +135,4 @@ The first whole run, with reltol = 1e-4, 5 to 20 ps steps and the detectors in e
 
 ## Oxide stress at 2.6 V
 
-The stress bench (start-up from rest, ten cycles of steady switching at 60 mA, then EN falling) holds M3's gate-drain voltage to 1.656 V at ff_hot and 1.658 V at sf_hot for 50 ps, against 1.65 V: after the falling edge VX stays below -0.25 V for a little longer than 50 ps before M4 has fully turned on. M4 had doubled to 1200 um with M8 left at 400 um; M8 at 800 um charges the larger gate faster and brought the figure to 1.648 V at ff_hot and 1.646 V at sf_hot (stress bench, exploration configuration), with VOUT at tt unchanged at 1.168 V. At tt the worst is 1.544 V. At ss_cold the figure is 1.864 V, with VX on the low-side diode (the 2.2 V entry above). Start-up and EN falling reach 1.86 to 2.17 V of oxide and 1.97 to 2.26 V of drain-source, as the plan expected; they are reported, not held to the limit. The steady rows are pending at ss_cold.
+The stress bench (start-up from rest, ten cycles of steady switching at 60 mA, then EN falling) holds M3's gate-drain voltage to 1.656 V at ff_hot and 1.658 V at sf_hot for 50 ps, against 1.65 V: after the falling edge VX stays below -0.25 V for a little longer than 50 ps before M4 has fully turned on. M4 had doubled to 1200 um with M8 left at 400 um; M8 at 800 um charges the larger gate faster and brought the figure to 1.648 V at ff_hot and 1.646 V at sf_hot (stress bench, exploration configuration), with VOUT at tt unchanged at 1.168 V. At tt the worst is 1.544 V. At ss_cold the figure was 1.864 V, with VX on the low-side diode (the 2.2 V entry above), and is 1.437 V with the second high-side trigger. Start-up and EN falling reach 1.86 to 2.17 V of oxide and 1.97 to 2.26 V of drain-source, as the plan expected; they are reported, not held to the limit.
