@@ -56,7 +56,7 @@ With MF in and R1 left at 20 um, the steady bench at 60 mA gave 1.250 V at tt (v
 | sf_hot | 2.6 | 20 | 1.3198 | 63.14 | 20 | 0 | 128 | 168 |
 | fs_hot | 2.2 | 20 | 1.2547 | 66.57 | 35 | 0 | 104 | 210 |
 
-Before MF, tt at 60 mA gave 1.1683 V, 70.98 %, 31 ps of diode conduction, DTHL 74 ps and DTLH 888 ps, and 2.2 V gave 1387 ps of diode conduction and 1.107 V at ss_cold, 229 ps and 1.063 V at fs_hot. The hard part of the rising edge costs less than the diode conduction that it removes, so efficiency at tt rose by 0.3 points.
+Before MF, tt at 60 mA gave 1.1683 V, 70.98 %, 31 ps of diode conduction, DTHL 74 ps and DTLH 888 ps, and 2.2 V gave 1387 ps of diode conduction and 1.107 V at ss_cold, 229 ps and 1.063 V at fs_hot. Efficiency at tt rose from 70.98 to 71.27 %, so the hard part of the rising edge costs no more than the slow soft edge did.
 
 The other rows that hs_driver touches, on the same design:
 
@@ -66,16 +66,20 @@ The other rows that hs_driver touches, on the same design:
 | startup_device | ms_time_ns | 1.53 ns at ff_hot to 2.68 ns at ss_cold |
 | shifters | lead_rise_ps | 296 to 681 ps, as before |
 | stress, ss_cold | ox_steady_v, vds_steady_v | 1.437 V and 1.818 V (1.855 V and 2.021 V before) |
-| count, ss_cold, forced = 0 | flags | 0 (62 before, all diode events) |
+| steady, tt, 60 mA, 5 mismatch samples | xc_max_ps, vout_v | 0 ps, 1.2108 to 1.2189 V |
+| count, forced = 0 | flags | 0 at every corner (62 at ss_cold before, all diode events) |
+| count, forced = 5 | xc_count | 5 at tt and ff_hot, 20 at fs_hot (below) |
 | startup, ss_cold and ff_hot | settle_ns, xc_start_ps | 39.7 and 50.8 ns; no cross-conduction in the first 20 cycles |
 
 The startup bench now also prints xc_start_ps, the time in the first 20 cycles after EN rises in which M1 conducts from VB and M4 to ground, both above 5 mA. It is 0 at ss_cold and ff_hot, so K's start state gives no shoot-through burst.
+
+At fs_hot with five forced overlaps the count bench reads 20 cross-conduction events where 5 were forced. The extra ones are not overlaps of the switches. det_xc sees PDR through a small capacitively coupled latch that lags PDR's rise, so every falling edge at fs_hot looks to it like an overlap of about 310 ps (the time its internal event node is high, read from a run of the count deck with that node saved), against its 300 ps timer. In normal switching the timer does not fire, but after the first forced overlap the apparent overlap of the following falling edges grows to 330 ps and each one is flagged. MF adds its drain and well to PDR and stays on through PDR's rise, which slows the rise by about 14 ps at fs_hot and shortens DTHL from 65.6 to 61.1 ps, so the apparent overlap grows by that much. A NOR in place of the LSOFF inverter, with a series PMOS and a pull-down gated by the arm taper's a3, turned MF off at disarm and gave back 2.7 ps of DTHL at fs_hot, but its series PMOS slowed DTLH from 128 to 161 ps and VOUT fell to 1.142 V, so it was dropped. The fix belongs in det_xc: the lag of its PDR path, less the shortest DTHL, must stay well below its 300 ps timer.
 
 ### Duty sweep at 2.2 V
 
 `make zvs` runs the steady bench at VB = 2.2 V and 60 mA over duty at ss_cold, fs_hot and tt (tt with VB set to 2.2 V), three runs at a time, and plots VOUT and diode time against duty. The duty comes from the decks' duty_set parameter, which replaces the nominal duty when it is given (`signoff sim signoff/iwads.toml steady --corner CORNER --at vdd=2.2 --at iload=0.06 --at duty_set=DUTY`).
 
-Before MF, on the first cut with R1 at 20 um:
+Before MF, on the first cut with R1 at 20 um (`make zvs ZVS_JOBS=2`, on a copy of the tree as it stood before MF):
 
 | Duty | ss_cold VOUT (V) | diode (ps) | DTLH (ps) | fs_hot VOUT (V) | diode (ps) | DTLH (ps) | tt VOUT (V) | diode (ps) | DTLH (ps) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -85,7 +89,7 @@ Before MF, on the first cut with R1 at 20 um:
 | 0.672 | 1.1068 | 1389 | 2025 | 1.0632 | 231 | 1119 | 1.0759 | 382 | 1121 |
 | 0.700 | 1.1131 | 1617 | 2233 | 1.0767 | 446 | 1257 | 1.0902 | 573 | 1251 |
 
-With MF and R1 at 13 um (attempt 1):
+With MF and R1 at 13 um (attempt 1, `make zvs ZVS_JOBS=2`):
 
 | Duty | ss_cold VOUT (V) | diode (ps) | DTLH (ps) | fs_hot VOUT (V) | diode (ps) | DTLH (ps) | tt VOUT (V) | diode (ps) | DTLH (ps) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -95,7 +99,7 @@ With MF and R1 at 13 um (attempt 1):
 | 0.672 | 1.1609 | 41 | 150 | 1.1462 | 42 | 128 | 1.1648 | 35 | 126 |
 | 0.700 | 1.3013 | 763 | 615 | 1.1897 | 42 | 127 | 1.2092 | 45 | 125 |
 
-Before MF, DTLH grew with duty and VOUT flattened near 1.06 V once the soft edge no longer fitted the off-time. With MF, DTLH is flat and VOUT rises by about 1.5 V per unit of duty, as a buck should. `make zvs` also writes the plot of these figures, doc/zvs_duty_sweep.png, which is committed for the final design.
+Before MF, DTLH grew with duty and VOUT flattened near 1.06 V once the soft edge no longer fitted the off-time. With MF, DTLH is flat and VOUT rises by about 1.5 V per unit of duty at every corner. `make zvs` also writes the plot of these figures, doc/zvs_duty_sweep.png, which is committed for the final design.
 
 The point at duty 0.70 at ss_cold is outside the nominal range and fails differently. The off-time there, less the on-time extension, is so short that ack (the down-shifted arm) has not fallen when PWM rises again, so the low side is released 0.5 ns before the high side is re-armed. NDR's fall drives K low even through MR, whose 2 um cannot hold K against C3, and the keeper latches it. M7 is off, so MF waits, and it turns the high side on as soon as arm rises. M4 is off by then, so there is no shoot-through, but VX sits on the low-side diode for 0.6 ns.
 
