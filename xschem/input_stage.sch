@@ -269,7 +269,7 @@ b=0
 m=1
 }
 T {6.8 kohm: with C3, 0.26 ns of RC delay. Set with MF in hs_driver for the VOUT window at} 850 600 0 0 0.2 0.2 {}
-T {60 mA: 1.146 V at fs_hot and 1.250 V at sf_hot (20 um gave 1.250 V at tt)} 850 620 0 0 0.2 0.2 {}
+T {60 mA: 1.144 V at fs_hot and 1.248 V at sf_hot (20 um gave 1.250 V at tt)} 850 620 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 590 0 1 {name=l117 lab=dly1}
 C {lab_pin.sym} 740 650 0 1 {name=l118 lab=dly2}
 C {sg13g2_pr/cap_cmim.sym} 740 760 0 0 {name=C3

@@ -20,7 +20,7 @@ At VB = 2.2 V the nominal duty is 0.672, which leaves about 3.3 ns for the curre
 
 The soft rising edge does not fit the period at VB = 2.2 V and 60 mA (previous entry), so the high side got a second trigger, as the architecture's section on the rising edge at low supply describes. MF, a 200 um NMOS from PDR to pds beside M6, is armed through M7 like M6 and gated by LSOFF, a copy of NDR's fall in the high-side domain. NDR reaches node K only through a 730 fF MIM capacitor (C3), so no DC path joins the two domains. K carries about 130 fF of its own, so it follows 0.85 of NDR's fall, from VB to about 0.15 V above VSSP. One inverter drives LSOFF (MF's gate) from K: an 80 um PMOS for the timed edge against a 4 um NMOS, so LSOFF rises as soon as K is a PMOS threshold below VB. A weak keeper (0.3/1 um) holds K in either state, and a 2 um PMOS gated by arm (MR) pulls K to VB while the high side is disarmed and clamps it when NDR rises. MF sits in its own isolated p-well on pds, as M6 does, because its source rides at VSSP and the substrate body effect would cost about 0.2 V of its 1.0 V gate drive at ss_cold. K starts at VB in every deck's start state (the .ic of the shared converter include, and of the block benches that hold hs_driver).
 
-MF now times nearly every rising edge. DTLH is 98 to 150 ps at 60 mA and 143 to 243 ps at 20 mA over the five corners, against 888 ps at tt before, and M6 still fires first where the valley current is strongly negative. The turn-on still waits for M4: MF is only gated by NDR's fall.
+MF now times nearly every rising edge. DTLH is 99 to 153 ps at 60 mA and 145 to 246 ps at 20 mA over the five corners (attempt 2 below), against 888 ps at tt before, and M6 still fires first where the valley current is strongly negative. The turn-on still waits for M4: MF is only gated by NDR's fall.
 
 ### The MF race
 
@@ -68,12 +68,33 @@ The other rows that hs_driver touches, on the same design:
 | stress, ss_cold | ox_steady_v, vds_steady_v | 1.437 V and 1.818 V (1.855 V and 2.021 V before) |
 | steady, tt, 60 mA, 5 mismatch samples | xc_max_ps, vout_v | 0 ps, 1.2108 to 1.2189 V |
 | count, forced = 0 | flags | 0 at every corner (62 at ss_cold before, all diode events) |
-| count, forced = 5 | xc_count | 5 at tt and ff_hot, 20 at fs_hot (below) |
+| count, forced = 5 | xc_count | 5 at tt, ss_cold, ff_hot and sf_hot, 20 at fs_hot (5 before MF; below) |
 | startup, ss_cold and ff_hot | settle_ns, xc_start_ps | 39.7 and 50.8 ns; no cross-conduction in the first 20 cycles |
 
 The startup bench now also prints xc_start_ps, the time in the first 20 cycles after EN rises in which M1 conducts from VB and M4 to ground, both above 5 mA. It is 0 at ss_cold and ff_hot, so K's start state gives no shoot-through burst.
 
-At fs_hot with five forced overlaps the count bench reads 20 cross-conduction events where 5 were forced. The extra ones are not overlaps of the switches. det_xc sees PDR through a small capacitively coupled latch that lags PDR's rise, so every falling edge at fs_hot looks to it like an overlap of about 310 ps (the time its internal event node is high, read from a run of the count deck with that node saved), against its 300 ps timer. In normal switching the timer does not fire, but after the first forced overlap the apparent overlap of the following falling edges grows to 330 ps and each one is flagged. MF adds its drain and well to PDR and stays on through PDR's rise, which slows the rise by about 14 ps at fs_hot and shortens DTHL from 65.6 to 61.1 ps, so the apparent overlap grows by that much. A NOR in place of the LSOFF inverter, with a series PMOS and a pull-down gated by the arm taper's a3, turned MF off at disarm and gave back 2.7 ps of DTHL at fs_hot, but its series PMOS slowed DTLH from 128 to 161 ps and VOUT fell to 1.142 V, so it was dropped. The fix belongs in det_xc: the lag of its PDR path, less the shortest DTHL, must stay well below its 300 ps timer.
+At fs_hot with five forced overlaps the count bench reads 20 cross-conduction events where 5 were forced. The extra ones are not overlaps of the switches. det_xc sees PDR through a small capacitively coupled latch that lags PDR's rise, so every falling edge at fs_hot looks to it like an overlap of about 310 ps (the time its internal event node is high, read from a run of the count deck with that node saved), against its 300 ps timer. In normal switching the timer does not fire, but after the first forced overlap the apparent overlap of the following falling edges grows to 330 ps and each one is flagged. MF adds its drain and well to PDR and stays on through PDR's rise, which slows the rise by about 14 ps at fs_hot and shortens DTHL from 65.6 to 61.1 ps, so the apparent overlap grows by that much. A NOR in place of the LSOFF inverter, with a series PMOS and a pull-down gated by the arm taper's a3, turned MF off at disarm and gave back 2.7 ps of DTHL at fs_hot, but its series PMOS slowed DTLH from 128 to 161 ps and VOUT fell to 1.142 V, so it was dropped. det_xc's own margin stays thin, because the lag of its PDR path less the shortest DTHL sits near its 300 ps timer. Attempt 2 gives the DTHL back in hs_driver.
+
+### Attempt 2: M5 at 600 um
+
+Attempt 2 keeps MF and R1 at 13 um and widens M5 from 500 to 600 um, so that PDR rises as fast as before MF. At fs_hot this brought PDR from 10 % to mid in 94 ps (110 ps in attempt 1, 97 ps before MF) and DTHL to 69.0 ps, and the count bench with five forced overlaps reads 5 cross-conduction events there again (`signoff sim signoff/iwads.toml count --corner fs_hot --at forced=5`). The heavier arm costs about 2 mV of VOUT at every corner. The steady bench at both loads:
+
+| Corner | VB (V) | iload (mA) | VOUT (V) | Efficiency (%) | Diode (ps) | Cross-conduction (ps) | DTHL (ps) | DTLH (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.4 | 60 | 1.2143 | 71.24 | 32 | 0 | 77 | 105 |
+| ss_cold | 2.2 | 60 | 1.1587 | 69.53 | 41 | 0 | 44 | 153 |
+| ff_hot | 2.6 | 60 | 1.2376 | 70.56 | 28 | 0 | 101 | 99 |
+| sf_hot | 2.6 | 60 | 1.2479 | 70.52 | 32 | 0 | 95 | 115 |
+| fs_hot | 2.2 | 60 | 1.1438 | 69.11 | 43 | 0 | 69 | 130 |
+| tt | 2.4 | 20 | 1.2927 | 65.83 | 25 | 0 | 117 | 160 |
+| ss_cold | 2.2 | 20 | 1.2911 | 68.66 | 36 | 0 | 84 | 246 |
+| ff_hot | 2.6 | 20 | 1.2978 | 62.13 | 14 | 0 | 135 | 145 |
+| sf_hot | 2.6 | 20 | 1.3177 | 63.01 | 20 | 0 | 129 | 170 |
+| fs_hot | 2.2 | 20 | 1.2520 | 66.45 | 35 | 0 | 113 | 213 |
+
+The other rows on attempt 2: mf_race gives 75.9 ps at tt, 136.0 ps at ss_cold, 46.3 ps at ff_hot, 55.3 ps at sf_hot and 101.7 ps at fs_hot, and 43.6 to 48.7 ps over the mismatch samples at ff_hot. hs_latch gives 0.269 to 0.402 V of margin and 0.464 to 0.737 V of trip headroom, startup_device 1.48 to 2.75 ns, stress at ss_cold 1.435 V of oxide and 1.812 V of drain-source, and startup 39.7 ns at ss_cold and 50.8 ns at ff_hot with no cross-conduction in the first 20 cycles. The startup_device deck now starts K with a nodeset, because its .ic stopped the ss_cold transient at its first step (timestep too small) on this design.
+
+Attempt 2 is kept.
 
 ### Duty sweep at 2.2 V
 
@@ -89,19 +110,21 @@ Before MF, on the first cut with R1 at 20 um (`make zvs ZVS_JOBS=2`, on a copy o
 | 0.672 | 1.1068 | 1389 | 2025 | 1.0632 | 231 | 1119 | 1.0759 | 382 | 1121 |
 | 0.700 | 1.1131 | 1617 | 2233 | 1.0767 | 446 | 1257 | 1.0902 | 573 | 1251 |
 
-With MF and R1 at 13 um (attempt 1, `make zvs ZVS_JOBS=2`):
+With MF, R1 at 13 um and M5 at 600 um (attempt 2, `make zvs ZVS_JOBS=2`):
 
 | Duty | ss_cold VOUT (V) | diode (ps) | DTLH (ps) | fs_hot VOUT (V) | diode (ps) | DTLH (ps) | tt VOUT (V) | diode (ps) | DTLH (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.560 | 0.9926 | 41 | 157 | 0.9681 | 43 | 133 | 0.9832 | 36 | 131 |
-| 0.600 | 1.0540 | 41 | 154 | 1.0324 | 43 | 131 | 1.0488 | 36 | 129 |
-| 0.640 | 1.1139 | 40 | 151 | 1.0960 | 43 | 130 | 1.1138 | 36 | 127 |
-| 0.672 | 1.1609 | 41 | 150 | 1.1462 | 42 | 128 | 1.1648 | 35 | 126 |
-| 0.700 | 1.3013 | 763 | 615 | 1.1897 | 42 | 127 | 1.2092 | 45 | 125 |
+| 0.560 | 0.9910 | 41 | 161 | 0.9661 | 44 | 135 | 0.9815 | 36 | 133 |
+| 0.600 | 1.0524 | 41 | 158 | 1.0304 | 44 | 134 | 1.0470 | 36 | 131 |
+| 0.640 | 1.1121 | 41 | 156 | 1.0938 | 44 | 132 | 1.1118 | 36 | 130 |
+| 0.672 | 1.1589 | 41 | 152 | 1.1440 | 43 | 130 | 1.1628 | 36 | 128 |
+| 0.700 | 1.2990 | 775 | 626 | 1.1874 | 43 | 129 | 1.2070 | 36 | 127 |
+
+Attempt 1 gave the same figures within 3 mV and 12 ps.
 
 Before MF, DTLH grew with duty and VOUT flattened near 1.06 V once the soft edge no longer fitted the off-time. With MF, DTLH is flat and VOUT rises by about 1.5 V per unit of duty at every corner. `make zvs` also writes the plot of these figures, doc/zvs_duty_sweep.png, which is committed for the final design.
 
-The point at duty 0.70 at ss_cold is outside the nominal range and fails differently. The off-time there, less the on-time extension, is so short that ack (the down-shifted arm) has not fallen when PWM rises again, so the low side is released 0.5 ns before the high side is re-armed. NDR's fall drives K low even through MR, whose 2 um cannot hold K against C3, and the keeper latches it. M7 is off, so MF waits, and it turns the high side on as soon as arm rises. M4 is off by then, so there is no shoot-through, but VX sits on the low-side diode for 0.6 ns.
+The point at duty 0.70 at ss_cold is outside the nominal range and fails differently. The off-time there, less the on-time extension, is so short that ack (the down-shifted arm) has not fallen when PWM rises again, so the low side is released 0.5 ns before the high side is re-armed. NDR's fall drives K low even through MR, whose 2 um cannot hold K against C3, and the keeper latches it. M7 is off, so MF waits, and it turns the high side on as soon as arm rises. M4 is off by then, so there is no shoot-through, but VX sits on the low-side diode for 0.6 to 0.8 ns.
 
 ## Low-side latch: margin against trip point
 
