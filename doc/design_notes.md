@@ -92,7 +92,7 @@ Attempt 2 keeps MF and R1 at 13 um and widens M5 from 500 to 600 um, so that PDR
 | sf_hot | 2.6 | 20 | 1.3177 | 63.01 | 20 | 0 | 129 | 170 |
 | fs_hot | 2.2 | 20 | 1.2520 | 66.45 | 35 | 0 | 113 | 213 |
 
-The other rows on attempt 2: mf_race gives 75.9 ps at tt, 136.0 ps at ss_cold, 46.3 ps at ff_hot, 55.3 ps at sf_hot and 101.7 ps at fs_hot, and 43.6 to 48.7 ps over the mismatch samples at ff_hot. hs_latch gives 0.269 to 0.402 V of margin and 0.464 to 0.737 V of trip headroom, startup_device 1.48 to 2.75 ns, stress in steady switching 1.435 to 1.646 V of oxide (ff_hot highest) and 1.735 to 1.812 V of drain-source, startup 39.7 ns at ss_cold and 50.8 ns at ff_hot with no cross-conduction in the first 20 cycles, and five mismatch samples of the steady bench at tt no cross-conduction and 1.2088 to 1.2168 V. The rising-edge lead of the shifters grew by 2 ps with the heavier arm (426.6 ps at tt, 683.8 ps at ss_cold). Start-up and EN falling, which the stress bench reports without a row, reach 1.82 to 2.18 V of oxide and 2.06 to 2.32 V of drain-source over the five corners (2.30 V at tt on start-up, 2.21 V before MF). The startup_device deck now starts K with a nodeset, because its .ic stopped the ss_cold transient at its first step (timestep too small) on this design.
+The other rows on attempt 2: mf_race gives 75.9 ps at tt, 136.0 ps at ss_cold, 46.3 ps at ff_hot, 55.3 ps at sf_hot and 101.7 ps at fs_hot, and 43.6 to 48.7 ps over the mismatch samples at ff_hot. hs_latch gives 0.269 to 0.402 V of margin and 0.464 to 0.737 V of trip headroom, startup_device 1.48 to 2.75 ns, stress in steady switching 1.435 to 1.646 V of oxide (ff_hot highest) and 1.735 to 1.812 V of drain-source, startup 39.7 ns at ss_cold and 50.8 ns at ff_hot with no cross-conduction in the first 20 cycles, and five mismatch samples of the steady bench at tt no cross-conduction and 1.2088 to 1.2168 V. The count bench reads no flags in normal switching at ss_cold and fs_hot, and exactly the five forced overlaps at fs_hot and ff_hot. The rising-edge lead of the shifters grew by 2 ps with the heavier arm (426.6 ps at tt, 683.8 ps at ss_cold). Start-up and EN falling, which the stress bench reports without a row, reach 1.82 to 2.18 V of oxide and 2.06 to 2.32 V of drain-source over the five corners (2.30 V at tt on start-up, 2.21 V before MF). The startup_device deck now starts K with a nodeset, because its .ic stopped the ss_cold transient at its first step (timestep too small) on this design.
 
 Attempt 2 is kept.
 
