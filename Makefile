@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := ls_driver hs_startup
 FIGURES := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all netlists gds figures cosim run test crossings clean
+.PHONY: all netlists gds figures cosim run test crossings zvs clean
 
 all: netlists gds cosim
 
@@ -63,7 +63,7 @@ test: all build/cosim/logic_cosim.log
 
 # block benches at the crossings of the ranges, outside CI (make -j4 crossings)
 CROSS_CORNERS := ss_2v6_cold ff_2v2_hot ff_wcs ss_bcs
-CROSS_BENCHES := ls_latch hs_latch startup_device shifters detector
+CROSS_BENCHES := ls_latch hs_latch startup_device mf_race shifters detector
 CROSS_LOGS := $(foreach bench,$(CROSS_BENCHES),$(CROSS_CORNERS:%=build/crossings/$(bench).%.log))
 
 build/crossings/%.log: all
@@ -74,6 +74,20 @@ crossings: $(CROSS_LOGS)
 	@echo "| Run | Row | Verdict |" > build/crossings/table.md
 	@echo "|---|---|---|" >> build/crossings/table.md
 	@awk -f benches/crossings.awk $(CROSS_LOGS) >> build/crossings/table.md; status=$$?; cat build/crossings/table.md; exit $$status
+
+# steady runs over duty at VB = 2.2 V and 60 mA, outside CI; a run folder for each point,
+# ZVS_JOBS of them at once
+ZVS_CORNERS := ss_cold fs_hot tt
+ZVS_DUTIES := 0.56 0.60 0.64 0.672 0.70
+ZVS_JOBS ?= 3
+
+zvs: netlists
+	rm -rf build/zvs
+	mkdir -p build/zvs
+	for corner in $(ZVS_CORNERS); do for duty in $(ZVS_DUTIES); do echo $$corner $$duty; done; done | \
+	  xargs -P $(ZVS_JOBS) -n 2 sh -c 'signoff sim $(CONFIG) steady --corner $$0 --at vdd=2.2 --at iload=0.06 \
+	    --at duty_set=$$1 --samples 0 -j 1 --out build/zvs/$$0_$$1 > build/zvs/$$0_$$1.log 2>&1; true'
+	$(PYTHON) benches/zvs_sweep.py build/zvs/*_*/ --png doc/zvs_duty_sweep.png
 
 clean:
 	rm -rf build
