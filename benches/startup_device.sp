@@ -9,9 +9,7 @@ rcmd cmd_src cmd 100
 
 * VX held at 0 keeps PFB low, so M6 stays off, and NDR held low keeps MF off: only MS moves PDR
 xhd vb vssp cmd pfb 0 pdr pds arm 0 hs_driver
-* K starts high, where MR holds it while disarmed. A nodeset, not .ic: with .ic the
-* transient at ss_cold stopped at its first step (timestep too small).
-.nodeset v(xhd.k)={vdd}
+* cmd starts low, so the operating point has the high side disarmed and MR holding K at VB
 xms vb pdr pds 0 hs_startup
 xhs vb pdr pfb vx vddn hs_switch
 rvx vx 0 1
