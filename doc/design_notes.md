@@ -283,3 +283,23 @@ Failures met while the cells were drawn:
 - The first cut had 3 um Metal2 drain bars and 246 fF of wiring. Bars of 1.6 um gave 238 fF. The rest is the finger coupling above, which a folded device of this width cannot avoid.
 
 The planted fault ls_driver_gate_contact (in tests/faults) moves M10's gate contact from the g strap onto the NDR strap, and fails LVS of ls_driver. The fault m9_gate_on_vddn now changes the layout as well as the schematic, because the whole-circuit benches simulate the extracted ls_driver. With it, LVS still matches the changed schematic, and the ls_latch bench at tt gives no margin at all, since NDR never rises and the onset measure finds nothing, as it did with the schematic fault alone.
+
+## Crossings of the ranges
+
+`make -j3 crossings` runs each block bench once at four corners that the locked set does not reach: ss at 2.6 V and -20 C, ff at 2.2 V and 100 C, and the passives skewed against the transistors (ff at 2.6 V and 100 C with wcs resistors and capacitors, ss at 2.2 V and -20 C with bcs). The corners sit in benches/crossings.toml, which includes the stage's configuration, so every project row of a bench is judged there. The first run, on the first cut, found MS too fast at ss with 2.6 V and -20 C (1.259 ns against 1.3 ns). MS went from 8 to 7.5 um (1.48 ns there, 1.56 ns at ff_hot and 2.98 ns at ss_cold), and that case is kept as a row of its own configuration, signoff/crossings.toml, which CI runs.
+
+The table below is from the run on the design with MF and det_dio's third cut (hs_driver, the shifters and the detectors from their schematics, ls_driver and hs_startup extracted). A dash is a row met there.
+
+| Row | ss, 2.6 V, -20 C | ff, 2.2 V, 100 C | ff with wcs | ss with bcs |
+|---|---|---|---|---|
+| ls_latch_trip (at least 0.4 V) | 0.488 V | 0.505 V | 0.659 V | 0.313 V, missed |
+| hs_latch margin and trip | - | - | - | - |
+| startup_device_time (1.3 to 4 ns) | 1.48 ns | 2.45 ns | 1.58 ns | 2.96 ns |
+| mf_race_delay (at least 30 ps) | 68.8 ps | 77.3 ps | 45.5 ps | 141.8 ps |
+| shifter_lead_rise (50 to 300 ps) | 400 ps, missed | 379 ps, missed | 275 ps | 656 ps, missed |
+| level_shifter_static (at most 1 uA) | 1.42 uA, missed | 0.18 uA | 0.23 uA | 0.43 uA |
+| det_xc, 350 ps flagged and 250 ps ignored | long missed | short flagged, and a normal dead time flagged | long missed | long missed |
+| det_dio, 350 ps flagged and 250 ps ignored | - | - | long missed | short flagged |
+| detector_off_current (at most 1 uA) | 7.73 uA, missed | 5.42 uA, missed | 7.71 uA, missed | 5.04 uA, missed |
+
+The rows that also miss at the locked corners (ls_latch_trip, shifter_lead_rise, det_xc and the off current) miss here for the same reasons. Three cases are new. The level shifter leaks 1.42 uA late in each half period at ss with 2.6 V, where VDDD (1.08 V) sits 0.12 V below VDDN and the inputs of its VDDN-side keepers are not fully off. det_xc at ff with 2.2 V and 100 C flags the 250 ps overlap and the normal dead time of its bench, because its single-phase timer is a gate chain that is fastest there. det_dio's two halves cancel the trip level but not the ratio of RC to the gate-built stretch, so with the passives slow against fast gates (ff with wcs) it misses the 350 ps event and with them fast against slow gates (ss with bcs) it flags the 250 ps one. None of these was mended, and each is listed in signoff/pending with its figure.
