@@ -302,4 +302,4 @@ The table below is from the run on the design with MF and det_dio's third cut (h
 | det_dio, 350 ps flagged and 250 ps ignored | - | - | long missed | short flagged |
 | detector_off_current (at most 1 uA) | 7.73 uA, missed | 5.42 uA, missed | 7.71 uA, missed | 5.04 uA, missed |
 
-The rows that also miss at the locked corners (ls_latch_trip, shifter_lead_rise, det_xc and the off current) miss here for the same reasons. Three cases are new. The level shifter leaks 1.42 uA late in each half period at ss with 2.6 V, where VDDD (1.08 V) sits 0.12 V below VDDN and the inputs of its VDDN-side keepers are not fully off. det_xc at ff with 2.2 V and 100 C flags the 250 ps overlap and the normal dead time of its bench, because its single-phase timer is a gate chain that is fastest there. det_dio's two halves cancel the trip level but not the ratio of RC to the gate-built stretch, so with the passives slow against fast gates (ff with wcs) it misses the 350 ps event and with them fast against slow gates (ss with bcs) it flags the 250 ps one. None of these was mended, and each is listed in signoff/pending with its figure.
+The rows that also miss at the locked corners (ls_latch_trip, shifter_lead_rise, det_xc and the off current) miss here for the same reasons. Three cases are new, and their causes were not analysed further. The level shifter draws 1.42 uA late in each half period at ss with 2.6 V, the only corner where VDDD (1.08 V) sits below VDDN (1.20 V). det_xc at ff with 2.2 V and 100 C flags the 250 ps overlap and the normal dead time of its bench, which fits a single-phase timer whose gates are fastest there. det_dio's two halves cancel the trip level but not the ratio of RC to its gate-built stretch, which fits its misses with the passives slow against fast gates (ff with wcs: the 350 ps event is missed) and fast against slow gates (ss with bcs: the 250 ps event is flagged). None of these was mended, and each is listed in signoff/pending with its figure.
