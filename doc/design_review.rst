@@ -87,3 +87,78 @@ The first cut was read again after its clean-clone sign-off run, its steady benc
      - Severity
      - Fix or reason
      - Covered by
+   * - R13
+     - The soft rising edge does not fit the period at VB = 2.2 V and 60 mA: VOUT stays at or below 1.06 V while the edge is soft, and the nominal duty gives MS-timed edges with 0.23 to 1.39 ns of diode conduction and 1.06 to 1.11 V.
+     - serious
+     - The second high-side trigger MF, gated by NDR's fall, and the on-time extension's R1 cut from 20 to 13 um. Kept after its second recorded attempt.
+     - ``make zvs`` (duty sweep at 2.2 V, before and after, in the design notes); rows ``vout``, ``diode_conduction``, ``test_count_normal``, ``stress_oxide`` and ``stress_drain_source`` at every corner.
+   * - R14
+     - MF fires a fixed delay after NDR falls, so it times nearly every rising edge, and no delay setting separates 2.2 V from 2.4 V.
+     - serious
+     - Accepted: DTLH is 98 to 153 ps at 60 mA over the corners, the extension was set again at both loads and all three supplies, and M6 still wins where the valley is strongly negative.
+     - Rows ``cross_conduction`` (both loads, every corner), ``cross_conduction_mismatch``, ``mf_race_delay_mismatch`` (5 samples at ff_hot), ``efficiency_typical``; ``model_dead_time`` is pending until the model exists.
+   * - R15
+     - PDR carries about 7 pF, so MF is about 200 um, and a 54 fF coupling would never trip K.
+     - serious
+     - MF is 200 um in an isolated p-well on pds; a 730 fF MIM couples NDR into about 130 fF at K, and one inverter (80 um PMOS, 4 um NMOS) drives MF's gate.
+     - ``mf_race`` bench: rows ``mf_race_delay`` (at least 30 ps, every corner) and ``mf_race_delay_slow`` (at most 150 ps at ss_cold); ``hs_driver_ndr_delay`` on the drawn cell.
+   * - R16
+     - K has no reset, so a start with K low would turn the high side on at the first arm while M4 is on.
+     - serious
+     - MR, a 2 um PMOS from VB gated by arm, holds K high while the high side is disarmed; K is set to VB in the start state of every bench that holds hs_driver.
+     - Row ``startup_cross_conduction`` (M1 and M4 both on over the first 20 cycles of the ``startup`` bench); steady and count runs from their start states.
+   * - R17
+     - Start-up and EN falling put more than 2.0 V across a switch device's drain and source (2.21 V at tt on start-up, 2.26 V at sf_hot on EN falling).
+     - serious
+     - Held to 2.0 V as project rows, with det_dio's sense cascode M3 included. MF did not bring start-up under 2.0 V. Holding the low side on while EN is low was reviewed and not built (R19 to R23).
+     - ``stress`` bench: rows ``stress_startup_drain_source`` and ``stress_enfall_drain_source``, both pending with their figures.
+   * - R18
+     - PSP's ids is a magnitude, so the cross-conduction figure also counted M4 conducting in reverse while M1 turns on.
+     - serious
+     - ``benches/edges.py`` signs M1's current by VB - PFB and M4's by NFB, so only current from VB and to ground counts.
+     - ``tests/test_edges.py``: known answers with a reverse-conducting M4 and a reverse-conducting M1 during an overlap; rows ``cross_conduction`` and ``cross_conduction_mismatch``.
+
+Review of the EN-low change
+---------------------------
+
+To hold VX inside the rails after EN falls (R17), holding the low side on while EN is low (cmd_ls = NOT(en AND pwm AND ack)) was proposed and worked through by a reviewer who had no part in it and read only the specification, the plan and the change. The review worked by hand arithmetic and one numerical integration of the EN-low ring-down; nothing was simulated on transistors. It found the change sound where EN falls late in the high phase, around the falling edge or in the low phase, and found the cases below. The change was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R19
+     - EN falls early in the high phase, while the valley current is still negative. The high side is released at once and the low side waits for VX to fall, so VX is driven to VB + 0.5 to 0.7 V until the current reverses (about 1.3 ns at 2.6 V and 20 mA), with about 2.3 V across M3.
+     - serious
+     - EN latched in the VDDD domain while PWM and its delayed copy are low, so that EN acts only at the end of a high phase. Not built.
+     - Row ``stress_enfall_drain_source`` stays pending; a sweep of the EN-fall point over the period is needed once the latch exists.
+   * - R20
+     - EN falls just after cmd_ls has fallen at a rising edge. MF has latched K and turns the high side on while the re-armed low-side latch pulls NDR back up, so M1 and M4 conduct together until the high side is disarmed.
+     - serious
+     - The same EN latch. Not built.
+     - Pending with R19.
+   * - R21
+     - The rails power up with EN low. The level shifter's latch has no DC path and no defined power-up state; if it comes up armed, MS turns the high side on. With the low side held on this is a shoot-through; in the present design it charges VX and VOUT with EN low.
+     - serious
+     - A power-on reset in the VSSP..VB domain that holds the shifter disarmed and K high until VB and VSSP are valid, with a power-up bench. Not built.
+     - Project row ``power_up_state`` in ``signoff/pending``.
+   * - R22
+     - EN rises again before the ring-down has ended. The low side is released against up to 170 mA of reverse current and VX passes VB + 0.3 V for about 80 ps.
+     - serious
+     - A minimum EN-low time of about 100 ns in the input stage. Not built.
+     - Pending with R19.
+   * - R23
+     - With EN low and the low side on, VOUT rings down to -0.19 to -0.38 V.
+     - minor
+     - To be stated with the change, and measured by the stress bench, if it is built.
+     - None yet (the change was not built).
+   * - R24
+     - The plan says VDDD is above VDDN at every corner. At sf_hot both are 1.20 V, and at ss with 2.6 V VDDD is 1.08 V against 1.20 V.
+     - minor
+     - Harmless for the gates that take EN at VDDD levels in the VDDN domain (their PMOS stays off with 0 to 0.12 V of gate drive); the schematic comment was corrected.
+     - ``shifters`` bench and the crossing at ss, 2.6 V and -20 C (``make crossings``).
