@@ -109,7 +109,7 @@ C {lab_pin.sym} 1120 30 0 1 {name=l27 lab=vddn}
 C {lab_pin.sym} 1080 60 0 0 {name=l28 lab=en}
 C {lab_pin.sym} 1120 90 0 1 {name=l29 lab=enb}
 C {lab_pin.sym} 1120 60 0 1 {name=l30 lab=vddn}
-T {en at VDDD levels, VDDD above VDDN at every corner} 1210 40 0 0 0.2 0.2 {}
+T {en at VDDD levels, at most 0.12 V below VDDN (ss at 2.6 V), which keeps M7 off} 1210 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=M8
 l=0.13u
 w=0.5u
