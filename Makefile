@@ -9,10 +9,10 @@ CONFIG := signoff/iwads.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-DRAWN := ls_driver hs_startup
+DRAWN := ls_driver hs_startup hs_driver
 FIGURES := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all netlists gds figures cosim run test crossings clean
+.PHONY: all netlists gds figures cosim run test lvs-hs-driver crossings clean
 
 all: netlists gds cosim
 
@@ -57,7 +57,25 @@ build/cosim/logic_cosim.log: benches/logic_cosim.sp build/cosim/test_logic.vvp
 	cd build/cosim && PDK=ihp-sg13g2 ngspice -b logic_cosim.sp > logic_cosim.log 2>&1
 	! grep -q "^Error" $@
 
-test: all build/cosim/logic_cosim.log
+# Magic can't extract hs_driver's isolboxes, so the kit's KLayout LVS checks it. The deck reads
+# devices as M, C and D cards, not as xschem's subcircuit calls, and has no wire loads. It joins
+# an isolbox's buried n-layer to nothing, so that terminal gets a net of its own here.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+LVS_DECK = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+
+lvs-hs-driver: gds build/xschem/hs_driver.spice
+	rm -rf build/lvs/hs_driver
+	@mkdir -p build/lvs/hs_driver
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/cparasitic/d' -e 's/^X\([MC]\)/\1/' \
+	  -e 's/^XD\([0-9]*\) \([^ ]*\) [^ ]* /D\1 \2 ring\1 /' build/xschem/hs_driver.spice > build/lvs/hs_driver.cdl
+	! grep -q '^X' build/lvs/hs_driver.cdl
+	$(KLAYOUT_PYTHON) $(LVS_DECK) --layout=build/gds/hs_driver.gds --netlist=build/lvs/hs_driver.cdl \
+	  --topcell=hs_driver --run_dir=build/lvs/hs_driver > build/lvs/hs_driver.log 2>&1 || true
+	@grep -q 'Congratulations! Netlists match.' build/lvs/hs_driver/hs_driver.log || \
+	  { tail -20 build/lvs/hs_driver.log; echo "hs_driver: layout and schematic do not match"; exit 1; }
+	@echo "hs_driver: layout and schematic match"
+
+test: all build/cosim/logic_cosim.log lvs-hs-driver
 	awk '/^xc_count /{x = $$3} /^dio_count /{d = $$3} END {print "logic smoke: xc_count", x, "dio_count", d; exit !(x == 5 && d == 4)}' build/cosim/logic_cosim.log
 	$(PYTHON) -m pytest -q tests
 

@@ -10,6 +10,7 @@ C {iopin.sym} 0 -660 0 1 {name=p1 lab=vb}
 C {iopin.sym} 0 -630 0 1 {name=p2 lab=vssp}
 C {ipin.sym} 0 -600 0 0 {name=p3 lab=cmd}
 C {ipin.sym} 0 -570 0 0 {name=p4 lab=pfb}
+C {ipin.sym} 0 -390 0 0 {name=p9 lab=ndr}
 C {iopin.sym} 0 -540 0 1 {name=p5 lab=pdr}
 C {iopin.sym} 0 -510 0 1 {name=p6 lab=pds}
 C {opin.sym} 0 -480 0 0 {name=p7 lab=arm}
@@ -173,3 +174,112 @@ T {70 x 14 um: a box around M6's 60 fingers of 10 um} 600 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 -160 0 1 {name=l49 lab=pds}
 C {lab_pin.sym} 560 -100 0 1 {name=l50 lab=vb}
 C {lab_pin.sym} 560 -40 0 1 {name=l51 lab=vss}
+T {second trigger: MF pulls PDR down shortly after NDR falls, armed through M7} 0 100 0 0 0.3 0.3 {}
+T {NDR's fall reaches K through C3 only, so no DC path joins the low-side and high-side domains} 0 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 220 0 0 {name=C3
+model=cap_cmim
+w=22u
+l=22u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 100 190 0 1 {name=l_C3_p lab=ndr}
+C {lab_pin.sym} 100 250 0 1 {name=l_C3_m lab=k}
+T {730 fF from NDR into about 130 fF at K, so K swings 0.85 of NDR's fall;} 130 200 0 0 0.2 0.2 {}
+T {the series pair adds about 0.11 pF to NDR while K moves} 130 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 220 0 0 {name=MR
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 220 0 0 {name=l_MR_g lab=arm}
+C {lab_pin.sym} 320 190 0 1 {name=l_MR_s lab=vb}
+C {lab_pin.sym} 320 220 0 1 {name=l_MR_b lab=vb}
+C {lab_pin.sym} 320 250 0 1 {name=l_MR_d lab=k}
+T {reset: K high while disarmed, and clamps K when NDR rises} 360 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 340 0 0 {name=MKP
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 340 0 0 {name=l_MKP_g lab=lsoff}
+C {lab_pin.sym} 320 310 0 1 {name=l_MKP_s lab=vb}
+C {lab_pin.sym} 320 340 0 1 {name=l_MKP_b lab=vb}
+C {lab_pin.sym} 320 370 0 1 {name=l_MKP_d lab=k}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 460 0 0 {name=MKN
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 460 0 0 {name=l_MKN_g lab=lsoff}
+C {lab_pin.sym} 320 430 0 1 {name=l_MKN_d lab=k}
+C {lab_pin.sym} 320 460 0 1 {name=l_MKN_b lab=vss}
+C {lab_pin.sym} 320 490 0 1 {name=l_MKN_s lab=vssp}
+T {weak keeper: C3 moves K at several mA, the keeper holds it with a few uA} 360 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 220 0 0 {name=M23
+l=0.13u
+w=80u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 220 0 0 {name=l_M23_g lab=k}
+C {lab_pin.sym} 920 190 0 1 {name=l_M23_s lab=vb}
+C {lab_pin.sym} 920 220 0 1 {name=l_M23_b lab=vb}
+C {lab_pin.sym} 920 250 0 1 {name=l_M23_d lab=lsoff}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 340 0 0 {name=M24
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 340 0 0 {name=l_M24_g lab=k}
+C {lab_pin.sym} 920 310 0 1 {name=l_M24_d lab=lsoff}
+C {lab_pin.sym} 920 340 0 1 {name=l_M24_b lab=vss}
+C {lab_pin.sym} 920 370 0 1 {name=l_M24_s lab=vssp}
+T {LSOFF: one inverter from K to MF's gate, the PMOS (no body effect) on the timed edge} 760 180 0 0 0.2 0.2 {}
+T {and 10 times the NMOS, so it trips as soon as K is a threshold below VB} 760 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 560 0 0 {name=MF
+l=0.13u
+w=200u
+ng=20
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 560 0 0 {name=l_MF_g lab=lsoff}
+C {lab_pin.sym} 520 530 0 1 {name=l_MF_d lab=pdr}
+C {lab_pin.sym} 520 560 0 1 {name=l_MF_b lab=pds}
+C {lab_pin.sym} 520 590 0 1 {name=l_MF_s lab=pds}
+T {PDR past M1's threshold (7 pF, 0.3 V) in about 50 ps through M7; body on pds} 560 540 0 0 0.2 0.2 {}
+T {in its own isolated p-well, as M6, against the body effect of VSB near VSSP} 560 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 800 620 0 0 {name=D2
+model=isolbox
+l=14u
+w=26u
+spiceprefix=X
+}
+C {lab_pin.sym} 800 560 0 1 {name=l_D2_w lab=pds}
+C {lab_pin.sym} 800 620 0 1 {name=l_D2_n lab=vb}
+C {lab_pin.sym} 800 680 0 1 {name=l_D2_s lab=vss}
+T {isolation of MF: 26 x 14 um around 20 fingers of 10 um} 840 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 220 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1100 190 0 1 {name=l_C5_p lab=k}
+C {lab_pin.sym} 1100 250 0 1 {name=l_C5_m lab=vb}
+T {k: C3 to the trip inverter} 1120 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 340 0 0 {name=C6 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 1100 310 0 1 {name=l_C6_p lab=lsoff}
+C {lab_pin.sym} 1100 370 0 1 {name=l_C6_m lab=vssp}
+T {lsoff: inverter to MF and the keeper} 1120 340 0 0 0.2 0.2 {}
