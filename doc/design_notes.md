@@ -98,3 +98,45 @@ Failures met while the cells were drawn:
 - The first cut had 3 um Metal2 drain bars and 246 fF of wiring. Bars of 1.6 um gave 238 fF. The rest is the finger coupling above, which a folded device of this width cannot avoid.
 
 The planted fault ls_driver_gate_contact (in tests/faults) moves M10's gate contact from the g strap onto the NDR strap, and fails LVS of ls_driver. The fault m9_gate_on_vddn now changes the layout as well as the schematic, because the whole-circuit benches simulate the extracted ls_driver. With it, LVS still matches the changed schematic, and the ls_latch bench at tt gives no margin at all, since NDR never rises and the onset measure finds nothing, as it did with the schematic fault alone.
+
+## Layout of hs_driver
+
+hs_driver is drawn by the same script as ls_driver and hs_startup, one more function and one more entry in its table of cells, and `make gds` writes it with them. It holds the schematic with the second trigger: the taper (M11 to M18), M5, M6 and M7, and MF with C3, the reset MR, the keeper (MKP, MKN) and the trip inverter (M23, M24).
+
+The cell keeps ls_driver's plan of two rows facing each other across a channel, here 7 um high. The PMOS row (the taper, M5, MR, MKP and M23) sits in one n-well with an ntap1 ring on VB. The NMOS row holds the taper, M7, MKN and M24, and between them M6 and MF, each in its own isolbox (D1, 70 by 14 um, and D2, 26 by 14 um) with a ptap1 strip on pds at each end of the isolated p-well. MF stands beside M6 with the same 10 um fingers in the same orientation. One ptap1 ring on VSS surrounds the whole NMOS row, isolboxes included. M5 is placed right above M6, so that PDR drops straight down as a 25 um wide Metal3 strap from M5's drain bar to M6's, which continues over MF's drain bar. pds runs on Metal3 from M7's drain bar along the source bars of M6 and MF. The n-rings of both isolboxes reach VB through a Metal3 strap from the PMOS ring and a Metal1 bridge between them. C3 stands right of the rings, with its top plate (TopMetal1) as the ndr port and its bottom plate tied to k through a Metal5 tab.
+
+The NMOS sources sit on VSSP and not on the ring, so VSSP runs on Metal2 over the source bars of each NMOS group, and the two groups meet on Metal3 below the VSS ring. In the channel, the taper chain and arm share one Metal2 track as in ls_driver. lsoff runs from MF's gate to the keeper's gate on a lower Metal2 track, and k runs from MR's drain on Metal3 and on to the trip inverter and C3 on Metal2. The keeper and the trip inverter form a loop, so the return from the trip inverter's output to the keeper's gate has to cross both of their straps, and it does so on Metal4. MKP and MKN have 0.3 um fingers with no room for a via, so their drain via sits beside the finger.
+
+![hs_driver](layout_hs_driver.png)
+
+The picture is made by `make figures` like the other two.
+
+| Figure | hs_driver |
+|---|---|
+| area | 7819 um2 (184 by 42.5 um) |
+| wiring capacitance (Magic, capacitance only) | 470.5 fF |
+| block row, tt | 91.0 ps |
+| block row, ss_cold | 150.0 ps |
+| block row, ff_hot | 63.2 ps |
+| block row, limit | 30 to 150 ps |
+
+The block row is the delay from NDR falling to PDR crossing VB - 0.3 V, with the driver armed, PFB held low so that only MF pulls PDR down, NDR falling from VDDN in 50 ps through 10 ohm, and PDR loaded by a kit sg13_lv_pmos of M1's size (hs_driver_delay bench). Its figures come from `signoff sim signoff/hs_driver.toml hs_driver_delay --schematic` at each corner, on the schematic with its wire loads, because no extraction of this cell can be simulated (below). At ss_cold the row sits right on its limit.
+
+### Verification
+
+The kit's DRC deck, run by `signoff run signoff/hs_driver.toml`, finds no violation. The rules met on ls_driver (0.29 um between the cuts of large via arrays, side taps short of the ring corners) were already in the script.
+
+Signoff cannot check or extract this cell. Magic's tech has no buried n-layer, so signoff extracts the cell with the kit's KLayout deck for its LVS, but it does not take the isolbox as a device in the schematic netlist, and its extraction for simulation refuses the isolbox outright. A netlist of our own, which signoff accepts in place of Magic's, would have to hold at least half of the wiring capacitance that Magic finds, and the KLayout deck extracts none. So the whole-circuit benches keep simulating hs_driver's schematic, and signoff/iwads.toml has no layout key for it. The schematic also keeps its wire loads for that reason, and signoff's LVS reports those as ideal elements before it reaches the isolboxes.
+
+The kit's KLayout LVS deck does extract the isolbox, and `make lvs-hs-driver` (part of `make test`) runs it on the GDS against the schematic netlist. It fails unless the deck reports a match. A schematic with M6's gate on arm, or with D2 at 30 um, fails it. The netlist is converted as the deck needs it:
+
+- xschem writes every device as a subcircuit call (XM5 ...) and comments out the top `.subckt` line, while the deck's reader takes only M, C and D cards, so it read an empty schematic at first. The target rewrites the cards and the subcircuit lines.
+- The wire loads are dropped, since nothing draws them.
+- The deck connects the buried n-layer of an isolbox to nothing, so the isolbox's n-ring terminal is always a net of its own in the layout, although the ring is on VB. The target gives that terminal a net of its own in the schematic as well. The tie of the two n-rings to VB is therefore not checked by LVS, and can be seen in the picture (the short Metal3 strap from the PMOS ring down to D1).
+
+The layout needed two changes for the deck:
+
+- The deck found no ports, because it reads labels on the text purpose (datatype 25) while Magic reads them on the pin purpose (datatype 2). Every port label is now written on both, in all three cells. ls_driver and hs_startup still pass signoff's DRC, LVS and extraction.
+- The ntap1 and ptap1 PCells carry labels ('well' and 'sub!') that make the deck extract each tap as a device between its metal and its well, which the schematic does not hold. hs_driver drops those labels, so that its taps are plain ties, as signoff treats them in the other cells.
+
+Magic's 470.5 fF of wiring is far more than the 95 fF of wire loads in the schematic. By net, pds carries about 140 fF (63 fF to PDR across the interleaved fingers of M6 and MF, and 48 fF to PFB along M6's gate bar) against 15 fF, arm about 85 fF against 30 fF, k about 18 fF against 10 fF, and lsoff about 27 fF against 40 fF. PDR has another 61 fF to VB along M5's fingers, small beside M1's 7 pF. The whole-circuit benches therefore run with less wiring on pds, arm and k than the layout has.
