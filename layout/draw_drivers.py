@@ -91,6 +91,7 @@ ISO_RING = 1.05        # the isolbox's n-well ring, from its outer edge to the p
 ISO_DEVICE = 0.85      # p-well edge to the device's active, so that its source bar clears the ring's Metal1
 ISO_TAP = 0.60         # p-well edge to the body tap strips
 HS_CHANNEL = 7.0
+WIDE_SPACE = 0.60      # Metal3 plates more than 10 um wide and long
 HS_M5_SHIFT = 1.5      # M5 sits this far left of M6, so that its gate strap clears M6's
 
 
@@ -489,21 +490,25 @@ def draw_hs_driver(layout):
         source_to_rail(top, p, p_ring["top"])
     rail(top, p_ring["top"], "vb")
     rail(top, n_ring["bottom"], "vss")
+    # M7 sinks the whole pull-down of PDR, so VSSP gets wide Metal2 under the sources and a Metal3
+    # drop at M7 itself as well as at the end of each group
+    rail_top = n_ring["bottom"].top + (RAIL - TAP) / 2
+    vssp_bottom = rail_top + 0.3
     groups = [[n for p, n in stages] + [m7], [kn, tn]]
     for group in groups:
         for n in group:
             via(top, METAL1, METAL2, n.source)
-        box(top, METAL2, group[0].source.left, group[0].source.bottom, group[-1].source.right, group[-1].source.top)
+        box(top, METAL2, group[0].source.left, vssp_bottom, group[-1].source.right, group[-1].source.top)
 
     # the two VSSP groups meet on Metal3 below the substrate ring
     rail_bottom = n_ring["bottom"].bottom - (RAIL - TAP) / 2
-    vssp = pya.DBox(0, rail_bottom - 1.6, 0, rail_bottom - 0.6)
+    vssp = pya.DBox(0, rail_bottom - 2.6, 0, rail_bottom - 0.6)
     drops = []
-    for source in (stages[-1][1].source, tn.source):
-        drop = pya.DBox(source.left, source.bottom, source.right, source.top)
+    for source in (stages[-1][1].source, m7.source, tn.source):
+        drop = pya.DBox(source.left, vssp_bottom, source.right - 0.5, vssp_bottom + 0.6)
         via(top, METAL2, METAL3, drop)
         drops.append(box(top, METAL3, drop.left, vssp.bottom, drop.right, drop.top))
-    port(top, METAL3, pya.DBox(drops[0].left, vssp.bottom, drops[1].right, vssp.top), "vssp")
+    port(top, METAL3, pya.DBox(drops[0].left, vssp.bottom, drops[-1].right, vssp.top), "vssp")
 
     # isolbox rings to VB: Metal3 from the n-well ring of the PMOS, and Metal1 between the two isolboxes
     side = p_ring["bottom"]
@@ -540,24 +545,24 @@ def draw_hs_driver(layout):
     pfb = gate_strap(top, m6, channel_bottom + 1.2)
     port(top, METAL2, pya.DBox(pfb.left, channel_bottom + 0.4, pfb.right, channel_bottom + 1.2), "pfb")
 
-    # pdr: M5's drain bar down to M6's, and on to MF's, in wide Metal3
+    # pdr: M5's drain bar down to M6's, then a Metal3 plate over the drain halves of M6 and MF
     x0 = max(m5.drain.left, m6.drain.left)
     x1 = min(m5.drain.right, m6.drain.right)
     via(top, METAL2, METAL3, pya.DBox(x0, m5.drain.bottom, x1, m5.drain.top))
     for device in (m6, mf):
         via(top, METAL2, METAL3, device.drain)
     box(top, METAL3, x0, m6.drain.bottom, x1, m5.drain.top)
-    box(top, METAL3, m6.drain.left, m6.drain.bottom, mf.drain.right, m6.drain.top + 2.0)
+    box(top, METAL3, m6.drain.left, m6.drain.bottom, mf.drain.right, n_row + reach(HS_M6) - GATE_BAR - GATE_GAP)
     port(top, METAL3, pya.DBox(x0, channel_bottom + 0.5, x1, channel_top - 0.5), "pdr")
 
-    # pds: M7's drain bar down to the sources of M6 and MF
-    x1 = m7.drain.right
-    x0 = x1 - 1.0
-    via(top, METAL2, METAL3, pya.DBox(x0, m7.drain.bottom, x1, m7.drain.top))
-    box(top, METAL3, x0, m7.source.bottom, x1, m7.drain.top)
+    # pds: a Metal3 plate from M7's drain bar over the source halves of M6 and MF
     for device in (m6, mf):
         stack(top, METAL1, METAL3, device.source)
-    port(top, METAL3, pya.DBox(x0, m7.source.bottom, mf.source.right, m7.source.top), "pds")
+    via(top, METAL2, METAL3, m7.drain)
+    plate = pya.DBox(m7.drain.left, n_row - 0.5, mf.source.right, m6.drain.bottom - WIDE_SPACE)
+    box(top, METAL3, plate.left, plate.bottom, plate.right, plate.top)
+    box(top, METAL3, m7.drain.left, plate.bottom, m7.drain.right, m7.drain.top)
+    port(top, METAL3, plate, "pds")
 
     # lsoff: MF's gate to the keeper's gate on Metal2, and back from the trip inverter on Metal4
     mf_gate = gate_strap(top, mf, y_lsoff)

@@ -103,9 +103,9 @@ The planted fault ls_driver_gate_contact (in tests/faults) moves M10's gate cont
 
 hs_driver is drawn by the same script as ls_driver and hs_startup, one more function and one more entry in its table of cells, and `make gds` writes it with them. It holds the schematic with the second trigger: the taper (M11 to M18), M5, M6 and M7, and MF with C3, the reset MR, the keeper (MKP, MKN) and the trip inverter (M23, M24).
 
-The cell keeps ls_driver's plan of two rows facing each other across a channel, here 7 um high. The PMOS row (the taper, M5, MR, MKP and M23) sits in one n-well with an ntap1 ring on VB. The NMOS row holds the taper, M7, MKN and M24, and between them M6 and MF, each in its own isolbox (D1, 70 by 14 um, and D2, 26 by 14 um) with a ptap1 strip on pds at each end of the isolated p-well. MF stands beside M6 with the same 10 um fingers in the same orientation. One ptap1 ring on VSS surrounds the whole NMOS row, isolboxes included. M5 is placed right above M6, so that PDR drops straight down as a 25 um wide Metal3 strap from M5's drain bar to M6's, which continues over MF's drain bar. pds runs on Metal3 from M7's drain bar along the source bars of M6 and MF. The n-rings of both isolboxes reach VB through a Metal3 strap from the PMOS ring and a Metal1 bridge between them. C3 stands right of the rings, with its top plate (TopMetal1) as the ndr port and its bottom plate tied to k through a Metal5 tab.
+The cell keeps ls_driver's plan of two rows facing each other across a channel, here 7 um high. The PMOS row (the taper, M5, MR, MKP and M23) sits in one n-well with an ntap1 ring on VB. The NMOS row holds the taper, M7, MKN and M24, and between them M6 and MF, each in its own isolbox (D1, 70 by 14 um, and D2, 26 by 14 um) with a ptap1 strip on pds at each end of the isolated p-well. MF stands beside M6 with the same 10 um fingers in the same orientation. One ptap1 ring on VSS surrounds the whole NMOS row, isolboxes included. M5 is placed right above M6, so that PDR drops straight down as a 25 um wide Metal3 strap from M5's drain bar to M6's, and spreads as a Metal3 plate over the drain halves of M6 and MF. pds is a second Metal3 plate, from M7's drain bar over the source halves of M6 and MF, so that the discharge of M1's gate sees little metal resistance on its way to M7. The n-rings of both isolboxes reach VB through a Metal3 strap from the PMOS ring and a Metal1 bridge between them. C3 stands right of the rings, with its top plate (TopMetal1) as the ndr port and its bottom plate tied to k through a Metal5 tab.
 
-The NMOS sources sit on VSSP and not on the ring, so VSSP runs on Metal2 over the source bars of each NMOS group, and the two groups meet on Metal3 below the VSS ring. In the channel, the taper chain and arm share one Metal2 track as in ls_driver. lsoff runs from MF's gate to the keeper's gate on a lower Metal2 track, and k runs from MR's drain on Metal3 and on to the trip inverter and C3 on Metal2. The keeper and the trip inverter form a loop, so the return from the trip inverter's output to the keeper's gate has to cross both of their straps, and it does so on Metal4. MKP and MKN have 0.3 um fingers with no room for a via, so their drain via sits beside the finger.
+The NMOS sources sit on VSSP and not on the ring, so VSSP runs on 1.5 um of Metal2 under the source bars of each NMOS group, and drops on Metal3 to a 2 um band below the VSS ring at the end of each group and across the whole width of M7, which sinks the pull-down current. In the channel, the taper chain and arm share one Metal2 track as in ls_driver. lsoff runs from MF's gate to the keeper's gate on a lower Metal2 track, and k runs from MR's drain on Metal3 and on to the trip inverter and C3 on Metal2. The keeper and the trip inverter form a loop, so the return from the trip inverter's output to the keeper's gate has to cross both of their straps, and it does so on Metal4. MKP and MKN have 0.3 um fingers with no room for a via, so their drain via sits beside the finger.
 
 ![hs_driver](layout_hs_driver.png)
 
@@ -114,7 +114,7 @@ The picture is made by `make figures` like the other two.
 | Figure | hs_driver |
 |---|---|
 | area | 7819 um2 (184 by 42.5 um) |
-| wiring capacitance (Magic, capacitance only) | 470.5 fF |
+| wiring capacitance (Magic, capacitance only) | 493 fF |
 | block row, tt | 91.0 ps |
 | block row, ss_cold | 150.0 ps |
 | block row, ff_hot | 63.2 ps |
@@ -126,7 +126,7 @@ The block row is the delay from NDR falling to PDR crossing VB - 0.3 V, with the
 
 The kit's DRC deck, run by `signoff run signoff/hs_driver.toml`, finds no violation. The rules met on ls_driver (0.29 um between the cuts of large via arrays, side taps short of the ring corners) were already in the script.
 
-Signoff cannot check or extract this cell. Magic's tech has no buried n-layer, so signoff extracts the cell with the kit's KLayout deck for its LVS, but it does not take the isolbox as a device in the schematic netlist, and its extraction for simulation refuses the isolbox outright. A netlist of our own, which signoff accepts in place of Magic's, would have to hold at least half of the wiring capacitance that Magic finds, and the KLayout deck extracts none. So the whole-circuit benches keep simulating hs_driver's schematic, and signoff/iwads.toml has no layout key for it. The schematic also keeps its wire loads for that reason, and signoff's LVS reports those as ideal elements before it reaches the isolboxes.
+Signoff cannot check or extract this cell. Magic's tech has no buried n-layer, so signoff extracts the cell with the kit's KLayout deck for its LVS, but it does not take the isolbox as a device in the schematic netlist, and its extraction for simulation refuses the isolbox outright. A netlist of our own, which signoff accepts in place of Magic's, would have to hold at least half of the wiring capacitance that Magic finds (493 fF, which signoff reports when it compares such a netlist), and the KLayout deck extracts none. So the whole-circuit benches keep simulating hs_driver's schematic, and signoff/iwads.toml has no layout key for it. The schematic also keeps its wire loads for that reason, and signoff's LVS reports those as ideal elements before it reaches the isolboxes.
 
 The kit's KLayout LVS deck does extract the isolbox, and `make lvs-hs-driver` (part of `make test`) runs it on the GDS against the schematic netlist. It fails unless the deck reports a match. A schematic with M6's gate on arm, or with D2 at 30 um, fails it. The netlist is converted as the deck needs it:
 
@@ -139,4 +139,4 @@ The layout needed two changes for the deck:
 - The deck found no ports, because it reads labels on the text purpose (datatype 25) while Magic reads them on the pin purpose (datatype 2). Every port label is now written on both, in all three cells. ls_driver and hs_startup still pass signoff's DRC, LVS and extraction.
 - The ntap1 and ptap1 PCells carry labels ('well' and 'sub!') that make the deck extract each tap as a device between its metal and its well, which the schematic does not hold. hs_driver drops those labels, so that its taps are plain ties, as signoff treats them in the other cells.
 
-Magic's 470.5 fF of wiring is far more than the 95 fF of wire loads in the schematic. By net, pds carries about 160 fF (63 fF to PDR across the interleaved fingers of M6 and MF, 48 fF to PFB along M6's gate bar and 23 fF to VSSP) against 15 fF, arm about 90 fF against 30 fF, k about 20 fF against 10 fF, and lsoff about 31 fF against 40 fF. PDR carries about 160 fF as well, mostly to pds and to VB along the fingers of M6 and M5, which is small beside M1's 7 pF. The whole-circuit benches therefore run with less wiring on pds, arm and k than the layout has.
+Magic's 493 fF of wiring is far more than the 95 fF of wire loads in the schematic. By net, pds carries about 175 fF (72 fF to PDR across the interleaved fingers of M6 and MF and under the two plates, 50 fF to PFB along M6's gate bar and 25 fF to VSSP) against 15 fF, arm about 90 fF against 30 fF, k about 20 fF against 10 fF, and lsoff about 31 fF against 40 fF. PDR carries about 165 fF as well, mostly to pds and to VB along the fingers of M6 and M5, which is small beside M1's 7 pF. The whole-circuit benches therefore run with less wiring on pds, arm and k than the layout has. With these four figures put in place of the wire loads, the block row at ss_cold reads 150.9 ps, just over its limit.
