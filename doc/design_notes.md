@@ -137,6 +137,6 @@ The kit's KLayout LVS deck does extract the isolbox, and `make lvs-hs-driver` (p
 The layout needed two changes for the deck:
 
 - The deck found no ports, because it reads labels on the text purpose (datatype 25) while Magic reads them on the pin purpose (datatype 2). Every port label is now written on both, in all three cells. ls_driver and hs_startup still pass signoff's DRC, LVS and extraction.
-- The ntap1 and ptap1 PCells carry labels ('well' and 'sub!') that make the deck extract each tap as a device between its metal and its well, which the schematic does not hold. hs_driver drops those labels, so that its taps are plain ties, as signoff treats them in the other cells.
+- The ntap1 and ptap1 PCells carry labels ('well' and 'sub!') on the text layer that make the deck extract each tap as a device between its metal and its well, which the schematic does not hold. hs_driver drops those labels from its taps, so that they are plain ties, as signoff treats them in the other cells.
 
 Magic's 493 fF of wiring is far more than the 95 fF of wire loads in the schematic. By net, pds carries about 175 fF (72 fF to PDR across the interleaved fingers of M6 and MF and under the two plates, 50 fF to PFB along M6's gate bar and 25 fF to VSSP) against 15 fF, arm about 90 fF against 30 fF, k about 20 fF against 10 fF, and lsoff about 31 fF against 40 fF. PDR carries about 165 fF as well, mostly to pds and to VB along the fingers of M6 and M5, which is small beside M1's 7 pF. The whole-circuit benches therefore run with less wiring on pds, arm and k than the layout has. With these four figures put in place of the wire loads, the block row at ss_cold reads 150.8 ps, just over its limit.
