@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {High-side latch driver: M5 pulls PDR up, M6-M7 pull it down once PFB has risen} 0 -760 0 0 0.4 0.4 {}
-T {The NMOS sit in the substrate (vss); their sources ride on VSSP.} 0 -720 0 0 0.25 0.25 {}
+T {High-side latch driver: M5 pulls PDR up, M6 (once PFB has risen) or MF (once NDR has fallen) pulls it down through M7} 0 -760 0 0 0.4 0.4 {}
+T {The NMOS other than M6 and MF sit in the substrate (vss); their sources ride on VSSP.} 0 -720 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -660 0 1 {name=p1 lab=vb}
 C {iopin.sym} 0 -630 0 1 {name=p2 lab=vssp}
 C {ipin.sym} 0 -600 0 0 {name=p3 lab=cmd}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 920 310 0 1 {name=l_M24_d lab=lsoff}
 C {lab_pin.sym} 920 340 0 1 {name=l_M24_b lab=vss}
 C {lab_pin.sym} 920 370 0 1 {name=l_M24_s lab=vssp}
 T {LSOFF: one inverter from K to MF's gate, the PMOS (no body effect) on the timed edge} 760 180 0 0 0.2 0.2 {}
-T {and 10 times the NMOS, so it trips as soon as K is a threshold below VB} 760 200 0 0 0.2 0.2 {}
+T {and 20 times the NMOS, so it trips as soon as K is a threshold below VB} 760 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 560 0 0 {name=MF
 l=0.13u
 w=200u
