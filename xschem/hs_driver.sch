@@ -117,13 +117,13 @@ C {lab_pin.sym} 820 -430 0 1 {name=l32 lab=vssp}
 T {output latch} 200 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -260 0 0 {name=M5
 l=0.13u
-w=500u
-ng=50
+w=600u
+ng=60
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {turns M1 off: 5 ohm into 5 pF of gate, PDR past mid in about 40 ps} 260 -290 0 0 0.2 0.2 {}
+T {turns M1 off: 4 ohm into 7 pF of PDR; 600 um makes up for MF's drain and well on PDR} 260 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -260 0 0 {name=l33 lab=arm}
 C {lab_pin.sym} 220 -290 0 1 {name=l34 lab=vb}
 C {lab_pin.sym} 220 -260 0 1 {name=l35 lab=vb}
