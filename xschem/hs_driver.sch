@@ -109,7 +109,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {drives 1.5 pF of M5 and M7 gate} 740 -410 0 0 0.2 0.2 {}
+T {drives 1.7 pF of M5 and M7 gate} 740 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 -460 0 0 {name=l29 lab=a3}
 C {lab_pin.sym} 820 -490 0 1 {name=l30 lab=arm}
 C {lab_pin.sym} 820 -460 0 1 {name=l31 lab=vss}
