@@ -113,20 +113,20 @@ The picture is made by `make figures` like the other two.
 
 | Figure | hs_driver |
 |---|---|
-| area | 7819 um2 (184 by 42.5 um) |
-| wiring capacitance (Magic, capacitance only) | 493 fF |
-| block row, tt | 91.0 ps |
-| block row, ss_cold | 150.0 ps |
-| block row, ff_hot | 63.2 ps |
+| area | 8004 um2 (184 by 43.5 um) |
+| wiring capacitance (Magic, capacitance only) | 510 fF |
+| block row, tt | 92.4 ps |
+| block row, ss_cold | 152.5 ps |
+| block row, ff_hot | 64.1 ps |
 | block row, limit | 30 to 150 ps |
 
-The block row is the delay from NDR falling to PDR crossing VB - 0.3 V, with the driver armed, PFB held low so that only MF pulls PDR down, NDR falling from VDDN in 50 ps through 10 ohm, and PDR loaded by a kit sg13_lv_pmos of M1's size (hs_driver_delay bench). Its figures come from `signoff sim signoff/hs_driver.toml hs_driver_delay --schematic` at each corner, on the schematic with its wire loads, because no extraction of this cell can be simulated (below). At ss_cold the row sits right on its limit.
+The block row is the delay from NDR falling to PDR crossing VB - 0.3 V, with the driver armed, PFB held low so that only MF pulls PDR down, NDR falling from VDDN in 50 ps through 10 ohm, and PDR loaded by a kit sg13_lv_pmos of M1's size (hs_driver_delay bench). Its figures come from `signoff sim signoff/hs_driver.toml hs_driver_delay --schematic` at each corner, on the schematic with its wire loads, because no extraction of this cell can be simulated (below). At ss_cold the row misses its limit by 2.5 ps. It read 150.0 ps with M5 at 500 um, whose drain on PDR has grown with M5's width to 600 um.
 
 ### Verification
 
 The kit's DRC deck, run by `signoff run signoff/hs_driver.toml`, finds no violation. The rules met on ls_driver (0.29 um between the cuts of large via arrays, side taps short of the ring corners) were already in the script.
 
-Signoff cannot check or extract this cell. Magic's tech has no buried n-layer, so signoff extracts the cell with the kit's KLayout deck for its LVS, but it does not take the isolbox as a device in the schematic netlist, and its extraction for simulation refuses the isolbox outright. A netlist of our own, which signoff accepts in place of Magic's, would have to hold at least half of the wiring capacitance that Magic finds (493 fF, which signoff reports when it compares such a netlist), and the KLayout deck extracts none. So the whole-circuit benches keep simulating hs_driver's schematic, and signoff/iwads.toml has no layout key for it. The schematic also keeps its wire loads for that reason, and signoff's LVS reports those as ideal elements before it reaches the isolboxes.
+Signoff cannot check or extract this cell. Magic's tech has no buried n-layer, so signoff extracts the cell with the kit's KLayout deck for its LVS, but it does not take the isolbox as a device in the schematic netlist, and its extraction for simulation refuses the isolbox outright. A netlist of our own, which signoff accepts in place of Magic's, would have to hold at least half of the wiring capacitance that Magic finds (510 fF, which signoff reports when it compares such a netlist), and the KLayout deck extracts none. So the whole-circuit benches keep simulating hs_driver's schematic, and signoff/iwads.toml has no layout key for it. The schematic also keeps its wire loads for that reason, and signoff's LVS reports those as ideal elements before it reaches the isolboxes.
 
 The kit's KLayout LVS deck does extract the isolbox, and `make lvs-hs-driver` (part of `make test`) runs it on the GDS against the schematic netlist. It fails unless the deck reports a match. A schematic with M6's gate on arm, or with D2 at 30 um, fails it. The netlist is converted as the deck needs it:
 
@@ -139,4 +139,4 @@ The layout needed two changes for the deck:
 - The deck found no ports, because it reads labels on the text purpose (datatype 25) while Magic reads them on the pin purpose (datatype 2). Every port label is now written on both, in all three cells. ls_driver and hs_startup still pass signoff's DRC, LVS and extraction.
 - The ntap1 and ptap1 PCells carry labels ('well' and 'sub!') on the text layer that make the deck extract each tap as a device between its metal and its well, which the schematic does not hold. hs_driver drops those labels from its taps, so that they are plain ties, as signoff treats them in the other cells.
 
-Magic's 493 fF of wiring is far more than the 95 fF of wire loads in the schematic. By net, pds carries about 175 fF (72 fF to PDR across the interleaved fingers of M6 and MF and under the two plates, 50 fF to PFB along M6's gate bar and 25 fF to VSSP) against 15 fF, arm about 90 fF against 30 fF, k about 20 fF against 10 fF, and lsoff about 31 fF against 40 fF. PDR carries about 165 fF as well, mostly to pds and to VB along the fingers of M6 and M5, which is small beside M1's 7 pF. The whole-circuit benches therefore run with less wiring on pds, arm and k than the layout has. With these four figures put in place of the wire loads, the block row at ss_cold reads 150.8 ps, just over its limit.
+Magic's 510 fF of wiring is far more than the 95 fF of wire loads in the schematic. By net, pds carries about 175 fF (72 fF to PDR across the interleaved fingers of M6 and MF and under the two plates, 50 fF to PFB along M6's gate bar and 25 fF to VSSP) against 15 fF, arm about 95 fF against 30 fF, k about 20 fF against 10 fF, and lsoff about 31 fF against 40 fF. PDR carries about 180 fF as well, mostly to pds and to VB along the fingers of M6 and M5, which is small beside M1's 7 pF. The whole-circuit benches therefore run with less wiring on pds, arm and k than the layout has. With these four figures put in place of the wire loads, the block row at ss_cold reads 153.4 ps.
