@@ -120,7 +120,7 @@ The picture is made by `make figures` like the other two.
 | block row, ff_hot | 64.1 ps |
 | block row, limit | 30 to 150 ps |
 
-The block row is the delay from NDR falling to PDR crossing VB - 0.3 V, with the driver armed, PFB held low so that only MF pulls PDR down, NDR falling from VDDN in 50 ps through 10 ohm, and PDR loaded by a kit sg13_lv_pmos of M1's size (hs_driver_delay bench). Its figures come from `signoff sim signoff/hs_driver.toml hs_driver_delay --schematic` at each corner, on the schematic with its wire loads, because no extraction of this cell can be simulated (below). At ss_cold the row misses its limit by 2.5 ps. It read 150.0 ps with M5 at 500 um, whose drain on PDR has grown with M5's width to 600 um.
+The block row is the delay from NDR falling to PDR crossing VB - 0.3 V, with the driver armed, PFB held low so that only MF pulls PDR down, NDR falling from VDDN in 50 ps through 10 ohm, and PDR loaded by a kit sg13_lv_pmos of M1's size (hs_driver_delay bench). Its figures come from `signoff sim signoff/hs_driver.toml hs_driver_delay --schematic` at each corner, on the schematic with its wire loads, because no extraction of this cell can be simulated (below). At ss_cold the row misses its limit by 2.5 ps. With M5 at 500 um it read 150.0 ps, and the wider M5 adds drain capacitance to PDR.
 
 ### Verification
 
