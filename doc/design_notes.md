@@ -136,7 +136,7 @@ With M6 in the substrate the body effect (VSB near VSSP) kept VTN6 high: the tri
 
 ## Start-up device too weak
 
-MS at 2/0.5 um took 8.8 ns at tt to pull PDR from VB to VB - 0.5 V. At 8/0.5 um it takes 1.5 ns at ff_hot and 2.6 ns at ss_cold in the whole run (startup_device bench), inside the 1.3 to 4 ns window.
+MS at 2/0.5 um took 8.8 ns at tt to pull PDR from VB to VB - 0.5 V. At 8/0.5 um it took 1.5 ns at ff_hot and 2.6 ns at ss_cold in the whole run (startup_device bench), inside the 1.3 to 4 ns window, but 1.26 ns at the crossing of ss with 2.6 V and -20 C, so it is now 7.5 um (see the crossings below).
 
 ## Ports added for the substrate
 
@@ -261,7 +261,7 @@ The two pictures are made by `make figures` from the GDS in build/.
 
 | Figure | ls_driver | hs_startup |
 |---|---|---|
-| area | 2936 um2 | 88 um2 |
+| area | 2936 um2 | 85 um2 (88 um2 with MS at 8 um) |
 | wiring capacitance (extraction, "c") | 238 fF | 4.3 fF |
 | block row, tt | 277 ps | 1.520 ns |
 | block row, ss_cold | 439 ps | 2.002 ns |
