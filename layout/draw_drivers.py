@@ -351,24 +351,35 @@ def link(top, strap, x1, y):
     return track(top, strap.left, x1, y)
 
 
+def rows(p_reach, n_reach, channel):
+    """Channel edges and the NMOS row's origin, for PMOS sources up at y = 0."""
+    channel_top = -p_reach - RING_GAP - TAP
+    channel_bottom = channel_top - channel
+    return channel_top, channel_bottom, channel_bottom - TAP - RING_GAP - n_reach
+
+
+def taper(top, sizes, n_row):
+    """Inverter stages side by side from x = 0, each PMOS flipped over its NMOS."""
+    stages = []
+    x = 0.0
+    for p_size, n_size in sizes:
+        p = mos(top, "pmos", p_size, x, 0.0, flip=True)
+        n = mos(top, "nmos", n_size, x, n_row)
+        stages.append((p, n))
+        x = max(p.body.right, n.body.right) + DEVICE_GAP
+    return stages, x
+
+
 def draw_ls_driver(layout):
     top = layout.create_cell("ls_driver")
 
     # rows: PMOS sources up at y = 0, NMOS sources down at n_row
     p_reach = max(reach(size) for size in [p for p, n in LS_TAPER] + [LS_M8, LS_M9])
     n_reach = max(reach(size) for size in [n for p, n in LS_TAPER] + [LS_M10])
-    p_ring_bottom = -p_reach - RING_GAP - TAP
-    channel_top, channel_bottom = p_ring_bottom, p_ring_bottom - CHANNEL
-    n_row = channel_bottom - TAP - RING_GAP - n_reach
+    channel_top, channel_bottom, n_row = rows(p_reach, n_reach, CHANNEL)
 
     # taper
-    stages = []
-    x = 0.0
-    for p_size, n_size in LS_TAPER:
-        p = mos(top, "pmos", p_size, x, 0.0, flip=True)
-        n = mos(top, "nmos", n_size, x, n_row)
-        stages.append((p, n))
-        x = max(p.body.right, n.body.right) + DEVICE_GAP
+    stages, x = taper(top, LS_TAPER, n_row)
 
     # latch pair in two n-wells, then M10 under M9
     m8 = mos(top, "pmos", LS_M8, x, 0.0, flip=True)
@@ -446,18 +457,10 @@ def draw_hs_driver(layout):
     n_sizes = [n for p, n in HS_TAPER] + [HS_M6, HS_M7, HS_MF, HS_KEEPER[1], HS_TRIP[1]]
     p_reach = max(reach(size) for size in p_sizes)
     n_reach = max([reach(size) for size in n_sizes] + [HS_D1[2] - ISO_RING - ISO_DEVICE])
-    p_ring_bottom = -p_reach - RING_GAP - TAP
-    channel_top, channel_bottom = p_ring_bottom, p_ring_bottom - HS_CHANNEL
-    n_row = channel_bottom - TAP - RING_GAP - n_reach
+    channel_top, channel_bottom, n_row = rows(p_reach, n_reach, HS_CHANNEL)
 
     # taper and M7
-    stages = []
-    x = 0.0
-    for p_size, n_size in HS_TAPER:
-        p = mos(top, "pmos", p_size, x, 0.0, flip=True)
-        n = mos(top, "nmos", n_size, x, n_row)
-        stages.append((p, n))
-        x = max(p.body.right, n.body.right) + DEVICE_GAP
+    stages, x = taper(top, HS_TAPER, n_row)
     m7 = mos(top, "nmos", HS_M7, x, n_row)
 
     # M6 and MF side by side in their own isolated p-wells, M5 above M6
