@@ -235,6 +235,19 @@ M3 of det_dio (drain on VX, gate on VDDD, source on sense_source, body on ground
 
 The first whole run, with reltol = 1e-4, 5 to 20 ps steps and the detectors in every deck, was on course for about 380 CPU-min (a count run took 16 min, a start-up run 11 min). Steady at tt with reltol = 1e-3 gave the same figures (VOUT within 0.1 mV, dead times within 1 ps) in half the time, so the project runs at reltol = 1e-3 with gear integration. The detectors are off in steady and start-up runs, so those decks simulate output_stage alone and only the count bench carries them.
 
+With MF, det_dio's third cut and the extracted ls_driver and hs_startup, the clean-clone CI run grew from 19 to 43 min on 8 cores. Summed over the runs of `signoff run signoff/iwads.toml`, as the time from each deck's start to its log's end with eight runs at once, ngspice took about 287 min against 121 min before:
+
+| Bench | Runs | Minutes in all | Longest run (min) |
+|---|---|---|---|
+| count | 10 | 165 | 17.7 |
+| steady | 15 | 54 | 3.8 |
+| startup | 5 | 37 | 7.8 |
+| stress | 5 | 21 | 4.3 |
+| shifters | 5 | 5.2 | 1.1 |
+| the other block benches | 50 | 5.4 | 0.3 |
+
+On 2 cores that would be about 145 min, past CI's 120 min, so the count and steady decks need to be made cheaper before CI moves to a smaller machine. The cause of the slowdown was not isolated: a steady run at tt alone took 78 s before these changes.
+
 ## Oxide stress at 2.6 V
 
 The stress bench (start-up from rest, ten cycles of steady switching at 60 mA, then EN falling) holds M3's gate-drain voltage to 1.656 V at ff_hot and 1.658 V at sf_hot for 50 ps, against 1.65 V: after the falling edge VX stays below -0.25 V for a little longer than 50 ps before M4 has fully turned on. M4 had doubled to 1200 um with M8 left at 400 um; M8 at 800 um charges the larger gate faster and brought the figure to 1.648 V at ff_hot and 1.646 V at sf_hot (stress bench, exploration configuration), with VOUT at tt unchanged at 1.168 V. At tt the worst is 1.544 V. At ss_cold the figure was 1.864 V, with VX on the low-side diode (the 2.2 V entry above), and is 1.437 V with the second high-side trigger. Start-up and EN falling reach 1.86 to 2.17 V of oxide and 1.97 to 2.26 V of drain-source, as the plan expected; they are reported, not held to the limit.
