@@ -246,7 +246,7 @@ With MF, det_dio's third cut and the extracted ls_driver and hs_startup, the cle
 | shifters | 5 | 5.2 | 1.1 |
 | the other block benches | 50 | 5.4 | 0.3 |
 
-On 2 cores that would be about 145 min, past CI's 120 min, so the count and steady decks need to be made cheaper before CI moves to a smaller machine. The cause of the slowdown was not isolated: a steady run at tt alone took 78 s before these changes.
+On 2 cores that would be about 145 min, past CI's 120 min, so the decks need to be made cheaper before CI moves to a smaller machine. Most of the growth comes from the extraction: a steady run at tt alone (signoff sim signoff/iwads.toml steady --corner tt --at iload=0.06) took 78 s on the first cut, 102 s with MF and every cell from its schematic (--schematic), and 236 s with ls_driver and hs_startup extracted. Magic's netlist of ls_driver holds 142 single-finger devices where the schematic holds 14 multi-finger ones, and every one of them is a PSP evaluation. A netlist of our own with the parallel fingers merged, named as the cell's extracted netlist, is the likely fix; it was not tried.
 
 ## Oxide stress at 2.6 V
 
