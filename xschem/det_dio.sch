@@ -270,7 +270,7 @@ T {switch far below R10} 130 1960 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 420 1980 0 0 {name=R10 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1950 0 1 {name=l609 lab=t1_top}
 C {lab_pin.sym} 420 2010 0 1 {name=l610 lab=t1}
-T {about 15 kohm} 550 1960 0 0 0.15 0.15 {}
+T {about 15 kohm: with C10 and the equal R11 it puts the threshold at 300 to 330 ps} 550 1960 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 840 1980 0 0 {name=C10 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1950 0 1 {name=l611 lab=t1}
 C {lab_pin.sym} 840 2010 0 1 {name=l612 lab=vss}
