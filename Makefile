@@ -4,6 +4,7 @@ PDK_ROOT ?= $(error PDK_ROOT must point at the folder of process kits)
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/iwads.toml
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -12,9 +13,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := ls_driver hs_startup hs_driver
 FIGURES := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all netlists gds figures cosim run test lvs-hs-driver crossings zvs clean
+.PHONY: all netlists gds pex figures cosim run test lvs-hs-driver crossings zvs clean
 
-all: netlists gds cosim
+all: netlists gds pex cosim
 
 netlists: $(NETLISTS)
 
@@ -30,6 +31,11 @@ gds:
 	rm -f $(DRAWN:%=build/gds/%.gds)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/gds -r layout/draw_drivers.py
 	@for cell in $(DRAWN); do test -s build/gds/$$cell.gds || exit 1; done
+
+# the drawn cells' netlists for simulation (Magic's devices and wiring, fingers merged): signoff
+# simulates these as the cells' extracted netlists, after matching them to the schematics
+pex: gds netlists
+	$(KLAYOUT_PYTHON) layout/extract.py $(DRAWN)
 
 # pictures of the drawn cells for the design notes, committed with this target
 figures: gds
@@ -60,7 +66,6 @@ build/cosim/logic_cosim.log: benches/logic_cosim.sp build/cosim/test_logic.vvp
 # Magic can't extract hs_driver's isolboxes, so the kit's KLayout LVS checks it. The deck reads
 # devices as M, C and D cards, not as xschem's subcircuit calls, and has no wire loads. It joins
 # an isolbox's buried n-layer to nothing, so that terminal gets a net of its own here.
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 LVS_DECK = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 lvs-hs-driver: gds build/xschem/hs_driver.spice

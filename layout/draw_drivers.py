@@ -81,8 +81,8 @@ HS_M7 = ("M7", 200.0, 0.13, 20)
 HS_MF = ("MF", 200.0, 0.13, 20)
 HS_MR = ("MR", 2.0, 0.13, 1)
 HS_KEEPER = (("MKP", 0.3, 1.0, 1), ("MKN", 0.3, 1.0, 1))
-HS_TRIP = (("M23", 80.0, 0.13, 8), ("M24", 4.0, 0.13, 1))
-HS_C3 = ("C3", 22.0, 22.0)
+HS_TRIP = (("M23", 120.0, 0.13, 12), ("M24", 4.0, 0.13, 1))
+HS_C3 = ("C3", 26.0, 26.0)
 HS_D1 = ("D1", 70.0, 14.0)   # isolbox, x by y; the schematic's l and w give the same area and perimeter
 HS_D2 = ("D2", 26.0, 14.0)
 
@@ -137,6 +137,12 @@ def port(cell, layer, area, name):
     text = pya.DText(name, pya.DTrans(area.center().x, area.center().y))
     for purpose in (PIN, TEXT):
         cell.shapes(cell.layout().layer(*purpose[layer])).insert(text)
+
+
+def label(cell, layer, area, net):
+    """A label on the text layer only: an inner net keeps the schematic's name in every extraction."""
+    text = pya.DText(net, pya.DTrans(area.center().x, area.center().y))
+    cell.shapes(cell.layout().layer(*TEXT[layer])).insert(text)
 
 
 # structures
@@ -409,10 +415,13 @@ def draw_ls_driver(layout):
     gate_strap(top, m8, y_track)
     m10_strap = gate_strap(top, m10, y_track)
     link(top, outputs[-1], m10_strap.right, y_track)
+    for strap, net in zip(outputs, ["b1", "b2", "g"]):
+        label(top, METAL3, strap, net)
 
     # n1: M8 drain bar across to M9's ring, which ties M9's source and well
     drain = m8.drain
-    box(top, METAL2, drain.right, drain.bottom, m9_ring["left"].right, drain.top)
+    n1 = box(top, METAL2, drain.right, drain.bottom, m9_ring["left"].right, drain.top)
+    label(top, METAL2, n1, "n1")
     via(top, METAL1, METAL2, pya.DBox(m9_ring["left"].left, drain.bottom, m9_ring["left"].right, drain.top))
     source_to_rail(top, m9, m9_ring["top"])
 
@@ -541,6 +550,8 @@ def draw_hs_driver(layout):
     gate_strap(top, m5, y_arm)
     mr_gate = gate_strap(top, mr, y_arm)
     link(top, outputs[-1], mr_gate.right, y_arm)
+    for strap, net in zip(outputs, ["a1", "a2", "a3"]):
+        label(top, METAL3, strap, net)
     x0 = outputs[-1].right + 0.3
     port(top, METAL2, pya.DBox(x0, y_arm - TRACK / 2, m7_gate.left - 0.3, y_arm + TRACK / 2), "arm")
 
@@ -570,7 +581,7 @@ def draw_hs_driver(layout):
     # lsoff: MF's gate to the keeper's gate on Metal2, and back from the trip inverter on Metal4
     mf_gate = gate_strap(top, mf, y_lsoff)
     keeper_gate = gate_pair(top, kp, kn)
-    track(top, mf_gate.left, keeper_gate.right, y_lsoff)
+    label(top, METAL2, track(top, mf_gate.left, keeper_gate.right, y_lsoff), "lsoff")
     keeper_out = output(top, kp, kn)
     trip_gate = gate_pair(top, tp, tn)
     trip_out = output(top, tp, tn)
@@ -581,7 +592,7 @@ def draw_hs_driver(layout):
     # k: MR's drain on Metal3 to the keeper's output, then on Metal2 to the trip inverter and C3
     via(top, METAL2, METAL3, mr.drain)
     box(top, METAL3, mr.drain.left, y_k3 - TRACK / 2, mr.drain.right, mr.drain.top)
-    box(top, METAL3, mr.drain.left, y_k3 - TRACK / 2, keeper_out.right, y_k3 + TRACK / 2)
+    label(top, METAL3, box(top, METAL3, mr.drain.left, y_k3 - TRACK / 2, keeper_out.right, y_k3 + TRACK / 2), "k")
     link(top, keeper_out, trip_gate.right, y_k)
 
     # C3 right of the rings: bottom plate (Metal5) on k through a tab, top plate on ndr

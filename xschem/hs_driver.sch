@@ -155,14 +155,6 @@ C {lab_pin.sym} 180 -60 0 0 {name=l41 lab=arm}
 C {lab_pin.sym} 220 -90 0 1 {name=l42 lab=pds}
 C {lab_pin.sym} 220 -60 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 220 -30 0 1 {name=l44 lab=vssp}
-C {sg13g2_pr/cap_cpara.sym} 900 -260 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
-T {arm: strap to M5 and M7} 920 -260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 -290 0 1 {name=l45 lab=arm}
-C {lab_pin.sym} 900 -230 0 1 {name=l46 lab=vssp}
-C {sg13g2_pr/cap_cpara.sym} 900 -160 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
-T {pds: M6 to M7 and MS} 920 -160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 -190 0 1 {name=l47 lab=pds}
-C {lab_pin.sym} 900 -130 0 1 {name=l48 lab=vssp}
 C {sg13g2_pr/isolbox.sym} 560 -100 0 0 {name=D1
 model=isolbox
 l=14u
@@ -178,15 +170,15 @@ T {second trigger: MF pulls PDR down shortly after NDR falls, armed through M7} 
 T {NDR's fall reaches K through C3 only, so no DC path joins the low-side and high-side domains} 0 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 220 0 0 {name=C3
 model=cap_cmim
-w=22u
-l=22u
+w=26u
+l=26u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 100 190 0 1 {name=l_C3_p lab=ndr}
 C {lab_pin.sym} 100 250 0 1 {name=l_C3_m lab=k}
-T {730 fF from NDR into about 130 fF at K, so K swings 0.85 of NDR's fall;} 130 200 0 0 0.2 0.2 {}
-T {the series pair adds about 0.11 pF to NDR while K moves} 130 220 0 0 0.2 0.2 {}
+T {1.0 pF from NDR into about 190 fF at K, so K swings 0.84 of NDR's fall;} 130 200 0 0 0.2 0.2 {}
+T {the series pair adds about 0.16 pF to NDR while K moves; 26 um and M23 at 120 um meet the block row at ss_cold} 130 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 220 0 0 {name=MR
 l=0.13u
 w=2u
@@ -227,8 +219,8 @@ C {lab_pin.sym} 320 490 0 1 {name=l_MKN_s lab=vssp}
 T {weak keeper: C3 moves K at several mA, the keeper holds it with a few uA} 360 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 220 0 0 {name=M23
 l=0.13u
-w=80u
-ng=8
+w=120u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -250,7 +242,7 @@ C {lab_pin.sym} 920 310 0 1 {name=l_M24_d lab=lsoff}
 C {lab_pin.sym} 920 340 0 1 {name=l_M24_b lab=vss}
 C {lab_pin.sym} 920 370 0 1 {name=l_M24_s lab=vssp}
 T {LSOFF: one inverter from K to MF's gate, the PMOS (no body effect) on the timed edge} 760 180 0 0 0.2 0.2 {}
-T {and 20 times the NMOS, so it trips as soon as K is a threshold below VB} 760 200 0 0 0.2 0.2 {}
+T {and 30 times the NMOS, so it trips as soon as K is a threshold below VB; wider than 140 um it loads K more than it gains} 760 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 560 0 0 {name=MF
 l=0.13u
 w=200u
@@ -275,11 +267,3 @@ C {lab_pin.sym} 800 560 0 1 {name=l_D2_w lab=pds}
 C {lab_pin.sym} 800 620 0 1 {name=l_D2_n lab=vb}
 C {lab_pin.sym} 800 680 0 1 {name=l_D2_s lab=vss}
 T {isolation of MF: 26 x 14 um around 20 fingers of 10 um} 840 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 220 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 190 0 1 {name=l_C5_p lab=k}
-C {lab_pin.sym} 1100 250 0 1 {name=l_C5_m lab=vb}
-T {k: C3 to the trip inverter} 1120 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 340 0 0 {name=C6 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1100 310 0 1 {name=l_C6_p lab=lsoff}
-C {lab_pin.sym} 1100 370 0 1 {name=l_C6_m lab=vssp}
-T {lsoff: inverter to MF and the keeper} 1120 340 0 0 0.2 0.2 {}
