@@ -246,7 +246,35 @@ With MF, det_dio's third cut and the extracted ls_driver and hs_startup, the cle
 | shifters | 5 | 5.2 | 1.1 |
 | the other block benches | 50 | 5.4 | 0.3 |
 
-On 2 cores that would be about 145 min, past CI's 120 min, so the decks need to be made cheaper before CI moves to a smaller machine. Most of the growth comes from the extraction: a steady run at tt alone (signoff sim signoff/iwads.toml steady --corner tt --at iload=0.06) took 78 s on the first cut, 102 s with MF and every cell from its schematic (--schematic), and 236 s with ls_driver and hs_startup extracted. Magic's netlist of ls_driver holds 142 single-finger devices where the schematic holds 14 multi-finger ones, and every one of them is a PSP evaluation. A netlist of our own with the parallel fingers merged, named as the cell's extracted netlist, is the likely fix; it was not tried.
+On 2 cores that would be about 145 min, past CI's 120 min, so the decks need to be made cheaper before CI moves to a smaller machine. Most of the growth comes from the extraction: a steady run at tt alone (signoff sim signoff/iwads.toml steady --corner tt --at iload=0.06) took 78 s on the first cut, 102 s with MF and every cell from its schematic (--schematic), and 236 s with ls_driver and hs_startup extracted. Magic's netlist of ls_driver holds 142 single-finger devices where the schematic holds 14 multi-finger ones, and every one of them is a PSP evaluation. A netlist of our own with the parallel fingers merged, named as the cell's extracted netlist, is the likely fix; it was tried next (below).
+
+### Own extraction with the fingers merged
+
+`make pex` runs layout/extract.py on each drawn cell, and the configurations name its output as the cells' extracted netlists (`extracted = "build/pex/{cell}.spice"`), which signoff matches to the schematics and simulates in place of its own Magic extraction. The script runs Magic with the kit's tech on the flattened cell, with capacitance and coupling on, and keeps Magic's devices and wiring capacitance. It merges the fingers of each transistor (same model, length, gate and body, same pair of nets on drain and source) into one device with ng fingers and the summed width, junction areas and perimeters; the kit's model takes given areas as the device's totals. The inner nets (b1, b2, g and n1 of ls_driver; a1, a2, a3, k and lsoff of hs_driver) carry labels on the text layer, so that both extractions keep the schematic's names, which the benches probe (xhd.k, xld.g).
+
+| Cell | Magic's devices | Merged devices | Wiring (fF) |
+|---|---|---|---|
+| ls_driver | 142 | 9 | 238.0 |
+| hs_startup | 1 | 1 | 4.2 |
+| hs_driver | 223 | 17, and 2 isolboxes | 518.3 |
+
+The wiring equals what signoff's own extraction reports for the same GDS (509.6 fF for hs_driver before C3 and M23 grew, against Magic's 510 fF). Magic's extraction of the flattened hs_driver gives M6 and MF their bodies on pds, and it finds the isolated p-wells on pds and the n-rings on VB, but it writes no isolbox device; the script adds one per isolbox cell of the GDS, with its size from the n-well outline (70 by 14 um and 26 by 14 um) and its terminals from the nets that Magic finds under its n-ring, its body taps and the substrate ring. Five capacitors under 0.01 fF (0.003 to 0.01 fF) stopped the MF race deck at its first time step at ss_cold ("timestep too small"), so the script drops capacitors under 0.01 fF; without them the same deck ran and gave 137.6 ps.
+
+A steady run at tt and 60 mA (signoff sim signoff/iwads.toml steady --corner tt --at iload=0.06) took 88 to 95 s with all three cells extracted this way, against 236 s with Magic's finger-by-finger netlists of two cells. `signoff run signoff/hs_driver.toml` now passes pex (518.3 fF) and the block row, so the whole-circuit benches simulate hs_driver's layout too, and the schematic has lost its wire loads. signoff's LVS of hs_driver still cannot run: it now extracts the cell with the kit's KLayout deck for its isolboxes, and then refuses the schematic's isolboxes as neither a subcircuit nor a kit device, although the kit defines isolbox among its diodes. The kit's KLayout LVS (`make lvs-hs-driver`) matches and stands in, as before.
+
+### hs_driver's block row on the extracted cell
+
+On its first extraction hs_driver missed its own block row at ss_cold: 153.7 ps against at most 150 ps (`signoff run signoff/hs_driver.toml`), the 518 fF of wiring against the schematic's 95 fF of wire loads. The delay runs from NDR through C3 to K, through the trip inverter (M23) to lsoff, and through MF to PDR. Sizes tried in the extracted deck at ss_cold (hs_driver_delay bench):
+
+| Change | Delay at ss_cold |
+|---|---|
+| none (C3 22 um, M23 80 um, MF 200 um) | 153.7 ps |
+| M23 at 100, 120, 140, 160, 200 um | 149.9, 148.3, 148.5, 150.1, 156.5 ps |
+| MF at 240 um | 157.4 ps |
+| M23 at 120 um, C3 at 26 um | 134.8 ps |
+| M23 at 120 um, C3 at 30 um | 128.0 ps |
+
+A wider M23 loads K as much as it speeds lsoff, and a wider MF loads lsoff; a larger C3 swings K further. C3 went to 26 by 26 um (about 1.0 pF) and M23 to 120 um, and the drawn cell and its extraction followed. `signoff run signoff/hs_driver.toml` then gives 135.8 ps at ss_cold and 59.8 ps at ff_hot, with DRC clean and the kit's KLayout LVS matching. In the stage (signoff sim signoff/iwads.toml mf_race, each corner), the MF race is 67.0 ps at tt, 119.2 ps at ss_cold, 40.4 ps at ff_hot, 48.5 ps at sf_hot and 89.8 ps at fs_hot, and 39.3 to 40.9 ps over the five mismatch samples at ff_hot, all against at least 30 ps and, at ss_cold, at most 150 ps. Steady switching at 60 mA gives no cross-conduction at ff_hot (1.234 V, 28.5 ps of diode conduction) and at ss_cold (1.153 V, 41.6 ps, 69.4 %).
 
 ## Oxide stress at 2.6 V
 
@@ -256,7 +284,14 @@ The stress bench (start-up from rest, ten cycles of steady switching at 60 mA, t
 
 With EN low both drivers hold their switches off, so the coil current that flows when EN falls drives VX a diode drop outside the rails, and the off stack splits VB plus that drop unevenly (for example M2 with PFB near VDDN + |VTP2| and VX at -0.7 V). The stress bench, which drops EN 6 ns into a period, measured 1.97 to 2.26 V of drain-source (2.26 V at sf_hot) and up to 2.17 V of oxide after EN falls. Start-up and EN falling are now held to 2.0 V of drain-source as project rows of the stress bench (stress_startup_drain_source and stress_enfall_drain_source).
 
-Attempt 1 held the low side on while EN is low: cmd_ls became NOT(en AND pwm AND ack), so EN falling acts like a PWM falling edge and the coil current decays through the low side. On a copy of the design (not kept), the stress bench gave 1.71 V at tt and 1.76 V at sf_hot after EN falls, with start-up settling in 96 ns at tt and 108 ns at ss_cold. The change went to a fresh review before it was built, and the review found four serious cases that it leaves open (design review, R19 to R22): EN falling while the valley current is still negative releases the high side into VX above VB + 0.5 V for up to 1.3 ns at 20 mA and 2.6 V; EN falling inside the rising-edge handshake lets MF and the re-armed low side overlap; the level shifter's latch has no defined state at power-up, and with the low side held on an armed high side would shoot through; and re-enabling within about 50 ns releases the low side against up to 170 mA of reverse current. Each needs a block of its own (EN latched while PWM is low, a minimum EN-low time, a power-on reset in the VSSP..VB domain), so the change was not built, and the EN-fall row stays pending with the first cut's figures.
+Attempt 1 held the low side on while EN is low: cmd_ls became NOT(en AND pwm AND ack), so EN falling acts like a PWM falling edge and the coil current decays through the low side. On a copy of the design (not kept), the stress bench gave 1.71 V at tt and 1.76 V at sf_hot after EN falls, with start-up settling in 96 ns at tt and 108 ns at ss_cold. The change went to a fresh review before it was built, and the review found four serious cases that it leaves open (design review, R19 to R22): EN falling while the valley current is still negative releases the high side into VX above VB + 0.5 V for up to 1.3 ns at 20 mA and 2.6 V; EN falling inside the rising-edge handshake lets MF and the re-armed low side overlap; the level shifter's latch has no defined state at power-up, and with the low side held on an armed high side would shoot through; and re-enabling within about 50 ns releases the low side against up to 170 mA of reverse current. Each needs a block of its own (EN latched while PWM is low, a minimum EN-low time, a power-on reset in the VSSP..VB domain), so the change was not built, and the EN-fall row stays pending with the first cut's figures. Attempt 2, a stand-in clamp on VX, is in the section on start-up above: 1.745 V after EN falls, not built.
+
+## Drain-source stress during start-up
+
+The stress bench at sf_hot (signoff sim signoff/iwads.toml stress --corner sf_hot, with all three drivers extracted) gives 2.32 V of drain-source during start-up and 2.28 V after EN falls, both across M2, the high side's cascode. Whenever VX sits on the low side's diode, M2 holds PFB near VDDN + |VTP2| (1.6 to 1.8 V) while its drain is at -0.6 to -0.8 V. In steady switching that lasts 13 to 18 ps an edge, under the bench's 50 ps hold. In the first two periods after EN rises it lasts longer on both edges: 65 and 44 ps on the falling edges at 19.05 and 29.06 ns, where the first coil currents are largest and VX reaches -0.8 V before the low-side latch turns M4 on, and 78 ps on the hard rising edge at 23.17 ns, where the coil current is still positive at the end of the low-side phase and VX stays on the diode until MF and M1 take over. MF itself moved the figure at tt from 2.21 to 2.30 V, because the edges that MS timed before now come sooner, at a higher coil current.
+
+- Attempt 1: M9, the low side's trigger, at 400 um in place of 250 um, to turn M4 on sooner on the falling edges. On a copy of the extracted deck at sf_hot, start-up read 2.323 V and EN-fall 2.279 V, no change; the time is spent in the diode before the latch trips, not in its drive. Not kept.
+- Attempt 2: a stand-in clamp from ground to VX (an ideal diode of about 0.3 V at these currents, not a part of the design), to size what a Schottky clamp would give. On the same copy VX stays above -0.26 V, and the figures fall to 1.905 V during start-up and 1.745 V after EN falls, with 1.597 V of oxide. A clamp of this kind is a new block on VX, so it needs a fresh review before it is built. The kit's schottky_nbl1 unit passes about 29 uA at 0.3 V and 27 C (from its model's saturation current, 0.49 nA at tt, and n = 1.057), so holding the first periods' currents of a few hundred mA near 0.3 V takes thousands of units, with their capacitance and hot leakage on VX. That was not built, and both rows stay pending with the figures above.
 
 ## Layout of ls_driver and hs_startup
 
