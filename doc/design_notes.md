@@ -258,7 +258,7 @@ On 2 cores that would be about 145 min, past CI's 120 min, so the decks need to 
 | hs_startup | 1 | 1 | 4.2 |
 | hs_driver | 223 | 17, and 2 isolboxes | 518.3 |
 
-The wiring equals what signoff's own extraction reports for the same GDS (509.6 fF for hs_driver before C3 and M23 grew, against Magic's 510 fF). Magic's extraction of the flattened hs_driver gives M6 and MF their bodies on pds, and it finds the isolated p-wells on pds and the n-rings on VB, but it writes no isolbox device; the script adds one per isolbox cell of the GDS, with its size from the n-well outline (70 by 14 um and 26 by 14 um) and its terminals from the nets that Magic finds under its n-ring, its body taps and the substrate ring. Five capacitors under 0.01 fF (0.003 to 0.01 fF) stopped the MF race deck at its first time step at ss_cold ("timestep too small"), so the script drops capacitors under 0.01 fF; without them the same deck ran and gave 137.6 ps.
+The wiring equals what signoff's Magic extraction reported for the same GDS (509.6 fF for hs_driver before C3 and M23 grew, against Magic's 510 fF). Magic's extraction of the flattened hs_driver gives M6 and MF their bodies on pds, and it finds the isolated p-wells on pds and the n-rings on VB, but it writes no isolbox device; the script adds one per isolbox cell of the GDS, with its size from the n-well outline (70 by 14 um and 26 by 14 um) and its terminals from the nets that Magic finds under its n-ring, its body taps and the substrate ring. Five capacitors under 0.01 fF (0.003 to 0.01 fF) stopped the MF race deck at its first time step at ss_cold ("timestep too small"), so the script drops capacitors under 0.01 fF; without them the same deck ran and gave 137.6 ps.
 
 A steady run at tt and 60 mA (signoff sim signoff/iwads.toml steady --corner tt --at iload=0.06) took 88 to 95 s with all three cells extracted this way, against 236 s with Magic's finger-by-finger netlists of two cells. `signoff run signoff/hs_driver.toml` now passes pex (518.3 fF) and the block row, so the whole-circuit benches simulate hs_driver's layout too, and the schematic has lost its wire loads. signoff's LVS of hs_driver still cannot run: it now extracts the cell with the kit's KLayout deck for its isolboxes, and then refuses the schematic's isolboxes as neither a subcircuit nor a kit device, although the kit defines isolbox among its diodes. The kit's KLayout LVS (`make lvs-hs-driver`) matches and stands in, as before.
 
@@ -344,6 +344,8 @@ The NMOS sources sit on VSSP and not on the ring, so VSSP runs on 1.5 um of Meta
 
 The picture is made by `make figures` like the other two.
 
+The table holds the figures of the first drawing, with C3 at 22 um and M23 at 80 um, on the schematic; the cell as it stands, extracted, is in the section on the own extraction above.
+
 | Figure | hs_driver |
 |---|---|
 | area | 8004 um2 (184 by 43.5 um) |
@@ -359,7 +361,7 @@ The block row is the delay from NDR falling to PDR crossing VB - 0.3 V, with the
 
 The kit's DRC deck, run by `signoff run signoff/hs_driver.toml`, finds no violation. The rules met on ls_driver (0.29 um between the cuts of large via arrays, side taps short of the ring corners) were already in the script.
 
-Signoff cannot check or extract this cell. Magic's tech has no buried n-layer, so signoff extracts the cell with the kit's KLayout deck for its LVS, but it does not take the isolbox as a device in the schematic netlist, and its extraction for simulation refuses the isolbox outright. A netlist of our own, which signoff accepts in place of Magic's, would have to hold at least half of the wiring capacitance that Magic finds (510 fF, which signoff reports when it compares such a netlist), and the KLayout deck extracts none. So the whole-circuit benches keep simulating hs_driver's schematic, and signoff/iwads.toml has no layout key for it. The schematic also keeps its wire loads for that reason, and signoff's LVS reports those as ideal elements before it reaches the isolboxes.
+At first signoff could neither check nor extract this cell; the own extraction (above) has since replaced Magic's, and what follows is how it stood before. Magic's tech has no buried n-layer, so signoff extracts the cell with the kit's KLayout deck for its LVS, but it does not take the isolbox as a device in the schematic netlist, and its extraction for simulation refuses the isolbox outright. A netlist of our own, which signoff accepts in place of Magic's, would have to hold at least half of the wiring capacitance that Magic finds (510 fF, which signoff reports when it compares such a netlist), and the KLayout deck extracts none. So the whole-circuit benches keep simulating hs_driver's schematic, and signoff/iwads.toml has no layout key for it. The schematic also keeps its wire loads for that reason, and signoff's LVS reports those as ideal elements before it reaches the isolboxes.
 
 The kit's KLayout LVS deck does extract the isolbox, and `make lvs-hs-driver` (part of `make test`) runs it on the GDS against the schematic netlist. It fails unless the deck reports a match. A schematic with M6's gate on arm, or with D2 at 30 um, fails it. The netlist is converted as the deck needs it:
 
