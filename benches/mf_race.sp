@@ -19,7 +19,9 @@ xhs vb pdr pfb vx vddn hs_switch
 xld vddn 0 cmd_ls nfb ndr ls_driver
 xls vx ndr nfb 0 vssp ls_switch
 rvx vx 0 1
-.ic v(xhd.k)={vdd}
+* K starts at VB, where MR holds it while the driver is disarmed; a nodeset, not an .ic, because
+* releasing a forced K at the first time step stopped the ss_cold run (timestep too small)
+.nodeset v(xhd.k)={vdd}
 
 .tran 2p 4n
 .control

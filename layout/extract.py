@@ -6,9 +6,13 @@ Magic extracts the flattened cell with the kit's tech: its devices, and the wiri
 every net to the substrate and to the other nets, each capacitor from 0.01 fF up (the few smaller
 ones, under 0.03 fF in all, stalled ngspice's first time step at ss_cold). Magic writes a device
 finger by finger, and a transistor of 80 fingers costs 80 model evaluations, so the fingers of one
-transistor (same model, length, gate and body, and the same pair of nets on drain and source) are
-merged into one device with ng fingers; the widths and the junction areas and perimeters that Magic
-measured are summed, since the kit's model takes given areas as the device's totals. The kit's
+transistor (same model, length, finger width, gate and body, and the same pair of nets on drain and
+source) are merged into one device with m equal fingers, each with the mean of the junction areas
+and perimeters that Magic measured. That simulates as Magic's fingers do. Writing the fingers as ng
+instead would not: the kit's model then gives a 20-finger NMOS 36 % less gate-drain overlap
+capacitance than twenty single fingers of the same width, with the same junctions and currents (its
+outer fringe per um is divided by ng). Each device carries pre_layout=0, with which the kit's model
+leaves out the part of the gate overlap and charge that an extraction adds as wiring. The kit's
 Magic tech does not extract an isolbox, so each isolbox is added from the drawing: its size from
 its n-well outline, and its three terminals from the nets that Magic finds on its n-ring, on the
 body taps inside its p-well, and on the substrate taps outside it. The port order is the
@@ -153,17 +157,16 @@ def merge(lines):
             others.append((model, terminals, params))
             continue
         d, g, s, b = terminals
-        key = (model, params["l"], g, b, frozenset((d, s)))
+        key = (model, params["l"], params["w"], g, b, frozenset((d, s)))
         if key not in devices:
-            devices[key] = {"d": d, "s": s, "w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "ng": 0}
+            devices[key] = {"d": d, "s": s, "w": um(params["w"]), "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "m": 0}
         dev = devices[key]
         same = (d, s) == (dev["d"], dev["s"])
-        dev["w"] += um(params["w"])
         dev["ad"] += um(params["ad"] if same else params["as"])
         dev["as"] += um(params["as"] if same else params["ad"])
         dev["pd"] += um(params["pd"] if same else params["ps"])
         dev["ps"] += um(params["ps"] if same else params["pd"])
-        dev["ng"] += 1
+        dev["m"] += 1
     return devices, others, caps
 
 
@@ -175,11 +178,12 @@ def write(cell, text, nodes, boxes):
            "* Magic's devices with their fingers merged, Magic's wiring capacitance, isolboxes from the drawing",
            ".subckt %s %s" % (cell, " ".join(ports))]
     for n, (key, dev) in enumerate(sorted(devices.items(), key=lambda kv: (kv[0][0], kv[0][2], kv[1]["d"]))):
-        model, length, g, b, _ = key
+        model, length, width, g, b, _ = key
         nets.update((dev["d"], g, dev["s"], b))
-        out.append("XM%d %s %s %s %s %s w=%.4gu l=%s ng=%d ad=%.5gp as=%.5gp pd=%.5gu ps=%.5gu"
-                   % (n, dev["d"], g, dev["s"], b, model, dev["w"] * 1e6, length, dev["ng"],
-                      dev["ad"] * 1e12, dev["as"] * 1e12, dev["pd"] * 1e6, dev["ps"] * 1e6))
+        m = dev["m"]
+        out.append("XM%d %s %s %s %s %s w=%.4gu l=%s m=%d ad=%.5gp as=%.5gp pd=%.5gu ps=%.5gu pre_layout=0"
+                   % (n, dev["d"], g, dev["s"], b, model, dev["w"] * 1e6, length, m,
+                      dev["ad"] / m * 1e12, dev["as"] / m * 1e12, dev["pd"] / m * 1e6, dev["ps"] / m * 1e6))
     for n, (model, terminals, params) in enumerate(others):
         nets.update(terminals)
         out.append("XO%d %s %s %s" % (n, " ".join(terminals), model,
@@ -202,7 +206,7 @@ def write(cell, text, nodes, boxes):
     path = os.path.join(OUT, cell + ".spice")
     with open(path, "w") as f:
         f.write("\n".join(out) + "\n")
-    fingers = sum(dev["ng"] for dev in devices.values())
+    fingers = sum(dev["m"] for dev in devices.values())
     print("%s: %d fingers into %d devices, %d isolboxes, %.1f fF of wiring -> %s"
           % (cell, fingers, len(devices), len(boxes), total * 1e15, path))
 
