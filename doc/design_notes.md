@@ -250,7 +250,7 @@ On 2 cores that would be about 145 min, past CI's 120 min, so the decks need to 
 
 ### Own extraction with the fingers merged
 
-`make pex` runs layout/extract.py on each drawn cell, and the configurations name its output as the cells' extracted netlists (`extracted = "build/pex/{cell}.spice"`), which signoff matches to the schematics and simulates in place of its own Magic extraction. The script runs Magic with the kit's tech on the flattened cell, with capacitance and coupling on, and keeps Magic's devices and wiring capacitance. It merges the fingers of each transistor (same model, length, gate and body, same pair of nets on drain and source) into one device with ng fingers and the summed width, junction areas and perimeters; the kit's model takes given areas as the device's totals. The inner nets (b1, b2, g and n1 of ls_driver; a1, a2, a3, k and lsoff of hs_driver) carry labels on the text layer, so that both extractions keep the schematic's names, which the benches probe (xhd.k, xld.g).
+`make pex` runs layout/extract.py on each drawn cell, and the configurations name its output as the cells' extracted netlists (`extracted = "build/pex/{cell}.spice"`), which signoff matches to the schematics and simulates in place of its own Magic extraction. The script runs Magic with the kit's tech on the flattened cell, with capacitance and coupling on, and keeps Magic's devices and wiring capacitance. It merges the fingers of each transistor (same model, length, finger width, gate and body, same pair of nets on drain and source) into one device of m equal fingers with the mean junction areas and perimeters, and marks every device pre_layout=0, as signoff's own Magic netlists do. The inner nets (b1, b2, g and n1 of ls_driver; a1, a2, a3, k and lsoff of hs_driver) carry labels on the text layer, so that the extraction keeps the schematic's names, which the benches probe (xhd.k, xld.g).
 
 | Cell | Magic's devices | Merged devices | Wiring (fF) |
 |---|---|---|---|
@@ -258,13 +258,19 @@ On 2 cores that would be about 145 min, past CI's 120 min, so the decks need to 
 | hs_startup | 1 | 1 | 4.2 |
 | hs_driver | 223 | 17, and 2 isolboxes | 518.3 |
 
-The wiring equals what signoff's Magic extraction reported for the same GDS (509.6 fF for hs_driver before C3 and M23 grew, against Magic's 510 fF). Magic's extraction of the flattened hs_driver gives M6 and MF their bodies on pds, and it finds the isolated p-wells on pds and the n-rings on VB, but it writes no isolbox device; the script adds one per isolbox cell of the GDS, with its size from the n-well outline (70 by 14 um and 26 by 14 um) and its terminals from the nets that Magic finds under its n-ring, its body taps and the substrate ring. Five capacitors under 0.01 fF (0.003 to 0.01 fF) stopped the MF race deck at its first time step at ss_cold ("timestep too small"), so the script drops capacitors under 0.01 fF; without them the same deck ran and gave 137.6 ps.
+The wiring equals what signoff's Magic extraction reported for the same GDS (509.6 fF for hs_driver before C3 and M23 grew, against Magic's 510 fF). Magic's extraction of the flattened hs_driver gives M6 and MF their bodies on pds, and it finds the isolated p-wells on pds and the n-rings on VB, but it writes no isolbox device; the script adds one per isolbox cell of the GDS, with its size from the n-well outline (70 by 14 um and 26 by 14 um) and its terminals from the nets that Magic finds under its n-ring, its body taps and the substrate ring.
 
-A steady run at tt and 60 mA (signoff sim signoff/iwads.toml steady --corner tt --at iload=0.06) took 88 to 95 s with all three cells extracted this way, against 236 s with Magic's finger-by-finger netlists of two cells. `signoff run signoff/hs_driver.toml` now passes pex (518.3 fF) and the block row, so the whole-circuit benches simulate hs_driver's layout too, and the schematic has lost its wire loads. signoff's LVS of hs_driver still cannot run: it now extracts the cell with the kit's KLayout deck for its isolboxes, and then refuses the schematic's isolboxes as neither a subcircuit nor a kit device, although the kit defines isolbox among its diodes. The kit's KLayout LVS (`make lvs-hs-driver`) matches and stands in, as before.
+Three failures on the way:
+
+- **Capacitors under 0.01 fF.** Five of them (0.003 to 0.01 fF) stopped the MF race deck at its first time step at ss_cold ("timestep too small"), and the deck ran once they were gone, so the script drops capacitors under 0.01 fF (under 0.03 fF in all).
+- **Fingers written as ng.** The first form merged the fingers into one device with ng fingers, as the schematic writes them. With it VOUT at fs_hot and 60 mA read 1.139 V, under the 1.14 V floor, where the same deck with signoff's Magic netlist of ls_driver read 1.151 V. A 200 um NMOS of 20 fingers written with ng = 20 shows the same junction capacitance and the same currents as twenty separate 10 um fingers, but 36 % less gate-drain overlap capacitance (67 fF against 105 fF at 1.2 V on the drain, from ngspice's operating-point values), because the kit's parameters divide the outer fringe per um (cfrw) by ng. Written as m = 20 of one 10 um finger, the device simulates as Magic's twenty fingers do, so the script writes m; the drain capacitance at 1 GHz reads 137.3 fF both ways.
+- **pre_layout.** The kit's model shortens the gate overlap (lov) and the charge length (dlq) when pre_layout = 0, the setting for a netlist whose wiring comes from extraction, and signoff's Magic netlists carry it. Without it the gate overlap is counted twice. With m and pre_layout=0 the stage reads VOUT 1.1519 V at fs_hot, 1.2218 V at tt and 1.2553 V at sf_hot (60 mA), against 1.150, 1.220 and 1.254 V in the last clean-clone run that simulated Magic's own ls_driver and hs_startup and hs_driver's schematic.
+
+A steady run (signoff sim signoff/iwads.toml steady --corner tt --at iload=0.02) now takes 78 s with six runs at once, against 236 s for the same run with Magic's finger-by-finger netlists of two cells. `signoff run signoff/hs_driver.toml` passes pex (518.3 fF) and the block row, so the whole-circuit benches simulate hs_driver's layout as well, and its schematic has lost its wire loads. signoff's LVS of hs_driver still cannot run: it extracts the cell with the kit's KLayout deck for its isolboxes, and then refuses the schematic's isolboxes as neither a subcircuit nor a kit device, although the kit defines isolbox among its diodes. The kit's KLayout LVS (`make lvs-hs-driver`) matches and stands in, as before.
 
 ### hs_driver's block row on the extracted cell
 
-On its first extraction hs_driver missed its own block row at ss_cold: 153.7 ps against at most 150 ps (`signoff run signoff/hs_driver.toml`), the 518 fF of wiring against the schematic's 95 fF of wire loads. The delay runs from NDR through C3 to K, through the trip inverter (M23) to lsoff, and through MF to PDR. Sizes tried in the extracted deck at ss_cold (hs_driver_delay bench):
+On its first extraction hs_driver missed its own block row at ss_cold: 153.7 ps against at most 150 ps (`signoff run signoff/hs_driver.toml`), with the first form of the extraction (fingers as ng, no pre_layout). The delay runs from NDR through C3 to K, through the trip inverter (M23) to lsoff, and through MF to PDR. Sizes tried in that extracted deck at ss_cold (hs_driver_delay bench):
 
 | Change | Delay at ss_cold |
 |---|---|
@@ -274,7 +280,9 @@ On its first extraction hs_driver missed its own block row at ss_cold: 153.7 ps 
 | M23 at 120 um, C3 at 26 um | 134.8 ps |
 | M23 at 120 um, C3 at 30 um | 128.0 ps |
 
-A wider M23 loads K as much as it speeds lsoff, and a wider MF loads lsoff; a larger C3 swings K further. C3 went to 26 by 26 um (about 1.0 pF) and M23 to 120 um, and the drawn cell and its extraction followed. `signoff run signoff/hs_driver.toml` then gives 135.8 ps at ss_cold and 59.8 ps at ff_hot, with DRC clean and the kit's KLayout LVS matching. In the stage (signoff sim signoff/iwads.toml mf_race, each corner), the MF race is 67.0 ps at tt, 119.2 ps at ss_cold, 40.4 ps at ff_hot, 48.5 ps at sf_hot and 89.8 ps at fs_hot, and 39.3 to 40.9 ps over the five mismatch samples at ff_hot, all against at least 30 ps and, at ss_cold, at most 150 ps. Steady switching at 60 mA gives no cross-conduction at ff_hot (1.234 V, 28.5 ps of diode conduction) and at ss_cold (1.153 V, 41.6 ps, 69.4 %).
+A wider M23 loads K as much as it speeds lsoff, and a wider MF loads lsoff; a larger C3 swings K further. C3 went to 26 by 26 um (about 1.0 pF) and M23 to 120 um, and the drawn cell and its extraction followed. With the final form of the extraction (m and pre_layout=0), `signoff run signoff/hs_driver.toml` gives 129.6 ps at ss_cold and 56.3 ps at ff_hot, with DRC clean and the kit's KLayout LVS matching; the same deck with M23 and C3 set back to 80 and 22 um gives 149.3 ps, at the limit. In the stage (signoff sim signoff/iwads.toml mf_race at each corner), the MF race is 63.1 ps at tt, 111.6 ps at ss_cold, 37.8 ps at ff_hot, 46.0 ps at sf_hot and 84.9 ps at fs_hot, and 36.4 to 38.1 ps over the five mismatch samples at ff_hot, all against at least 30 ps and, at ss_cold, at most 150 ps. Steady switching at 60 mA has no cross-conduction at ss_cold (1.1667 V, 41.1 ps of diode conduction, 69.6 %), tt (1.2218 V, 32.4 ps, 71.4 %) and ff_hot (1.2443 V, 27.7 ps, 70.7 %).
+
+The block benches hs_latch and mf_race now start K with a nodeset, as startup_device already did: with the .ic, which ngspice releases at the first time step, the MF race deck stopped at ss_cold (timestep too small), and with the nodeset it runs and gives the same delay as the runs that did not stop.
 
 ## Oxide stress at 2.6 V
 
