@@ -292,14 +292,15 @@ The stress bench (start-up from rest, ten cycles of steady switching at 60 mA, t
 
 With EN low both drivers hold their switches off, so the coil current that flows when EN falls drives VX a diode drop outside the rails, and the off stack splits VB plus that drop unevenly (for example M2 with PFB near VDDN + |VTP2| and VX at -0.7 V). The stress bench, which drops EN 6 ns into a period, measured 1.97 to 2.26 V of drain-source (2.26 V at sf_hot) and up to 2.17 V of oxide after EN falls. Start-up and EN falling are now held to 2.0 V of drain-source as project rows of the stress bench (stress_startup_drain_source and stress_enfall_drain_source).
 
-Attempt 1 held the low side on while EN is low: cmd_ls became NOT(en AND pwm AND ack), so EN falling acts like a PWM falling edge and the coil current decays through the low side. On a copy of the design (not kept), the stress bench gave 1.71 V at tt and 1.76 V at sf_hot after EN falls, with start-up settling in 96 ns at tt and 108 ns at ss_cold. The change went to a fresh review before it was built, and the review found four serious cases that it leaves open (design review, R19 to R22): EN falling while the valley current is still negative releases the high side into VX above VB + 0.5 V for up to 1.3 ns at 20 mA and 2.6 V; EN falling inside the rising-edge handshake lets MF and the re-armed low side overlap; the level shifter's latch has no defined state at power-up, and with the low side held on an armed high side would shoot through; and re-enabling within about 50 ns releases the low side against up to 170 mA of reverse current. Each needs a block of its own (EN latched while PWM is low, a minimum EN-low time, a power-on reset in the VSSP..VB domain), so the change was not built, and the EN-fall row stays pending with the first cut's figures. Attempt 2, a stand-in clamp on VX, is in the section on start-up above: 1.745 V after EN falls, not built.
+Attempt 1 held the low side on while EN is low: cmd_ls became NOT(en AND pwm AND ack), so EN falling acts like a PWM falling edge and the coil current decays through the low side. On a copy of the design (not kept), the stress bench gave 1.71 V at tt and 1.76 V at sf_hot after EN falls, with start-up settling in 96 ns at tt and 108 ns at ss_cold. The change went to a fresh review before it was built, and the review found four serious cases that it leaves open (design review, R19 to R22): EN falling while the valley current is still negative releases the high side into VX above VB + 0.5 V for up to 1.3 ns at 20 mA and 2.6 V; EN falling inside the rising-edge handshake lets MF and the re-armed low side overlap; the level shifter's latch has no defined state at power-up, and with the low side held on an armed high side would shoot through; and re-enabling within about 50 ns releases the low side against up to 170 mA of reverse current. Each needs a block of its own (EN latched while PWM is low, a minimum EN-low time, a power-on reset in the VSSP..VB domain), so the change was not built, and the EN-fall row stays pending with the first cut's figures. Attempts 2 and 3, a stand-in clamp and the kit's Schottky diode on VX, are in the section on start-up above: 1.748 V and 1.880 V after EN falls, neither built.
 
 ## Drain-source stress during start-up
 
-The stress bench at sf_hot (signoff sim signoff/iwads.toml stress --corner sf_hot, with all three drivers extracted) gives 2.32 V of drain-source during start-up and 2.28 V after EN falls, both across M2, the high side's cascode. Whenever VX sits on the low side's diode, M2 holds PFB near VDDN + |VTP2| (1.6 to 1.8 V) while its drain is at -0.6 to -0.8 V. In steady switching that lasts 13 to 18 ps an edge, under the bench's 50 ps hold. In the first two periods after EN rises it lasts longer on both edges: 65 and 44 ps on the falling edges at 19.05 and 29.06 ns, where the first coil currents are largest and VX reaches -0.8 V before the low-side latch turns M4 on, and 78 ps on the hard rising edge at 23.17 ns, where the coil current is still positive at the end of the low-side phase and VX stays on the diode until MF and M1 take over. MF itself moved the figure at tt from 2.21 to 2.30 V, because the edges that MS timed before now come sooner, at a higher coil current.
+The stress bench at sf_hot (signoff sim signoff/iwads.toml stress --corner sf_hot, all three drivers extracted) gives 2.334 V of drain-source during start-up and 2.282 V after EN falls, both across M2, the high side's cascode. Whenever VX sits on the low side's diode, M2 holds PFB near VDDN + |VTP2| (1.6 to 1.8 V) while its drain is at -0.6 to -0.8 V. In steady switching that lasts 13 to 18 ps an edge, under the bench's 50 ps hold. In the first two periods after EN rises it lasts longer on both edges (read from the first form of the extraction, at 2.32 V): 65 and 44 ps on the falling edges at 19.05 and 29.06 ns, where the first coil currents are largest and VX reaches -0.8 V before the low-side latch turns M4 on, and 78 ps on the hard rising edge at 23.17 ns, where the coil current is still positive at the end of the low-side phase and VX stays on the diode until MF and M1 take over. MF itself moved the figure at tt from 2.21 to 2.30 V, because the edges that MS timed before now come sooner, at a higher coil current.
 
-- Attempt 1: M9, the low side's trigger, at 400 um in place of 250 um, to turn M4 on sooner on the falling edges. On a copy of the extracted deck at sf_hot, start-up read 2.323 V and EN-fall 2.279 V, no change; the time is spent in the diode before the latch trips, not in its drive. Not kept.
-- Attempt 2: a stand-in clamp from ground to VX (an ideal diode of about 0.3 V at these currents, not a part of the design), to size what a Schottky clamp would give. On the same copy VX stays above -0.26 V, and the figures fall to 1.905 V during start-up and 1.745 V after EN falls, with 1.597 V of oxide. A clamp of this kind is a new block on VX, so it needs a fresh review before it is built. The kit's schottky_nbl1 unit passes about 29 uA at 0.3 V and 27 C (from its model's saturation current, 0.49 nA at tt, and n = 1.057), so holding the first periods' currents of a few hundred mA near 0.3 V takes thousands of units, with their capacitance and hot leakage on VX. That was not built, and both rows stay pending with the figures above.
+- Attempt 1: M9, the low side's trigger, at 400 um in place of 250 um, to turn M4 on sooner on the falling edges. On a copy of the deck with the first form of the extraction at sf_hot, start-up read 2.323 V against 2.320 V and EN-fall 2.279 V against 2.280 V: the time is spent on the diode before the latch trips, not in its drive. Not kept.
+- Attempt 2: a stand-in clamp from ground to VX (an ideal diode of about 0.3 V at these currents, not a part of the design), to size what a Schottky clamp would give. On a copy of the final deck at sf_hot VX stays above -0.26 V, and the figures fall to 1.912 V during start-up and 1.748 V after EN falls, with 1.597 V of oxide.
+- Attempt 3: the kit's Schottky diode, schottky_nbl1 with 50 by 40 units, from ground to VX, on the same copy: 2.154 V during start-up (missed) and 1.880 V after EN falls (met), with 1.796 V of oxide on start-up. Each unit has 1.36 kohm in series and 0.87 fF across, so the 2000 units hold about 0.7 ohm and add 1.7 pF to VX, and their forward drop at the first periods' currents of a few hundred mA is still near that of the body diode. Meeting start-up takes several times more units, with their capacitance on VX, where the 2.2 V rising edge has no time to spare, and their leakage at 100 C. A clamp that holds VX above -0.3 V would also blind det_dio, whose threshold is VX below -0.3 V for more than 300 ps, and it is a new block on VX, which needs a fresh review before it is built. It was not built, and both rows stay pending with the figures of the final deck.
 
 ## Layout of ls_driver and hs_startup
 
