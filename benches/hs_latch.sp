@@ -15,9 +15,7 @@ rvx vx_src vx 1
 
 * NDR held low keeps the second trigger (MF) off, so M6 alone moves PDR
 xhd vb vssp cmd pfb 0 pdr pds arm 0 hs_driver
-* K starts at VB, where MR holds it while the driver is disarmed; a nodeset, not an .ic, because
-* releasing a forced K at the first time step stopped the ss_cold run (timestep too small)
-.nodeset v(xhd.k)={vdd}
+.ic v(xhd.k)={vdd}
 xhs vb pdr pfb vx vddn hs_switch
 
 .tran 5p 15n

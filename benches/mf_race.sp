@@ -19,9 +19,11 @@ xhs vb pdr pfb vx vddn hs_switch
 xld vddn 0 cmd_ls nfb ndr ls_driver
 xls vx ndr nfb 0 vssp ls_switch
 rvx vx 0 1
-* K starts at VB, where MR holds it while the driver is disarmed; a nodeset, not an .ic, because
-* releasing a forced K at the first time step stopped the ss_cold run (timestep too small)
-.nodeset v(xhd.k)={vdd}
+* K starts at VB, where MR holds it while the driver is disarmed, and pds, which floats until M7
+* arms it with MS left out, near VSSP. Nodesets, not an .ic: releasing a forced K at the first time
+* step, or leaving pds's start to the solver, stopped runs at ss_cold and at ss with bcs passives
+* (timestep too small).
+.nodeset v(xhd.k)={vdd} v(pds)={vssp}
 
 .tran 2p 4n
 .control

@@ -282,7 +282,7 @@ On its first extraction hs_driver missed its own block row at ss_cold: 153.7 ps 
 
 A wider M23 loads K as much as it speeds lsoff, and a wider MF loads lsoff; a larger C3 swings K further. C3 went to 26 by 26 um (about 1.0 pF) and M23 to 120 um, and the drawn cell and its extraction followed. With the final form of the extraction (m and pre_layout=0), `signoff run signoff/hs_driver.toml` gives 129.6 ps at ss_cold and 56.3 ps at ff_hot, with DRC clean and the kit's KLayout LVS matching; the same deck with M23 and C3 set back to 80 and 22 um gives 149.3 ps, at the limit. In the stage (signoff sim signoff/iwads.toml mf_race at each corner), the MF race is 63.1 ps at tt, 111.6 ps at ss_cold, 37.8 ps at ff_hot, 46.0 ps at sf_hot and 84.9 ps at fs_hot, and 36.4 to 38.1 ps over the five mismatch samples at ff_hot, all against at least 30 ps and, at ss_cold, at most 150 ps. Steady switching at 60 mA has no cross-conduction at ss_cold (1.1667 V, 41.1 ps of diode conduction, 69.6 %), tt (1.2218 V, 32.4 ps, 71.4 %) and ff_hot (1.2443 V, 27.7 ps, 70.7 %).
 
-The block benches hs_latch and mf_race now start K with a nodeset, as startup_device already did: with the .ic, which ngspice releases at the first time step, the MF race deck stopped at ss_cold (timestep too small), and with the nodeset it runs and gives the same delay as the runs that did not stop.
+The MF race bench now starts K and pds with nodesets, as startup_device already started K: with the .ic on K, which ngspice releases at the first time step, the deck stopped at ss_cold (timestep too small), and with the nodesets it runs and gives the same delay as the runs that did not stop (see the crossings below for pds).
 
 ## Oxide stress at 2.6 V
 
@@ -404,3 +404,5 @@ The table below is from the run on the design with MF and det_dio's third cut (h
 | detector_off_current (at most 1 uA) | 7.73 uA, missed | 5.42 uA, missed | 7.71 uA, missed | 5.04 uA, missed |
 
 The rows that also miss at the locked corners (ls_latch_trip, shifter_lead_rise, det_xc and the off current) miss here for the same reasons. Three cases are new, and their causes were not analysed further. The level shifter draws 1.42 uA late in each half period at ss with 2.6 V, the only corner where VDDD (1.08 V) sits below VDDN (1.20 V). det_xc at ff with 2.2 V and 100 C flags the 250 ps overlap and the normal dead time of its bench, which fits a single-phase timer whose gates are fastest there. det_dio's two halves cancel the trip level but not the ratio of RC to its gate-built stretch, which fits its misses with the passives slow against fast gates (ff with wcs: the 350 ps event is missed) and fast against slow gates (ss with bcs: the 250 ps event is flagged). None of these was mended, and each is listed in signoff/pending with its figure.
+
+A second run of `make -j4 crossings`, on the drivers extracted by layout/extract.py with C3 at 26 um and M23 at 120 um, repeats the misses above with the same figures within a few ps or mV (ls_latch_trip 0.313 V with bcs passives; shifter_lead_rise 399, 377 and 656 ps; level_shifter_static 1.42 uA; det_xc and det_dio as above; the off current 5.0 to 7.7 uA). It found two benches that stopped: mf_race at ss with bcs passives stopped at its first time step (timestep too small), and hs_latch at ss with 2.6 V and -20 C and at ff with 2.2 V and 100 C tripped while VX was still at 0 V (margins of -0.17 and -0.19 V). hs_latch starts with the driver armed, so MR does not hold K, and the nodeset that had replaced its .ic let the solver start K low, with MF on; it has its .ic back. mf_race starts disarmed with MS left out, so pds floats until M7 arms it; nodesets for K and for pds let every run start. Rerun one bench at a time at each corner (signoff sim benches/crossings.toml and signoff/iwads.toml), the MF race reads 55.2, 65.3, 36.6 and 117.0 ps at the four crossings, and 63.1, 111.6, 37.8, 46.0 and 84.9 ps at tt, ss_cold, ff_hot, sf_hot and fs_hot, the values of the runs that had not stopped; hs_latch reads margins of 0.28, 0.34, 0.36 and 0.27 V at the crossings and 0.27 to 0.40 V at the five corners, and 0.265 to 0.270 V over the five mismatch samples at fs_hot. startup_device reads 1.52, 2.47, 1.67 and 3.04 ns at the crossings.
