@@ -17,6 +17,9 @@ rpfb pfb_src pfb 100
 
 * load: the gate of M1 (hs_switch) on PDR
 xhd vb vssp cmd pfb ndr pdr pds arm 0 hs_driver
+* disarmed at the operating point: MR holds K at VB, and pds floats until M7 arms it, so both
+* get nodesets, as in the stage's block benches
+.nodeset v(xhd.k)={vdd} v(pds)={vssp}
 xm1 vb pdr vb vb sg13_lv_pmos w=3000u l=0.13u ng=300 m=1
 
 .tran 2p 3.5n

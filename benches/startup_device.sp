@@ -11,6 +11,9 @@ rcmd cmd_src cmd 100
 xhd vb vssp cmd pfb 0 pdr pds arm 0 hs_driver
 * cmd starts low, so the operating point has the high side disarmed and MR holding K at VB
 xms vb pdr pds 0 hs_startup
+* pds is held only by MS's leakage until M7 arms it; nodesets for it and K let the operating
+* point settle where the transient can start (without them ss_cold stopped at its first step)
+.nodeset v(xhd.k)={vdd} v(pds)={vssp}
 xhs vb pdr pfb vx vddn hs_switch
 rvx vx 0 1
 

@@ -201,7 +201,8 @@ def write(cell, text, nodes, boxes):
     out.append(".ends %s" % cell)
     missing = [p for p in ports if p not in nets]
     if missing:
-        raise SystemExit("%s: ports with no device in the extraction: %s" % (cell, " ".join(missing)))
+        # a port that reaches no device stays in the port list, open, as the layout has it
+        print("%s: ports that reach no device: %s" % (cell, " ".join(missing)))
     os.makedirs(OUT, exist_ok=True)
     path = os.path.join(OUT, cell + ".spice")
     with open(path, "w") as f:

@@ -282,7 +282,7 @@ On its first extraction hs_driver missed its own block row at ss_cold: 153.7 ps 
 
 A wider M23 loads K as much as it speeds lsoff, and a wider MF loads lsoff; a larger C3 swings K further. C3 went to 26 by 26 um (about 1.0 pF) and M23 to 120 um, and the drawn cell and its extraction followed. With the final form of the extraction (m and pre_layout=0), `signoff run signoff/hs_driver.toml` gives 129.6 ps at ss_cold and 56.3 ps at ff_hot, with DRC clean and the kit's KLayout LVS matching; the same deck with M23 and C3 set back to 80 and 22 um gives 149.3 ps, at the limit. In the stage (signoff sim signoff/iwads.toml mf_race at each corner), the MF race is 63.1 ps at tt, 111.6 ps at ss_cold, 37.8 ps at ff_hot, 46.0 ps at sf_hot and 84.9 ps at fs_hot, and 36.4 to 38.1 ps over the five mismatch samples at ff_hot, all against at least 30 ps and, at ss_cold, at most 150 ps. Steady switching at 60 mA has no cross-conduction at ss_cold (1.1667 V, 41.1 ps of diode conduction, 69.6 %), tt (1.2218 V, 32.4 ps, 71.4 %) and ff_hot (1.2443 V, 27.7 ps, 70.7 %).
 
-The MF race bench now starts K and pds with nodesets, as startup_device already started K: with the .ic on K, which ngspice releases at the first time step, the deck stopped at ss_cold (timestep too small), and with the nodesets it runs and gives the same delay as the runs that did not stop (see the crossings below for pds).
+The MF race bench now starts K and pds with nodesets, as startup_device already started K: with the .ic on K, which ngspice releases at the first time step, the deck stopped at ss_cold (timestep too small), and with the nodesets it runs and gives the same delay as the runs that did not stop (see the crossings below for pds). The first clean-clone run on this design then stopped startup_device at ss_cold in the same way, although MS holds pds there through its leakage; startup_device and hs_driver_delay now carry the same nodesets, and startup_device reads 2.19, 3.07, 1.66, 2.16 and 2.83 ns at tt, ss_cold, ff_hot, sf_hot and fs_hot. The same run found that the extraction refused the planted fault m9_gate_on_vddn, whose layout leaves the nfb port on a stub of its own; a port that reaches no device is now written open, as drawn, with a printed note.
 
 ## Oxide stress at 2.6 V
 
