@@ -17,25 +17,25 @@ IWADS is the output stage of a 100 MHz integrated buck converter on IHP SG13G2. 
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of this design (43 min for the whole of CI on 8 cores, of which 41 min for this configuration). ls_driver and hs_startup are simulated from their extracted layouts; hs_driver, whose isolated p-wells Magic cannot extract, and the other leaf cells from their schematics with estimated wire loads. Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`. At tt and 60 mA the stage converts at 71.4 % to 1.220 V with no cross-conduction, 32 ps of diode conduction a cycle and dead times of 77 ps (high to low) and 107 ps (low to high, timed by MF); at 20 mA the dead times are 117 ps and 164 ps. Over the five corners VOUT stays between 1.150 V (fs_hot) and 1.254 V (sf_hot) and diode conduction under 44 ps. The stage settles from rest in at most 52 ns, and the test logic reads five of five forced overlaps and nothing in normal switching.
+The table is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of this design (CI_TIME). The three drawn drivers (hs_driver, ls_driver, hs_startup) are simulated from their layouts, extracted by `make pex` (Magic's devices with the fingers of each transistor merged, and Magic's wiring capacitance); the other leaf cells from their schematics, which is why signoff writes 'met on the schematic' (it does so when any cell of a bench comes from a schematic). Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`. At tt and 60 mA the stage converts at 71.4 % to 1.222 V with no cross-conduction, 32 ps of diode conduction a cycle and dead times of 78 ps (high to low) and 94 ps (low to high, timed by MF); at 20 mA the dead times are 119 ps and 151 ps. Over the five corners VOUT stays between 1.152 V (fs_hot) and 1.255 V (sf_hot) and diode conduction under 44 ps. The stage settles from rest in at most 52 ns, and the test logic reads five of five forced overlaps and nothing in normal switching.
 
-The three drawn cells have their own configurations: `signoff/ls_driver.toml` and `signoff/hs_startup.toml` pass DRC, LVS and their block rows at tt, ss_cold and ff_hot; `signoff/hs_driver.toml` passes DRC, and its LVS, extraction and block row stand open with reasons that start with 'tool:', while the kit's KLayout LVS (`make lvs-hs-driver`, part of `make test`) matches it. `signoff/crossings.toml` keeps the crossing case that was mended.
+The three drawn cells have their own configurations: `signoff/ls_driver.toml` and `signoff/hs_startup.toml` pass DRC, LVS, extraction and their block rows at tt, ss_cold and ff_hot, and the layout fault of ls_driver is caught; `signoff/hs_driver.toml` passes DRC, extraction and its block row (129.6 ps at ss_cold against at most 150 ps), while its LVS stands open with a reason that starts with 'tool:' and the kit's KLayout LVS (`make lvs-hs-driver`, part of `make test`) matches it. `signoff/crossings.toml` keeps the crossing case that was mended.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | cross-conduction per edge, worst edge | at most 20 | 0 | ps | tt iload=0.06 | met on the schematic |
 | cross-conduction per edge under mismatch, 60 mA | at most 20 | 0 | ps | tt iload=0.06 sample 1 | met on the schematic |
-| body-diode conduction per cycle, worst cycle | at most 100 | 43.83 | ps | fs_hot iload=0.06 | met on the schematic |
-| efficiency at 60 mA, typical | at least 65 | 71.365 | % | tt iload=0.06 | met on the schematic |
-| efficiency at 60 mA | at least 55 | 69.231 | % | fs_hot iload=0.06 | met on the schematic |
-| output voltage at 60 mA with the nominal duty, typical | at least 1.164, at most 1.236 | 1.2201 | V | tt iload=0.06 | met on the schematic |
-| output voltage at 60 mA with the nominal duty | at least 1.14, at most 1.26 | 1.2539 | V | sf_hot iload=0.06 | met on the schematic |
-| enable to VOUT within 5 percent of its final value | at most 1000 | 51.58 | ns | tt | met on the schematic |
+| body-diode conduction per cycle, worst cycle | at most 100 | 43.44 | ps | fs_hot iload=0.06 | met on the schematic |
+| efficiency at 60 mA, typical | at least 65 | 71.355 | % | tt iload=0.06 | met on the schematic |
+| efficiency at 60 mA | at least 55 | 69.242 | % | fs_hot iload=0.06 | met on the schematic |
+| output voltage at 60 mA with the nominal duty, typical | at least 1.164, at most 1.236 | 1.2218 | V | tt iload=0.06 | met on the schematic |
+| output voltage at 60 mA with the nominal duty | at least 1.14, at most 1.26 | 1.2553 | V | sf_hot iload=0.06 | met on the schematic |
+| enable to VOUT within 5 percent of its final value | at most 1000 | 51.562 | ns | tt | met on the schematic |
 | flags counted in a 64-cycle window of normal switching at 60 mA | at most 0 | 0 |  | tt forced=0 | met on the schematic |
 | cross-conduction count of a window with five forced 1 ns overlaps | at least 5, at most 5 | 5 |  | tt forced=5 | met on the schematic |
 | worst dead-time error of the model against transistors | at most 25 |  | % |  | not measured |
 | output ripple at 60 mA on the model, half peak-to-peak over VOUT | at most 5 |  | % |  | not measured (stretch) |
-| supply current of both detectors when enabled, normal switching at 60 mA | at most 300 | 36.649 | uA | ff_hot forced=0 | met on the schematic (stretch) |
+| supply current of both detectors when enabled, normal switching at 60 mA | at most 300 | 36.62 | uA | ff_hot forced=0 | met on the schematic (stretch) |
 | failed checks of the self-checking logic bench around the model | at most 0 |  |  |  | not measured |
 | outputs still unknown after reset in Icarus | at most 0 |  |  |  | not measured |
 | worst setup slack, slow corner, 5 percent derate | at least 0 |  | ns |  | not measured |
@@ -43,19 +43,19 @@ The three drawn cells have their own configurations: `signoff/ls_driver.toml` an
 | violations left by the router | at most 0 |  |  |  | not measured |
 | M1 and M4 both conducting over the first 20 cycles after EN rises, from K's start state | at most 20 | 0 | ps | tt | met on the schematic |
 | low-side hold-off margin, NFB at rest above the level where M9 conducts | at least 0.1 | 0.32269 | V | sf_hot | met on the schematic |
-| low-side hold-off margin under mismatch at the corner with the least | at least 0.1 | 0.32127 | V | sf_hot sample 3 | met on the schematic |
+| low-side hold-off margin under mismatch at the corner with the least | at least 0.1 | 0.3188 | V | sf_hot sample 4 | met on the schematic |
 | VX at which NDR reaches half swing on a slow fall | at least 0.4 | 0.31249 | V | ss_cold | missed on the schematic |
-| high-side hold-off margin, PFB at rest below the level where M6 conducts | at least 0.1 | 0.26919 | V | fs_hot | met on the schematic |
-| high-side hold-off margin under mismatch at the corner with the least | at least 0.1 | 0.26789 | V | fs_hot sample 4 | met on the schematic |
-| VB less the VX at which PDR reaches half swing on a slow rise | at least 0.4 | 0.46354 | V | ss_cold | met on the schematic |
-| MS alone takes PDR from VB to VB - 0.5 V | at least 1.3, at most 4 | 1.564 | ns | ff_hot | met on the schematic |
-| NDR falling through 0.25 V to PDR falling through VB - 0.3 V by MF | at least 30 | 46.443 | ps | ff_hot | met on the schematic |
-| MF brings the high side on soon after M4 is off | at most 150 | 136.02 | ps | ss_cold | met on the schematic |
-| NDR falling through 0.25 V to PDR falling through VB - 0.3 V by MF, under mismatch | at least 30 | 43.807 | ps | ff_hot sample 1 | met on the schematic |
-| high side armed before the low side is released, rising PWM edge | at least 50, at most 300 | 647.86 | ps | ss_cold | missed on the schematic |
-| low side armed before the high side is released, falling PWM edge | at least 50 | 643.42 | ps | ff_hot | met on the schematic |
-| down_shifter current from VB and VDDN at 100 MHz | at most 50 | 14.532 | uA | ff_hot | met on the schematic |
-| level_shifter current from VB and VDDD late in each half period | at most 1 | 0.49852 | uA | ss_cold | met on the schematic |
+| high-side hold-off margin, PFB at rest below the level where M6 conducts | at least 0.1 | 0.26627 | V | fs_hot | met on the schematic |
+| high-side hold-off margin under mismatch at the corner with the least | at least 0.1 | 0.26478 | V | fs_hot sample 4 | met on the schematic |
+| VB less the VX at which PDR reaches half swing on a slow rise | at least 0.4 | 0.46009 | V | ss_cold | met on the schematic |
+| MS alone takes PDR from VB to VB - 0.5 V | at least 1.3, at most 4 | 1.6559 | ns | ff_hot | met on the schematic |
+| NDR falling through 0.25 V to PDR falling through VB - 0.3 V by MF | at least 30 | 37.798 | ps | ff_hot | met on the schematic |
+| MF brings the high side on soon after M4 is off | at most 150 | 111.64 | ps | ss_cold | met on the schematic |
+| NDR falling through 0.25 V to PDR falling through VB - 0.3 V by MF, under mismatch | at least 30 | 36.448 | ps | ff_hot sample 1 | met on the schematic |
+| high side armed before the low side is released, rising PWM edge | at least 50, at most 300 | 646.85 | ps | ss_cold | missed on the schematic |
+| low side armed before the high side is released, falling PWM edge | at least 50 | 624.88 | ps | ff_hot | met on the schematic |
+| down_shifter current from VB and VDDN at 100 MHz | at most 50 | 14.534 | uA | ff_hot | met on the schematic |
+| level_shifter current from VB and VDDD late in each half period | at most 1 | 0.49709 | uA | ss_cold | met on the schematic |
 | det_xc flags 350 ps overlaps formed by either gate | at least 1 | 0 |  | ss_cold | missed on the schematic |
 | det_xc ignores 250 ps overlaps | at most 0 | 0 |  | tt | met on the schematic |
 | det_dio flags 350 ps with VX below -0.3 V | at least 1 | 1 |  | tt | met on the schematic |
@@ -71,9 +71,9 @@ The three drawn cells have their own configurations: `signoff/ls_driver.toml` an
 | det_dio ignores 250 ps with VX below -0.3 V, under mismatch | at most 0 | 0 |  | tt sample 1 | met on the schematic |
 | det_dio sense reference 1 ns after TEST_EN rises | at least 50, at most 250 | 92.935 | mV | ss_cold | met on the schematic |
 | worst gate-oxide voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 1.65 | 1.6461 | V | ff_hot | met on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 2 | 1.8169 | V | ss_cold | met on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more from EN rising to steady switching, 60 mA | at most 2 | 2.3225 | V | sf_hot | missed on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more after EN falls at 60 mA | at most 2 | 2.2784 | V | sf_hot | missed on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 2 | 1.826 | V | ss_cold | met on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more from EN rising to steady switching, 60 mA | at most 2 | 2.3338 | V | sf_hot | missed on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more after EN falls at 60 mA | at most 2 | 2.2824 | V | sf_hot | missed on the schematic |
 
 ## Set-up
 

@@ -268,6 +268,21 @@ Three failures on the way:
 
 A steady run (signoff sim signoff/iwads.toml steady --corner tt --at iload=0.02) now takes 78 s with six runs at once, against 236 s for the same run with Magic's finger-by-finger netlists of two cells. `signoff run signoff/hs_driver.toml` passes pex (518.3 fF) and the block row, so the whole-circuit benches simulate hs_driver's layout as well, and its schematic has lost its wire loads. signoff's LVS of hs_driver still cannot run: it extracts the cell with the kit's KLayout deck for its isolboxes, and then refuses the schematic's isolboxes as neither a subcircuit nor a kit device, although the kit defines isolbox among its diodes. The kit's KLayout LVS (`make lvs-hs-driver`) matches and stands in, as before.
 
+### Sign-off time after the own extraction
+
+The clean-clone CI run on the design with all three drivers extracted this way passed in 33 min 30 s on 8 cores, against 43 min before. Summed over the runs of `signoff run signoff/iwads.toml` as before:
+
+| Bench | Runs | Minutes in all | Longest run (min) |
+|---|---|---|---|
+| count | 10 | 141.4 | 15.2 |
+| steady | 15 | 23.1 | 1.7 |
+| startup | 5 | 18.6 | 3.9 |
+| stress | 5 | 17.6 | 3.6 |
+| shifters | 5 | 3.7 | 0.8 |
+| the other block benches | 55 | 4.5 | 0.5 |
+
+That is 209 min in all (287 min before), so about 105 min on 2 cores, still close to CI's 120 min. The count bench now takes two thirds of it. A 200 ns cut of its tt deck took 117 s, 89 s without the test logic's co-simulation and 61 s without the two detectors, where the steady bench simulates 400 ns of the stage alone in about 80 s. signoff starts the runs in the order of the benches in the configuration, and the last two count runs started 17 min into the run and ended at 31 min, so the configuration now lists count first, then startup, stress and steady.
+
 ### hs_driver's block row on the extracted cell
 
 On its first extraction hs_driver missed its own block row at ss_cold: 153.7 ps against at most 150 ps (`signoff run signoff/hs_driver.toml`), with the first form of the extraction (fingers as ng, no pre_layout). The delay runs from NDR through C3 to K, through the trip inverter (M23) to lsoff, and through MF to PDR. Sizes tried in that extracted deck at ss_cold (hs_driver_delay bench):
