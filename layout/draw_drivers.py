@@ -364,6 +364,19 @@ def rows(p_reach, n_reach, channel):
     return channel_top, channel_bottom, channel_bottom - TAP - RING_GAP - n_reach
 
 
+def chain(top, stages, y, nets):
+    """The taper's chain on one channel track, from the cmd port: each stage's output strap to the
+    next stage's gate strap, the inner nets named; returns the output straps."""
+    straps = [gate_pair(top, p, n) for p, n in stages]
+    port(top, METAL2, pya.DBox(straps[0].left, y - TRACK / 2, straps[0].right, y + TRACK / 2), "cmd")
+    outputs = [output(top, p, n) for p, n in stages]
+    for strap, following in zip(outputs, straps[1:]):
+        link(top, strap, following.right, y)
+    for strap, net in zip(outputs, nets):
+        label(top, METAL3, strap, net)
+    return outputs
+
+
 def taper(top, sizes, n_row):
     """Inverter stages side by side from x = 0, each PMOS flipped over its NMOS."""
     stages = []
@@ -407,16 +420,10 @@ def draw_ls_driver(layout):
 
     # taper chain through the channel: cmd, b1, b2, then g to M8 and M10
     y_track = channel_bottom + 1.5
-    straps = [gate_pair(top, p, n) for p, n in stages]
-    port(top, METAL2, pya.DBox(straps[0].left, y_track - TRACK / 2, straps[0].right, y_track + TRACK / 2), "cmd")
-    outputs = [output(top, p, n) for p, n in stages]
-    for strap, following in zip(outputs, straps[1:]):
-        link(top, strap, following.right, y_track)
+    outputs = chain(top, stages, y_track, ["b1", "b2", "g"])
     gate_strap(top, m8, y_track)
     m10_strap = gate_strap(top, m10, y_track)
     link(top, outputs[-1], m10_strap.right, y_track)
-    for strap, net in zip(outputs, ["b1", "b2", "g"]):
-        label(top, METAL3, strap, net)
 
     # n1: M8 drain bar across to M9's ring, which ties M9's source and well
     drain = m8.drain
@@ -541,17 +548,11 @@ def draw_hs_driver(layout):
     y_lsoff4 = channel_bottom + 6.0
 
     # taper chain: cmd, a1, a2, a3, then arm to M7, M5 and MR
-    straps = [gate_pair(top, p, n) for p, n in stages]
-    port(top, METAL2, pya.DBox(straps[0].left, y_arm - TRACK / 2, straps[0].right, y_arm + TRACK / 2), "cmd")
-    outputs = [output(top, p, n) for p, n in stages]
-    for strap, following in zip(outputs, straps[1:]):
-        link(top, strap, following.right, y_arm)
+    outputs = chain(top, stages, y_arm, ["a1", "a2", "a3"])
     m7_gate = gate_strap(top, m7, y_arm)
     gate_strap(top, m5, y_arm)
     mr_gate = gate_strap(top, mr, y_arm)
     link(top, outputs[-1], mr_gate.right, y_arm)
-    for strap, net in zip(outputs, ["a1", "a2", "a3"]):
-        label(top, METAL3, strap, net)
     x0 = outputs[-1].right + 0.3
     port(top, METAL2, pya.DBox(x0, y_arm - TRACK / 2, m7_gate.left - 0.3, y_arm + TRACK / 2), "arm")
 
