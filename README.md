@@ -17,7 +17,7 @@ IWADS is the output stage of a 100 MHz integrated buck converter on IHP SG13G2. 
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of this design (CI_TIME). The three drawn drivers (hs_driver, ls_driver, hs_startup) are simulated from their layouts, extracted by `make pex` (Magic's devices with the fingers of each transistor merged, and Magic's wiring capacitance); the other leaf cells from their schematics, which is why signoff writes 'met on the schematic' (it does so when any cell of a bench comes from a schematic). Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`. At tt and 60 mA the stage converts at 71.4 % to 1.222 V with no cross-conduction, 32 ps of diode conduction a cycle and dead times of 78 ps (high to low) and 94 ps (low to high, timed by MF); at 20 mA the dead times are 119 ps and 151 ps. Over the five corners VOUT stays between 1.152 V (fs_hot) and 1.255 V (sf_hot) and diode conduction under 44 ps. The stage settles from rest in at most 52 ns, and the test logic reads five of five forced overlaps and nothing in normal switching.
+The table is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of this design (commit 3bf330e: 29 min 36 s for the whole of CI on 8 cores). The three drawn drivers (hs_driver, ls_driver, hs_startup) are simulated from their layouts, extracted by `make pex` (Magic's devices with the fingers of each transistor merged, and Magic's wiring capacitance); the other leaf cells from their schematics, which is why signoff writes 'met on the schematic' (it does so when any cell of a bench comes from a schematic). Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`. At tt and 60 mA the stage converts at 71.4 % to 1.222 V with no cross-conduction, 32 ps of diode conduction a cycle and dead times of 78 ps (high to low) and 94 ps (low to high, timed by MF); at 20 mA the dead times are 119 ps and 151 ps. Over the five corners VOUT stays between 1.152 V (fs_hot) and 1.255 V (sf_hot) and diode conduction under 44 ps. The stage settles from rest in at most 52 ns, and the test logic reads five of five forced overlaps and nothing in normal switching.
 
 The three drawn cells have their own configurations: `signoff/ls_driver.toml` and `signoff/hs_startup.toml` pass DRC, LVS, extraction and their block rows at tt, ss_cold and ff_hot, and the layout fault of ls_driver is caught; `signoff/hs_driver.toml` passes DRC, extraction and its block row (129.6 ps at ss_cold against at most 150 ps), while its LVS stands open with a reason that starts with 'tool:' and the kit's KLayout LVS (`make lvs-hs-driver`, part of `make test`) matches it. `signoff/crossings.toml` keeps the crossing case that was mended.
 

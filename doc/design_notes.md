@@ -270,7 +270,7 @@ A steady run (signoff sim signoff/iwads.toml steady --corner tt --at iload=0.02)
 
 ### Sign-off time after the own extraction
 
-The clean-clone CI run on the design with all three drivers extracted this way passed in 33 min 30 s on 8 cores, against 43 min before. Summed over the runs of `signoff run signoff/iwads.toml` as before:
+The clean-clone CI run on the design with all three drivers extracted this way (commit 2497a38) passed in 33 min 30 s on 8 cores, against 43 min before, while other simulations shared the machine for part of it. Summed over the runs of `signoff run signoff/iwads.toml` as before:
 
 | Bench | Runs | Minutes in all | Longest run (min) |
 |---|---|---|---|
@@ -281,7 +281,7 @@ The clean-clone CI run on the design with all three drivers extracted this way p
 | shifters | 5 | 3.7 | 0.8 |
 | the other block benches | 55 | 4.5 | 0.5 |
 
-That is 209 min in all (287 min before), so about 105 min on 2 cores, still close to CI's 120 min. The count bench now takes two thirds of it. A 200 ns cut of its tt deck took 117 s, 89 s without the test logic's co-simulation and 61 s without the two detectors, where the steady bench simulates 400 ns of the stage alone in about 80 s. signoff starts the runs in the order of the benches in the configuration, and the last two count runs started 17 min into the run and ended at 31 min, so the configuration now lists count first, then startup, stress and steady.
+That is 209 min in all (287 min before). A second clean-clone run of the same design with the machine to itself (commit 3bf330e) took 29 min 36 s for the whole of CI and 186 min of ngspice runs (count 122 min, steady 24, startup 21, stress 12), so about 95 to 105 min on 2 cores, under CI's 120 min with little to spare. The count bench now takes two thirds of it. A 200 ns cut of its tt deck took 117 s, 89 s without the test logic's co-simulation and 61 s without the two detectors, where the steady bench simulates 400 ns of the stage alone in about 80 s. The last two count runs started 16 to 17 min into the run and ended at 31 min. Listing count first among the benches did not move them: a second clean-clone run started the runs in the same order, which follows the rows of the locked limits (steady's first), so the benches are listed as before.
 
 ### hs_driver's block row on the extracted cell
 
