@@ -63,15 +63,15 @@ build/cosim/logic_cosim.log: benches/logic_cosim.sp build/cosim/test_logic.vvp
 	cd build/cosim && PDK=ihp-sg13g2 ngspice -b logic_cosim.sp > logic_cosim.log 2>&1
 	! grep -q "^Error" $@
 
-# Magic can't extract hs_driver's isolboxes, so the kit's KLayout LVS checks it. The deck reads
-# devices as M, C and D cards, not as xschem's subcircuit calls, and has no wire loads. It joins
-# an isolbox's buried n-layer to nothing, so that terminal gets a net of its own here.
+# signoff's LVS refuses hs_driver's isolboxes, so the kit's KLayout LVS checks it. The deck reads
+# devices as M, C and D cards, not as xschem's subcircuit calls. It joins an isolbox's buried
+# n-layer to nothing, so that terminal gets a net of its own here.
 LVS_DECK = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 lvs-hs-driver: gds build/xschem/hs_driver.spice
 	rm -rf build/lvs/hs_driver
 	@mkdir -p build/lvs/hs_driver
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/cparasitic/d' -e 's/^X\([MC]\)/\1/' \
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^X\([MC]\)/\1/' \
 	  -e 's/^XD\([0-9]*\) \([^ ]*\) [^ ]* /D\1 \2 ring\1 /' build/xschem/hs_driver.spice > build/lvs/hs_driver.cdl
 	! grep -q '^X' build/lvs/hs_driver.cdl
 	$(KLAYOUT_PYTHON) $(LVS_DECK) --layout=build/gds/hs_driver.gds --netlist=build/lvs/hs_driver.cdl \

@@ -58,8 +58,8 @@ quit -noprompt
 """
 
 
-def um(value):
-    """A SPICE number with a unit suffix, in SI."""
+def si(value):
+    """A SPICE number with a scale suffix (f, p, n, u, m), in SI units."""
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
     if value[-1] in scale:
         return float(value[:-1]) * scale[value[-1]]
@@ -159,13 +159,13 @@ def merge(lines):
         d, g, s, b = terminals
         key = (model, params["l"], params["w"], g, b, frozenset((d, s)))
         if key not in devices:
-            devices[key] = {"d": d, "s": s, "w": um(params["w"]), "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "m": 0}
+            devices[key] = {"d": d, "s": s, "w": si(params["w"]), "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "m": 0}
         dev = devices[key]
         same = (d, s) == (dev["d"], dev["s"])
-        dev["ad"] += um(params["ad"] if same else params["as"])
-        dev["as"] += um(params["as"] if same else params["ad"])
-        dev["pd"] += um(params["pd"] if same else params["ps"])
-        dev["ps"] += um(params["ps"] if same else params["pd"])
+        dev["ad"] += si(params["ad"] if same else params["as"])
+        dev["as"] += si(params["as"] if same else params["ad"])
+        dev["pd"] += si(params["pd"] if same else params["ps"])
+        dev["ps"] += si(params["ps"] if same else params["pd"])
         dev["m"] += 1
     return devices, others, caps
 
@@ -194,9 +194,9 @@ def write(cell, text, nodes, boxes):
         out.append("XD%d %s isolbox w=%.4gu l=%.4gu" % (n, " ".join(terms), outline.width(), outline.height()))
     total = 0.0
     for n, (a, b, value) in enumerate(caps):
-        if um(value) <= 0:
+        if si(value) <= 0:
             continue
-        total += um(value)
+        total += si(value)
         out.append("C%d %s %s %s" % (n, a, b, value))
     out.append(".ends %s" % cell)
     missing = [p for p in ports if p not in nets]

@@ -390,7 +390,7 @@ At first signoff could neither check nor extract this cell; the own extraction (
 The kit's KLayout LVS deck does extract the isolbox, and `make lvs-hs-driver` (part of `make test`) runs it on the GDS against the schematic netlist. It fails unless the deck reports a match. A schematic with M6's gate on arm, or with D2 at 30 um, fails it. The netlist is converted as the deck needs it:
 
 - xschem writes every device as a subcircuit call (XM5 ...) and comments out the top `.subckt` line, while the deck's reader takes only M, C and D cards, so it read an empty schematic at first. The target rewrites the cards and the subcircuit lines.
-- The wire loads are dropped, since nothing draws them.
+- The wire loads, which the schematic still had then, were dropped, since nothing draws them.
 - The deck connects the buried n-layer of an isolbox to nothing, so the isolbox's n-ring terminal is always a net of its own in the layout, although the ring is on VB. The target gives that terminal a net of its own in the schematic as well. The tie of the two n-rings to VB is therefore not checked by LVS, and can be seen in the picture (the short Metal3 strap from the PMOS ring down to D1).
 
 The layout needed two changes for the deck:
