@@ -281,7 +281,7 @@ The clean-clone CI run on the design with all three drivers extracted this way (
 | shifters | 5 | 3.7 | 0.8 |
 | the other block benches | 55 | 4.5 | 0.5 |
 
-That is 209 min in all (287 min before). A second clean-clone run of the same design with the machine to itself (commit 3bf330e) took 29 min 36 s for the whole of CI and 186 min of ngspice runs (count 122 min, steady 24, startup 21, stress 12), so about 95 to 105 min on 2 cores, under CI's 120 min with little to spare. The count bench now takes two thirds of it. A 200 ns cut of its tt deck took 117 s, 89 s without the test logic's co-simulation and 61 s without the two detectors, where the steady bench simulates 400 ns of the stage alone in about 80 s. The last two count runs started 16 to 17 min into the run and ended at 31 min. Listing count first among the benches did not move them: a second clean-clone run started the runs in the same order, which follows the rows of the locked limits (steady's first), so the benches are listed as before.
+That is 209 min in all (287 min before). A second clean-clone run of the same design with the machine to itself (commit 3bf330e) took 29 min 36 s for the whole of CI and 186 min of ngspice runs (count 122 min, steady 24, startup 21, stress 12), so about 95 to 105 min on 2 cores, under CI's 120 min with little to spare. Two later clean-clone runs of the same design took 27 min 42 s and 32 min 54 s, so the 30 min aim is met in some runs and not in others, and it stays in the pending list. The count bench now takes two thirds of it. A 200 ns cut of its tt deck took 117 s, 89 s without the test logic's co-simulation and 61 s without the two detectors, where the steady bench simulates 400 ns of the stage alone in about 80 s. The last two count runs started 16 to 17 min into the run and ended at 31 min. Listing count first among the benches did not move them: a second clean-clone run started the runs in the same order, which follows the rows of the locked limits (steady's first), so the benches are listed as before.
 
 ### hs_driver's block row on the extracted cell
 
