@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := ls_driver hs_startup hs_driver
 FIGURES := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all netlists gds pex figures cosim run test lvs-hs-driver crossings zvs clean
+.PHONY: all netlists gds pex figures cosim logic run test lvs-hs-driver crossings zvs clean
 
 all: netlists gds pex cosim
 
@@ -49,6 +49,11 @@ cosim: build/cosim/test_logic.vvp
 build/cosim/test_logic.vvp: rtl/test_logic_cosim.sv rtl/test_logic.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -s test_logic_cosim -o $@ $^
+
+# the test logic's Icarus bench and reset test, as signoff runs them
+logic:
+	bash benches/logic.sh benches/logic_bench.sv failures build/logic
+	bash benches/logic.sh benches/logic_reset.sv unknown_outputs build/logic
 
 # steady switching at tt and 60 mA, with a plot of two cycles
 run: all

@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A flag that rises 300 ps into an event is only (event - 300 ps) long, which the logic misses for events of 300 to 500 ps.
      - serious
      - Each detector holds its flag for at least 300 ps; the logic captures flag edges with a counter clocked by the flag itself.
-     - ``detector`` bench: rows ``detector_xc_long``, ``detector_xc_short``, ``detector_dio_long``, ``detector_dio_short``, ``detector_xc_hold``, ``detector_dio_hold``; the logic bench with short flags (pending).
+     - ``detector`` bench: rows ``detector_xc_long``, ``detector_xc_short``, ``detector_dio_long``, ``detector_dio_short``, ``detector_xc_hold``, ``detector_dio_hold``; row ``logic_bench`` (flags of 300 ps to a few ns at any phase of the cycle).
    * - R7
      - VX leaves the rails by a diode drop during start-up and after EN falls, so M3 sees about 2.0 V of oxide.
      - serious

@@ -82,7 +82,7 @@ python3 -m pip install pytest matplotlib
 make test
 ```
 
-`make` netlists the schematics into `build/`, draws the three driver cells into `build/gds/`, extracts them into `build/pex/` (Magic's devices with their fingers merged, and Magic's wiring capacitance) and compiles the test logic for ngspice's d_cosim. `make test` adds the unit tests, the logic smoke deck and the kit's KLayout LVS of hs_driver. `make run` simulates steady switching at tt and 60 mA and writes `build/steady_tt.png` (VX, PDR and NDR over two cycles), and `make figures` redraws the layout pictures in `doc/`. `signoff run signoff/iwads.toml` runs every bench at every corner and judges the figures, and `.ci/run` runs every configuration in `signoff/`.
+`make` netlists the schematics into `build/`, draws the three driver cells into `build/gds/`, extracts them into `build/pex/` (Magic's devices with their fingers merged, and Magic's wiring capacitance) and compiles the test logic for ngspice's d_cosim. `make test` adds the unit tests, the logic smoke deck and the kit's KLayout LVS of hs_driver. `make run` simulates steady switching at tt and 60 mA and writes `build/steady_tt.png` (VX, PDR and NDR over two cycles), and `make figures` redraws the layout pictures in `doc/`. `make logic` runs the test logic's self-checking bench and its reset test in Icarus and prints their figures. `signoff run signoff/iwads.toml` runs every bench at every corner and judges the figures, and `.ci/run` runs every configuration in `signoff/`.
 
 Two sweeps run outside CI and their tables are in the design notes: `make zvs` runs the steady bench at 2.2 V and 60 mA over duty at ss_cold, fs_hot and tt, and `make -j4 crossings` runs the block benches at the crossings of the ranges (ss at 2.6 V and -20 C, ff at 2.2 V and 100 C, and ff and ss with the passives skewed against them).
 
@@ -95,7 +95,7 @@ Two sweeps run outside CI and their tables are in the design notes: `make zvs` r
 | KLayout with the kit's PCells | draws hs_driver, ls_driver and hs_startup, and runs the kit's LVS deck on hs_driver |
 | Magic with the kit's tech | extracts the drawn cells for simulation (layout/extract.py, `make pex`) |
 | ngspice 45 with the kit's OSDI models | every bench, with the logic in d_cosim |
-| Icarus Verilog | compiles the test logic for d_cosim |
+| Icarus Verilog | compiles the test logic for d_cosim, and runs its bench and reset test |
 | Python 3 with pytest and matplotlib | edge measurements, their tests, plots |
 | signoff | the project's sign-off; only its last line SIGNOFF PASS means signed off |
 
@@ -107,8 +107,8 @@ Two sweeps run outside CI and their tables are in the design notes: `make zvs` r
 | `layout/` | the KLayout script that draws the driver cells, and the one that pictures them |
 | `spice/` | `output_stage.spice` and `iwads.spice`, the levels above the leaf cells |
 | `rtl/` | `test_logic.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks with their shared rails and converter includes, the measurement scripts and the plot script |
-| `tests/` | unit tests of the measurement scripts; `tests/faults/` holds planted faults |
+| `benches/` | ngspice decks with their shared rails and converter includes, the measurement scripts, the plot script, and the test logic's Icarus benches with their run script |
+| `tests/` | unit tests of the measurement scripts and of the logic benches' run script; `tests/faults/` holds planted faults |
 | `signoff/` | the configurations (the stage, one for each drawn cell, and the kept crossing cases), the locked limits and the list of pending items |
 | `doc/` | design notes and the design review table |
 | `.ci/run` | the continuous-integration script |
