@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := ls_driver hs_startup hs_driver
 FIGURES := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all netlists gds pex figures cosim run test lvs-hs-driver crossings zvs clean
+.PHONY: all netlists gds pex figures cosim run test lvs-hs-driver crossings zvs flow flow-picture clean
 
 all: netlists gds pex cosim
 
@@ -43,6 +43,17 @@ figures: gds
 	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png \
 	    -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp -r layout/picture.py || exit 1; \
 	done
+
+# the test logic through the kit's stock OpenROAD flow, into build/flow
+FLOW_RESULTS = build/flow/results/ihp-sg13g2/test_logic/base
+
+flow:
+	flow/run_flow.sh build/flow
+
+# picture of the routed logic for the design notes, committed with this target
+flow-picture: flow
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/logic_flow.png \
+	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -r layout/picture.py
 
 cosim: build/cosim/test_logic.vvp
 

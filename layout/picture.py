@@ -1,4 +1,4 @@
-# PNG of one drawn cell (klayout -zz -rd gds=... -rd png=... -rd lyp=... -r layout/picture.py)
+# PNG of one layout (klayout -zz -rd gds=... -rd png=... -rd lyp=... -r layout/picture.py)
 import pya
 
 WIDTH = 1000

@@ -82,7 +82,7 @@ python3 -m pip install pytest matplotlib
 make test
 ```
 
-`make` netlists the schematics into `build/`, draws the three driver cells into `build/gds/`, extracts them into `build/pex/` (Magic's devices with their fingers merged, and Magic's wiring capacitance) and compiles the test logic for ngspice's d_cosim. `make test` adds the unit tests, the logic smoke deck and the kit's KLayout LVS of hs_driver. `make run` simulates steady switching at tt and 60 mA and writes `build/steady_tt.png` (VX, PDR and NDR over two cycles), and `make figures` redraws the layout pictures in `doc/`. `signoff run signoff/iwads.toml` runs every bench at every corner and judges the figures, and `.ci/run` runs every configuration in `signoff/`.
+`make` netlists the schematics into `build/`, draws the three driver cells into `build/gds/`, extracts them into `build/pex/` (Magic's devices with their fingers merged, and Magic's wiring capacitance) and compiles the test logic for ngspice's d_cosim. `make test` adds the unit tests, the logic smoke deck and the kit's KLayout LVS of hs_driver. `make run` simulates steady switching at tt and 60 mA and writes `build/steady_tt.png` (VX, PDR and NDR over two cycles), and `make figures` redraws the layout pictures in `doc/`. `make flow` takes the test logic through OpenROAD-flow-scripts (from `$FLOW_HOME`, platform ihp-sg13g2) into `build/flow/` and prints its worst setup slack at the slow corner, its worst hold slack at the fast corner and the router's remaining violations, and `make flow-picture` then draws the routed block into `doc/logic_flow.png`. `signoff run signoff/iwads.toml` runs every bench at every corner and judges the figures, and `.ci/run` runs every configuration in `signoff/`.
 
 Two sweeps run outside CI and their tables are in the design notes: `make zvs` runs the steady bench at 2.2 V and 60 mA over duty at ss_cold, fs_hot and tt, and `make -j4 crossings` runs the block benches at the crossings of the ranges (ss at 2.6 V and -20 C, ff at 2.2 V and 100 C, and ff and ss with the passives skewed against them).
 
@@ -96,6 +96,7 @@ Two sweeps run outside CI and their tables are in the design notes: `make zvs` r
 | Magic with the kit's tech | extracts the drawn cells for simulation (layout/extract.py, `make pex`) |
 | ngspice 45 with the kit's OSDI models | every bench, with the logic in d_cosim |
 | Icarus Verilog | compiles the test logic for d_cosim |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys, OpenROAD and OpenSTA | takes the test logic from SystemVerilog to a routed block and times it at the slow and fast corners (`flow/`) |
 | Python 3 with pytest and matplotlib | edge measurements, their tests, plots |
 | signoff | the project's sign-off; only its last line SIGNOFF PASS means signed off |
 
@@ -107,6 +108,7 @@ Two sweeps run outside CI and their tables are in the design notes: `make zvs` r
 | `layout/` | the KLayout script that draws the driver cells, and the one that pictures them |
 | `spice/` | `output_stage.spice` and `iwads.spice`, the levels above the leaf cells |
 | `rtl/` | `test_logic.sv` and its d_cosim wrapper |
+| `flow/` | the stock flow's settings, constraints and routing tracks for the test logic, the script that runs it and the one-corner timing script |
 | `benches/` | ngspice decks with their shared rails and converter includes, the measurement scripts and the plot script |
 | `tests/` | unit tests of the measurement scripts; `tests/faults/` holds planted faults |
 | `signoff/` | the configurations (the stage, one for each drawn cell, and the kept crossing cases), the locked limits and the list of pending items |

@@ -400,6 +400,24 @@ The layout needed two changes for the deck:
 
 Magic's 510 fF of wiring is far more than the 95 fF of wire loads in the schematic. By net, pds carries about 175 fF (72 fF to PDR across the interleaved fingers of M6 and MF and under the two plates, 50 fF to PFB along M6's gate bar and 25 fF to VSSP) against 15 fF, arm about 95 fF against 30 fF, k about 20 fF against 10 fF, and lsoff about 31 fF against 40 fF. PDR carries about 180 fF as well, mostly to pds and to VB along the fingers of M6 and M5, which is small beside M1's 7 pF. The whole-circuit benches therefore run with less wiring on pds, arm and k than the layout has. With these four figures put in place of the wire loads, the block row at ss_cold reads 153.4 ps.
 
+## Test logic through the stock flow
+
+`make flow` runs flow/run_flow.sh, which takes rtl/test_logic.sv through OpenROAD-flow-scripts from `$FLOW_HOME` on platform ihp-sg13g2 with two threads, reading the SystemVerilog through Yosys's slang front end. The flow's settings are in flow/config.mk and the constraints in flow/constraint.sdc. It repairs at the slow and fast Liberty corners together (slow_1p08V_125C and fast_1p32V_m40C) with 0.1 ns of setup and hold margin. The 5 % derate (set_timing_derate -early 0.95 -late 1.05) sits in the SDC, so every step that repairs or reports reads it. Once the block is routed, the script times it again in OpenSTA from the final netlist and the SPEF that OpenRCX extracted, with one corner loaded at a time, because with both corners in one session a clock's latency can mix them.
+
+PWM is clk, at 10 ns. Each flag clocks its own Johnson counter, so xc_flag and dio_flag are clocks as well, each in a group asynchronous to clk. The only paths between the groups are the counters into their two-flop synchronizers and reset_n into the flag counters' clears. We gave the flags the PWM period, since a detector flags at most once a cycle. rst_n only clears the reset synchronizer and is a false path. SDO and FRAME have 2 ns of output delay against clk and a 10 fF load.
+
+The other settings follow the kit's known traps: clock-tree clusters of at most 8 sinks with buffers 100 um apart (the Liberty fanout limit of 8 binds the tree), routing tracks on the cells' grid (0.48 um in x and 0.42 um in y on Metal1 to Metal5, flow/make_tracks.tcl), a global-routing layer adjustment of 0.3 (flow/fastroute.tcl) and filler cells without decaps. In the first run the pin placer put clk on the right edge, across the via stacks that join the Metal1 rails to the ring, and the detailed router needed 19 iterations and 143 s to clear one Metal3 spacing violation between VDD and clk. The pins are now kept to the top and bottom edges (PLACE_PINS_ARGS), where the ring has no stacks below TopMetal1, and the router is clean after 3 iterations.
+
+| Figure | Value | Limit |
+|---|---|---|
+| worst setup slack, slow corner (shifter[14] to SDO) | 7.194 ns | at least 0 |
+| worst hold slack, fast corner (xc_capture's first to second synchronizer stage) | 0.120 ns | at least 0 |
+| violations left by the detailed router | 0 | at most 0 |
+
+The block has 54 flip-flops among 188 cells after synthesis and 4211 um2 of cells after the tree and repair, 34 % of a 149 um square die. A run took 158 to 167 s on 2 threads and gave the same figures each time. The picture below is drawn by `make flow-picture` from the final GDS with the platform's layer properties.
+
+![test_logic routed](logic_flow.png)
+
 ## Crossings of the ranges
 
 `make -j3 crossings` runs each block bench once at four corners that the locked set does not reach: ss at 2.6 V and -20 C, ff at 2.2 V and 100 C, and the passives skewed against the transistors (ff at 2.6 V and 100 C with wcs resistors and capacitors, ss at 2.2 V and -20 C with bcs). The corners sit in benches/crossings.toml, which includes the stage's configuration, so every project row of a bench is judged there. The first run, on the first cut, found MS too fast at ss with 2.6 V and -20 C (1.259 ns against 1.3 ns). MS went from 8 to 7.5 um (1.48 ns there, 1.56 ns at ff_hot and 2.98 ns at ss_cold), and that case is kept as a row of its own configuration, signoff/crossings.toml, which CI runs.
