@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := ls_driver hs_startup hs_driver
 FIGURES := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all netlists gds pex figures cosim logic run test lvs-hs-driver crossings zvs flow flow-picture clean
+.PHONY: all netlists gds pex figures cosim logic run test lvs-hs-driver crossings zvs flow flow-picture model-params clean
 
 all: netlists gds pex cosim
 
@@ -54,6 +54,14 @@ flow:
 flow-picture: flow
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/logic_flow.png \
 	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -r layout/picture.py
+
+# the model's parameters at tt for the logic bench, committed with this target: the block decks
+# of the model_short bench, through signoff at tt
+model-params: all
+	rm -rf build/model_params
+	signoff sim $(CONFIG) model_short --corner tt --samples 0 -j 1 --out build/model_params
+	{ echo "# model parameters at tt from the model_short bench (make model-params); generated, not edited"; \
+	  cat build/model_params/spec/model_short/tt/params.txt; } > model/params_tt.txt
 
 cosim: build/cosim/test_logic.vvp
 

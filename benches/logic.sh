@@ -11,12 +11,12 @@ top=$(basename "$bench" .sv)
 mkdir -p "$folder" || exit 1
 
 # compile and run
-if ! iverilog -g2012 -s "$top" -o "$folder/$top.vvp" "$bench" "$root/rtl/test_logic.sv"; then
+if ! iverilog -g2012 -s "$top" -o "$folder/$top.vvp" "$bench" "$root/rtl/test_logic.sv" "$root/model/iwads_model.sv"; then
   echo "$top: compile failed" >&2
   exit 1
 fi
 
-vvp -n "$folder/$top.vvp" > "$folder/$top.log" 2>&1
+vvp -n "$folder/$top.vvp" "+params=$root/model/params_tt.txt" > "$folder/$top.log" 2>&1
 status=$?
 cat "$folder/$top.log"
 if [ "$status" -ne 0 ]; then

@@ -31,9 +31,30 @@ module logic_bench;
   logic rst_n = 1'b1;
   logic [1:0] injected = 2'b00;
 
-  // ideal flags of the stage model, ORed with the injected ones
-  logic model_xc_flag = 1'b0;
-  logic model_dio_flag = 1'b0;
+  // The stage's model runs on the same PWM at 60 mA, from rest, and its ideal detectors' flags
+  // join the injected ones.
+  logic model_xc_flag;
+  logic model_dio_flag;
+  logic enable = 1'b1;
+  real  load = 20.0;
+  real  vx, vout, coil_current, pdr, ndr, pfb, nfb, high_side_current, low_side_current;
+
+  iwads_model stage (
+      .pwm     (clk),
+      .en      (enable),
+      .rload   (load),
+      .vx      (vx),
+      .vout    (vout),
+      .il      (coil_current),
+      .pdr     (pdr),
+      .ndr     (ndr),
+      .pfb     (pfb),
+      .nfb     (nfb),
+      .i_hs    (high_side_current),
+      .i_ls    (low_side_current),
+      .xc_flag (model_xc_flag),
+      .dio_flag(model_dio_flag)
+  );
 
   wire xc_flag = injected[Xc] | model_xc_flag;
   wire dio_flag = injected[Dio] | model_dio_flag;

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The switch node was taken as 4 pF, leaving out NFB, PFB and the cascode channels (10 to 15 pF), so at ss_cold VX peaked below the high-side trip.
      - serious
      - Budgets redone with the full charge; the high-side trip kept at least 0.3 V under the ss_cold peak (M6 in an isolated p-well at L = 0.5 um); VX charge cut by a smaller M2 and M3.
-     - ``hs_latch`` bench: row ``hs_latch_trip`` (VB less the trip, at least 0.4 V) at every corner; ``steady`` runs at ss_cold; row ``model_dead_time`` (pending until the model exists).
+     - ``hs_latch`` bench: row ``hs_latch_trip`` (VB less the trip, at least 0.4 V) at every corner; ``steady`` runs at ss_cold; row ``model_dead_time`` (the model bench at tt).
    * - R4
      - The high-side domain has 1.0 V at ss_cold, so PDR falls late and a fixed lead between the two paths cannot hold over corners.
      - serious
@@ -96,7 +96,7 @@ The first cut was read again after its clean-clone sign-off run, its steady benc
      - MF fires a fixed delay after NDR falls, so it times nearly every rising edge, and no delay setting separates 2.2 V from 2.4 V.
      - serious
      - Accepted: DTLH is 98 to 153 ps at 60 mA over the corners, the extension was set again at both loads and all three supplies, and M6 still wins where the valley is strongly negative.
-     - Rows ``cross_conduction`` (both loads, every corner), ``cross_conduction_mismatch``, ``mf_race_delay_mismatch`` (5 samples at ff_hot), ``efficiency_typical``; ``model_dead_time`` is pending until the model exists.
+     - Rows ``cross_conduction`` (both loads, every corner), ``cross_conduction_mismatch``, ``mf_race_delay_mismatch`` (5 samples at ff_hot), ``efficiency_typical``; ``model_dead_time``, whose model takes DTLH from the first of MF and M6.
    * - R15
      - PDR carries about 7 pF, so MF is about 200 um, and a 54 fF coupling would never trip K.
      - serious

@@ -35,7 +35,7 @@ module iwads_model (
   localparam real Never = 1.0;
   localparam int MaxPoints = 400;
   localparam real FineStep = 1e-12;
-  localparam real CoarseStep = 10e-12;
+  localparam real CoarseStep = 50e-12;
   localparam real EventTime = 300e-12;
   localparam real FlagHold = 300e-12;
   localparam real OverlapCurrent = 5e-3;
@@ -54,23 +54,46 @@ module iwads_model (
   real table_x[Tables][MaxPoints];
   real table_y[Tables][MaxPoints];
 
-  function automatic real lookup(input int curve, input real x);
-    int low, high, middle;
-    low = 0;
-    high = table_count[curve] - 1;
-    if (x <= table_x[curve][low]) return table_y[curve][low];
-    if (x >= table_x[curve][high]) return table_y[curve][high];
-    while (high - low > 1) begin
-      middle = (low + high) / 2;
-      if (table_x[curve][middle] <= x) low = middle;
-      else high = middle;
-    end
-    return table_y[curve][low] + (table_y[curve][high] - table_y[curve][low]) * (x - table_x[curve][low])
-         / (table_x[curve][high] - table_x[curve][low]);
+  // Each curve is resampled onto a uniform grid once loaded, so that a lookup costs one index.
+  localparam int Grid = 512;
+
+  real grid_start[Tables];
+  real grid_pitch[Tables];
+  real grid_y[Tables][Grid];
+
+  function automatic real raw_lookup(input int curve, input real x);
+    int k;
+    if (x <= table_x[curve][0]) return table_y[curve][0];
+    k = 0;
+    while (k < table_count[curve] - 2 && table_x[curve][k+1] < x) k++;
+    if (x >= table_x[curve][k+1]) return table_y[curve][k+1];
+    return table_y[curve][k] + (table_y[curve][k+1] - table_y[curve][k]) * (x - table_x[curve][k])
+         / (table_x[curve][k+1] - table_x[curve][k]);
   endfunction
 
-  function automatic real slope(input int curve, input real x, input real span);
-    return (lookup(curve, x + span) - lookup(curve, x - span)) / (2.0 * span);
+  task automatic resample(input int curve);
+    grid_start[curve] = table_x[curve][0];
+    grid_pitch[curve] = (table_x[curve][table_count[curve]-1] - grid_start[curve]) / (Grid - 1);
+    for (int k = 0; k < Grid; k++) grid_y[curve][k] = raw_lookup(curve, grid_start[curve] + k * grid_pitch[curve]);
+  endtask
+
+  function automatic real lookup(input int curve, input real x);
+    real position;
+    int  k;
+    position = (x - grid_start[curve]) / grid_pitch[curve];
+    if (position <= 0.0) return grid_y[curve][0];
+    if (position >= Grid - 1) return grid_y[curve][Grid-1];
+    k = $rtoi(position);
+    return grid_y[curve][k] + (position - k) * (grid_y[curve][k+1] - grid_y[curve][k]);
+  endfunction
+
+  function automatic real slope(input int curve, input real x);
+    real position;
+    int  k;
+    position = (x - grid_start[curve]) / grid_pitch[curve];
+    if (position <= 0.0 || position >= Grid - 1) return 0.0;
+    k = $rtoi(position);
+    return (grid_y[curve][k+1] - grid_y[curve][k]) / grid_pitch[curve];
   endfunction
 
   // parameter file: one "name value" or "name x y" (curve point) a line
@@ -119,6 +142,7 @@ module iwads_model (
     if (table_count[GHs] < 2 || table_count[GLs] < 2 || table_count[QFall] < 2 || table_count[QRise] < 2 ||
         table_count[DiodeLow] < 2 || table_count[DiodeHigh] < 2 || table_count[Pfb] < 2 || table_count[Nfb] < 2)
       $fatal(1, "iwads_model: %s lacks a curve", path);
+    for (int curve = 0; curve < Tables; curve++) resample(curve);
     vssp = vb / 2.0 + 0.1;
     vddn = vb / 2.0 - 0.1;
   endtask
@@ -231,12 +255,12 @@ module iwads_model (
       // switch node: its charge against voltage, the coil current, both channels and both diodes
       g_hs = lookup(GHs, pdr);
       g_ls = lookup(GLs, ndr);
-      q_slope = (vx_last_move < 0.0) ? slope(QFall, vx, 0.02) : slope(QRise, vx, 0.02);
+      q_slope = (vx_last_move < 0.0) ? slope(QFall, vx) : slope(QRise, vx);
       c_node = (q_slope > 0.1e-12) ? q_slope : 0.1e-12;
       i_low = lookup(DiodeLow, vx);
-      g_low = slope(DiodeLow, vx, 0.01);
+      g_low = slope(DiodeLow, vx);
       i_high = lookup(DiodeHigh, vx - vb);
-      g_high = slope(DiodeHigh, vx - vb, 0.01);
+      g_high = slope(DiodeHigh, vx - vb);
       vx_new = (c_node / step * vx - il + g_hs * vb + i_low - g_low * vx - i_high + g_high * vx)
              / (c_node / step + g_hs + g_ls - g_low + g_high);
       if (vx_new != vx) vx_last_move = vx_new - vx;
@@ -283,9 +307,8 @@ module iwads_model (
       end else diode_since = Never;
       if (dio_flag && diode_since == Never && now >= dio_until) dio_flag = 0;
 
-      // fine steps while either switch is off or a gate moves
-      step = (pdr_drive == 0 && ndr_drive == 0 && !hs_armed && !ls_armed &&
-              (pdr <= vssp || ndr >= vddn)) ? CoarseStep : FineStep;
+      // fine steps while a gate moves or both switches are off
+      step = (pdr_drive == 0 && ndr_drive == 0 && (pdr <= vssp || ndr >= vddn)) ? CoarseStep : FineStep;
       next_event = hs_release_at;
       if (hs_arm_at < next_event) next_event = hs_arm_at;
       if (hs_fire_at < next_event) next_event = hs_fire_at;

@@ -78,7 +78,7 @@ The three drawn cells have their own configurations: `signoff/ls_driver.toml` an
 ## Set-up
 
 ```
-python3 -m pip install pytest matplotlib
+python3 -m pip install pytest matplotlib numpy
 make test
 ```
 
