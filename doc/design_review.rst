@@ -145,8 +145,8 @@ To hold VX inside the rails after EN falls (R17), holding the low side on while 
    * - R21
      - The rails power up with EN low. The level shifter's latch has no DC path and no defined power-up state; if it comes up armed, MS turns the high side on. With the low side held on this is a shoot-through; in the present design it charges VX and VOUT with EN low.
      - serious
-     - A power-on reset in the VSSP..VB domain that holds the shifter disarmed and K high until VB and VSSP are valid, with a power-up bench. Not built.
-     - Project row ``power_up_state`` in ``signoff/pending``.
+     - A power-up bench first: with the low side not held on, the shifter's latch came up disarmed in every run (five corners, five mismatch samples at tt, the four crossings, rails ramped in 10 ns, 100 ns and 1 us), so no power-on reset was built. It is still the fix if the low side is ever held on while EN is low.
+     - ``power_up`` bench: rows ``power_up_off`` (every corner) and ``power_up_off_mismatch`` (5 samples at tt).
    * - R22
      - EN rises again before the ring-down has ended. The low side is released against up to 170 mA of reverse current and VX passes VB + 0.3 V for about 80 ps.
      - serious
