@@ -418,6 +418,56 @@ The block has 54 flip-flops among 188 cells after synthesis and 4211 um2 of cell
 
 ![test_logic routed](logic_flow.png)
 
+## Real-number model
+
+model/iwads_model.sv models the stage, the coil, the output capacitor and the load in real numbers. Every time step it integrates the coil current and VOUT. Between the on-phases VX moves by the coil current into the node's own charge, taken from a table of charge against VX for a fall and for a rise, and the switches and their body diodes conduct by their tables of conductance against gate voltage and current against VX. Each main gate ramps at its driver's slew from a start that the commands and latches set, and a free PDR is pushed by PFB through M1's gate-drain charge (k_miller). The low-side latch fires when VX passes its trip point. The high side fires on the first of M6 (VX past its trip point) and MF (a fixed delay after NDR falls through its midpoint), and MS pulls PDR slowly once the high side is armed. Flags of ideal detectors (an overlap or VX below -0.3 V for 300 ps) feed the logic bench.
+
+The `model` bench (model/characterise.py, a command bench) takes every parameter from block decks that it runs through signoff's header and netlist at its own corner. Its rows sit at tt.
+
+| Parameter | Deck | tt |
+|---|---|---|
+| charge against VX, both directions | model_node: output_stage with EN low, 100 mA into VX | 1.6 to 7.5 pF |
+| conductance against gate, body diodes | model_switch: hs_switch and ls_switch, DC | 0.45 S and 0.49 S at full drive |
+| PWM falling to the high side's release, PDR slew | model_timing: the stage with VX forced | 1240 ps, 7.8 V/ns |
+| VX at the low-side trip to NDR's start, NDR slew | model_timing | 24.5 ps, 18.5 V/ns |
+| PWM rising to the low side's release, arm delay | model_timing | 1019 ps, 603 ps |
+| NDR's midpoint to MF's start, PDR slew | model_timing | 46.4 ps, 7.2 V/ns |
+| VX at the high-side trip to M6's start, k_miller | model_timing, hs_driver and hs_switch alone | 30.1 ps, 0.34 |
+| trip points | ls_latch, hs_latch | 0.485 V, 1.794 V |
+
+A gate's edge is a straight ramp from the point where the gate has moved 30 mV from its level to its midpoint, so that the model's gate passes its midpoint when the deck's does. The bench then runs the steady deck at 60 and 20 mA on transistors and the model at both loads over the same 40 cycles, and measures both with benches/edges.py. Running the bench at tt (the design of the clean-clone run in the README, run by hand with signoff's header and netlist) gave:
+
+| Load | DTHL, model | DTHL, transistors | DTLH, model | DTLH, transistors |
+|---|---|---|---|---|
+| 60 mA | 87.3 ps | 78.0 ps | 90.0 ps | 94.3 ps |
+| 20 mA | 104.3 ps | 118.7 ps | 140.6 ps | 151.0 ps |
+
+The worst error, dt_error_pct, is 12.2 % (DTHL at 60 mA). The model puts VOUT at 1.232 V against 1.222 V on transistors, and its 1000-cycle ripple at 60 mA is 3.59 % (transistors: 3.60 % over ten cycles). A known-answer test (tests/test_model.py) runs the model with ideal switches (tests/cases/ideal_switches.params) against the periodic steady state of the coil, capacitor and load under a square VX, computed with matrix exponentials. Both VOUT and ripple agree within 2 %, and a swapped duty or a doubled coil is more than 2 % away.
+
+### Failures on the way
+
+- With gate slews fitted from 25 to 75 % of the swing, MF's and M6's ramps started before NDR had fallen (negative delays). The real PDR holds and then drops fast, so a slew over the whole swing is too slow near the midpoint. The edge is now fitted from its departure to its midpoint.
+- The first cut had no push of PFB on PDR and gave DTLH at 20 mA near its 60 mA value. At 20 mA the -52 mA valley lifts VX to VB in about 150 ps, and PFB holds PDR near 2.22 V for about 50 ps (151 ps on transistors against 94 ps at 60 mA). k_miller is taken from the M6 deck, where PFB's rise lifts the armed PDR by 0.35 V before M6 pulls it down.
+- Coarse steps ran to their full length, so a command edge waited up to one step. With 10 ps steps the known-answer ripple read 2.2 % high. A step now ends at a command edge, and the ripple agrees within 0.1 %.
+- Icarus takes about 90 us a step, and 1000 cycles took more than 8 minutes. The tables are resampled onto a uniform grid when they are loaded, and the model takes 50 ps steps whenever one switch is fully on and no gate moves (1 ps otherwise). 1000 cycles now take about 75 s.
+
+### Weakened M9
+
+The planted fault tests/faults/weak_m9.patch enters and draws M9 at 30 um in three fingers. On a copy, the `model_short` bench (the block decks and the model at 60 mA, no transistor runs) read a latch delay of 81.0 ps against 24.5 ps and a model DTHL of 295 ps, so its project row `model_dthl` (at most 150 ps at tt) fails. The first try at 25 um in 25 fingers broke the drawing, because the 1 um fingers left M9's ring short of the M8 drain bar that ties n1, and signoff refused the extraction.
+
+## Power-up with EN low
+
+Design review R21 asked what the level shifter's latch does when the rails come up with EN low, since it has no DC path and no reset. The `power_up` bench ramps VB, VSSP, VDDN and VDDD together from 0 (100 ns, with the 60 mA load on the coil and capacitor) and reads the highest VOUT and PDR after the ramp. In every run PDR stayed at VB and NDR at 0, so the latch came up disarmed and VOUT stayed under 2.5 mV.
+
+| Run (signoff sim, signoff/iwads.toml and benches/crossings.toml) | Highest VOUT |
+|---|---|
+| five corners, 100 ns ramp | 0.72 to 1.24 mV |
+| five mismatch samples at tt | 0.845 to 0.848 mV |
+| the four crossings | 0.70 to 1.26 mV |
+| ramps of 10 ns and 1 us at tt, ss_cold and ff_hot | 0.10 to 2.44 mV |
+
+So no power-on reset was built. It stays the fix if the low side is ever held on while EN is low (R19 to R23), because then an armed high side would be a shoot-through.
+
 ## Crossings of the ranges
 
 `make -j3 crossings` runs each block bench once at four corners that the locked set does not reach: ss at 2.6 V and -20 C, ff at 2.2 V and 100 C, and the passives skewed against the transistors (ff at 2.6 V and 100 C with wcs resistors and capacitors, ss at 2.2 V and -20 C with bcs). The corners sit in benches/crossings.toml, which includes the stage's configuration, so every project row of a bench is judged there. The first run, on the first cut, found MS too fast at ss with 2.6 V and -20 C (1.259 ns against 1.3 ns). MS went from 8 to 7.5 um (1.48 ns there, 1.56 ns at ff_hot and 2.98 ns at ss_cold), and that case is kept as a row of its own configuration, signoff/crossings.toml, which CI runs.
