@@ -214,9 +214,12 @@ def start_state(iload, vb, period=10e-9):
 def model_run(folder, name, vb, iload, cycles, **options):
     """One run of the compiled model; returns its log."""
     il0, vout0 = start_state(iload, vb)
-    arguments = [f"+params=params.txt", f"+duty={duty_for(iload, vb):.6f}", f"+iload={iload}",
-                 f"+cycles={cycles}", f"+vb={vb}", f"+il0={il0:.6e}", f"+vout0={vout0}"]
-    arguments += [f"+{key}={value}" for key, value in options.items()]
+    settings = {"params": "params.txt", "duty": f"{duty_for(iload, vb):.6f}", "iload": iload, "cycles": cycles,
+                "vb": vb, "il0": f"{il0:.6e}", "vout0": vout0}
+
+    # $value$plusargs takes the first match, so an option replaces its default rather than following it
+    settings.update(options)
+    arguments = [f"+{key}={value}" for key, value in settings.items()]
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         status = subprocess.run(["vvp", "-n", "model.vvp"] + arguments, cwd=folder, stdout=handle,
