@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := ls_driver hs_startup hs_driver
 FIGURES := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all netlists gds pex figures cosim logic run test lvs-hs-driver crossings zvs flow flow-picture clean
+.PHONY: all netlists gds pex figures cosim logic run test lvs-hs-driver crossings zvs datasheet-plots flow flow-picture clean
 
 all: netlists gds pex cosim
 
@@ -127,6 +127,22 @@ zvs: netlists
 	  xargs -P $(ZVS_JOBS) -n 2 sh -c 'signoff sim $(CONFIG) steady --corner $$0 --at vdd=2.2 --at iload=0.06 \
 	    --at duty_set=$$1 --samples 0 -j 1 --out build/zvs/$$0_$$1 > build/zvs/$$0_$$1.log 2>&1; true'
 	$(PYTHON) benches/zvs_sweep.py build/zvs/*_*/ --png doc/zvs_duty_sweep.png
+
+# datasheet curves at tt: the model bench, start-up and steady runs over load, each in its own
+# folder of build/datasheet, DATASHEET_JOBS at once; the PNGs in doc/ are committed with this target.
+# signoff sim also exits non-zero on a missed row, which the light loads are expected to give, so a
+# run's status is only reported and the plot script fails on any figure or record it cannot find.
+DATASHEET_LOADS_MA := 10 20 30 40 50 60
+DATASHEET_JOBS ?= 4
+
+datasheet-plots: all
+	rm -rf build/datasheet
+	mkdir -p build/datasheet
+	{ echo model model; echo startup startup; \
+	  for load in $(DATASHEET_LOADS_MA); do echo steady_$$load steady --at iload=$$(awk "BEGIN {print $$load / 1000}"); done; } | \
+	  xargs -P $(DATASHEET_JOBS) -L 1 sh -c 'signoff sim $(CONFIG) "$$@" --corner tt --samples 0 -j 1 --out build/datasheet/$$0 \
+	    > build/datasheet/$$0.log 2>&1 || echo "$$0: signoff sim exited non-zero, see build/datasheet/$$0.log"'
+	$(PYTHON) benches/plot_datasheet.py build/datasheet doc
 
 clean:
 	rm -rf build
