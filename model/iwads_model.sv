@@ -77,23 +77,34 @@ module iwads_model (
     for (int k = 0; k < Grid; k++) grid_y[curve][k] = raw_lookup(curve, grid_start[curve] + k * grid_pitch[curve]);
   endtask
 
+  // Charge and diode curves go on along their end segments past the decks' range, so that the
+  // node keeps its capacitance and a diode its conductance where VX overshoots. The conductance
+  // and cascode curves hold their end values.
+  function automatic logic extrapolated(input int curve);
+    return curve == QFall || curve == QRise || curve == DiodeLow || curve == DiodeHigh;
+  endfunction
+
+  function automatic int segment(input int curve, input real position);
+    if (position < 0.0) return 0;
+    if (position >= Grid - 1) return Grid - 2;
+    return $rtoi(position);
+  endfunction
+
   function automatic real lookup(input int curve, input real x);
     real position;
     int  k;
     position = (x - grid_start[curve]) / grid_pitch[curve];
-    if (position <= 0.0) return grid_y[curve][0];
-    if (position >= Grid - 1) return grid_y[curve][Grid-1];
-    k = $rtoi(position);
+    if (!extrapolated(curve) && position <= 0.0) return grid_y[curve][0];
+    if (!extrapolated(curve) && position >= Grid - 1) return grid_y[curve][Grid-1];
+    k = segment(curve, position);
     return grid_y[curve][k] + (position - k) * (grid_y[curve][k+1] - grid_y[curve][k]);
   endfunction
 
   function automatic real slope(input int curve, input real x);
     real position;
-    int  k;
     position = (x - grid_start[curve]) / grid_pitch[curve];
-    if (position <= 0.0 || position >= Grid - 1) return 0.0;
-    k = $rtoi(position);
-    return (grid_y[curve][k+1] - grid_y[curve][k]) / grid_pitch[curve];
+    if (!extrapolated(curve) && (position <= 0.0 || position >= Grid - 1)) return 0.0;
+    return (grid_y[curve][segment(curve, position)+1] - grid_y[curve][segment(curve, position)]) / grid_pitch[curve];
   endfunction
 
   // parameter file: one "name value" or "name x y" (curve point) a line
