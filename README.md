@@ -17,63 +17,68 @@ IWADS is the output stage of a 100 MHz integrated buck converter on IHP SG13G2. 
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of this design (commit 3bf330e: 29 min 36 s for the whole of CI on 8 cores). The three drawn drivers (hs_driver, ls_driver, hs_startup) are simulated from their layouts, extracted by `make pex` (Magic's devices with the fingers of each transistor merged, and Magic's wiring capacitance); the other leaf cells from their schematics, which is why signoff writes 'met on the schematic' (it does so when any cell of a bench comes from a schematic). Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`. At tt and 60 mA the stage converts at 71.4 % to 1.222 V with no cross-conduction, 32 ps of diode conduction a cycle and dead times of 78 ps (high to low) and 94 ps (low to high, timed by MF); at 20 mA the dead times are 119 ps and 151 ps. Over the five corners VOUT stays between 1.152 V (fs_hot) and 1.255 V (sf_hot) and diode conduction under 44 ps. The stage settles from rest in at most 52 ns, and the test logic reads five of five forced overlaps and nothing in normal switching.
+The IWADS output stage datasheet, in `doc/`, gives the results at every corner, the curves and the unmet rows. The table below is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit 1609773 (37 min 19 s for the whole of CI on 8 cores, with the datasheet's simulations sharing the machine for about half of it). The three drawn drivers (hs_driver, ls_driver, hs_startup) are simulated from their layouts, extracted by `make pex` (Magic's devices with the fingers of each transistor merged, and Magic's wiring capacitance), and the other leaf cells from their schematics, which is why signoff writes 'met on the schematic' (it does so when any cell of a bench comes from a schematic). Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`.
 
-The three drawn cells have their own configurations: `signoff/ls_driver.toml` and `signoff/hs_startup.toml` pass DRC, LVS, extraction and their block rows at tt, ss_cold and ff_hot, and the layout fault of ls_driver is caught; `signoff/hs_driver.toml` passes DRC, extraction and its block row (129.6 ps at ss_cold against at most 150 ps), while its LVS stands open with a reason that starts with 'tool:' and the kit's KLayout LVS (`make lvs-hs-driver`, part of `make test`) matches it. `signoff/crossings.toml` keeps the crossing case that was mended.
+At tt and 60 mA the stage converts at 71.4 % to 1.222 V with no cross-conduction, 32 ps of diode conduction a cycle and dead times of 78 ps (high to low) and 94 ps (low to high, timed by MF). Over the five corners VOUT stays between 1.152 V (fs_hot) and 1.255 V (sf_hot) and diode conduction under 44 ps. The stage settles from rest in at most 52 ns, and the test logic reads five of five forced overlaps and nothing in normal switching. The real-number model puts its dead times within 14.5 % of the transistors' at 60 and 20 mA and its ripple at 3.59 %. The logic bench around the model and the reset test find no failure and no unknown output, and the routed logic has 7.19 ns of setup slack at the slow corner, 0.12 ns of hold slack at the fast corner and no router violation. All three planted faults of the stage's configuration (M9's gate on VDDN, a weakened M9 and a 63-cycle window) are caught, and so is the layout fault of ls_driver.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| cross-conduction per edge, worst edge | at most 20 | 0 | ps | tt iload=0.06 | met on the schematic |
-| cross-conduction per edge under mismatch, 60 mA | at most 20 | 0 | ps | tt iload=0.06 sample 1 | met on the schematic |
-| body-diode conduction per cycle, worst cycle | at most 100 | 43.44 | ps | fs_hot iload=0.06 | met on the schematic |
-| efficiency at 60 mA, typical | at least 65 | 71.355 | % | tt iload=0.06 | met on the schematic |
-| efficiency at 60 mA | at least 55 | 69.242 | % | fs_hot iload=0.06 | met on the schematic |
-| output voltage at 60 mA with the nominal duty, typical | at least 1.164, at most 1.236 | 1.2218 | V | tt iload=0.06 | met on the schematic |
-| output voltage at 60 mA with the nominal duty | at least 1.14, at most 1.26 | 1.2553 | V | sf_hot iload=0.06 | met on the schematic |
-| enable to VOUT within 5 percent of its final value | at most 1000 | 51.562 | ns | tt | met on the schematic |
-| flags counted in a 64-cycle window of normal switching at 60 mA | at most 0 | 0 |  | tt forced=0 | met on the schematic |
-| cross-conduction count of a window with five forced 1 ns overlaps | at least 5, at most 5 | 5 |  | tt forced=5 | met on the schematic |
-| worst dead-time error of the model against transistors | at most 25 |  | % |  | not measured |
-| output ripple at 60 mA on the model, half peak-to-peak over VOUT | at most 5 |  | % |  | not measured (stretch) |
-| supply current of both detectors when enabled, normal switching at 60 mA | at most 300 | 36.62 | uA | ff_hot forced=0 | met on the schematic (stretch) |
-| failed checks of the self-checking logic bench around the model | at most 0 |  |  |  | not measured |
-| outputs still unknown after reset in Icarus | at most 0 |  |  |  | not measured |
-| worst setup slack, slow corner, 5 percent derate | at least 0 |  | ns |  | not measured |
-| worst hold slack, fast corner, 5 percent derate | at least 0 |  | ns |  | not measured |
-| violations left by the router | at most 0 |  |  |  | not measured |
-| M1 and M4 both conducting over the first 20 cycles after EN rises, from K's start state | at most 20 | 0 | ps | tt | met on the schematic |
-| low-side hold-off margin, NFB at rest above the level where M9 conducts | at least 0.1 | 0.32269 | V | sf_hot | met on the schematic |
-| low-side hold-off margin under mismatch at the corner with the least | at least 0.1 | 0.3188 | V | sf_hot sample 4 | met on the schematic |
-| VX at which NDR reaches half swing on a slow fall | at least 0.4 | 0.31249 | V | ss_cold | missed on the schematic |
-| high-side hold-off margin, PFB at rest below the level where M6 conducts | at least 0.1 | 0.26627 | V | fs_hot | met on the schematic |
-| high-side hold-off margin under mismatch at the corner with the least | at least 0.1 | 0.26478 | V | fs_hot sample 4 | met on the schematic |
-| VB less the VX at which PDR reaches half swing on a slow rise | at least 0.4 | 0.46009 | V | ss_cold | met on the schematic |
-| MS alone takes PDR from VB to VB - 0.5 V | at least 1.3, at most 4 | 1.6559 | ns | ff_hot | met on the schematic |
-| NDR falling through 0.25 V to PDR falling through VB - 0.3 V by MF | at least 30 | 37.798 | ps | ff_hot | met on the schematic |
-| MF brings the high side on soon after M4 is off | at most 150 | 111.64 | ps | ss_cold | met on the schematic |
-| NDR falling through 0.25 V to PDR falling through VB - 0.3 V by MF, under mismatch | at least 30 | 36.448 | ps | ff_hot sample 1 | met on the schematic |
-| high side armed before the low side is released, rising PWM edge | at least 50, at most 300 | 646.85 | ps | ss_cold | missed on the schematic |
-| low side armed before the high side is released, falling PWM edge | at least 50 | 624.88 | ps | ff_hot | met on the schematic |
-| down_shifter current from VB and VDDN at 100 MHz | at most 50 | 14.534 | uA | ff_hot | met on the schematic |
-| level_shifter current from VB and VDDD late in each half period | at most 1 | 0.49709 | uA | ss_cold | met on the schematic |
-| det_xc flags 350 ps overlaps formed by either gate | at least 1 | 0 |  | ss_cold | missed on the schematic |
-| det_xc ignores 250 ps overlaps | at most 0 | 0 |  | tt | met on the schematic |
-| det_dio flags 350 ps with VX below -0.3 V | at least 1 | 1 |  | tt | met on the schematic |
-| det_dio ignores 250 ps with VX below -0.3 V | at most 0 | 0 |  | tt | met on the schematic |
-| det_xc flag high time after a long overlap | at least 300 | 0 | ps | ss_cold | missed on the schematic |
-| det_dio flag high time after a long event | at least 300 | 712.5 | ps | ff_hot | met on the schematic |
-| no det_xc flag in normal dead times | at most 0 | 0 |  | tt | met on the schematic |
-| no det_dio flag on an 80 ps dip to -0.45 V | at most 0 | 0 |  | tt | met on the schematic |
-| supply current of both detectors with TEST_EN low, normal switching | at most 1 | 7.2141 | uA | sf_hot | missed on the schematic |
-| det_xc flags 350 ps overlaps formed by either gate, under mismatch | at least 1 | 0 |  | tt sample 1 | missed on the schematic |
-| det_xc ignores 250 ps overlaps, under mismatch | at most 0 | 0 |  | tt sample 1 | met on the schematic |
-| det_dio flags 350 ps with VX below -0.3 V, under mismatch | at least 1 | 1 |  | tt sample 1 | met on the schematic |
-| det_dio ignores 250 ps with VX below -0.3 V, under mismatch | at most 0 | 0 |  | tt sample 1 | met on the schematic |
-| det_dio sense reference 1 ns after TEST_EN rises | at least 50, at most 250 | 92.935 | mV | ss_cold | met on the schematic |
-| worst gate-oxide voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 1.65 | 1.6461 | V | ff_hot | met on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 2 | 1.826 | V | ss_cold | met on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more from EN rising to steady switching, 60 mA | at most 2 | 2.3338 | V | sf_hot | missed on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more after EN falls at 60 mA | at most 2 | 2.2824 | V | sf_hot | missed on the schematic |
+The three drawn cells have their own configurations: `signoff/ls_driver.toml` and `signoff/hs_startup.toml` pass DRC, LVS, extraction and their block rows at tt, ss_cold and ff_hot; `signoff/hs_driver.toml` passes DRC, extraction and its block row (129.6 ps at ss_cold against at most 150 ps), while its LVS stands open with a reason that starts with 'tool:' and the kit's KLayout LVS (`make lvs-hs-driver`, part of `make test`) matches it. `signoff/crossings.toml` keeps the crossing case that was mended.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| cross-conduction per edge, worst edge | at most 20 | 0 | ps | tt iload=0.06 | 0 | 0 | met on the schematic |
+| cross-conduction per edge under mismatch, 60 mA | at most 20 | 0 | ps | tt iload=0.06 sample 1 | 0 | 0 | met on the schematic |
+| body-diode conduction per cycle, worst cycle | at most 100 | 43.44 | ps | fs_hot iload=0.06 | 14.96 | 43.44 | met on the schematic |
+| efficiency at 60 mA, typical | at least 65 | 71.355 | % | tt iload=0.06 | 71.355 | 71.355 | met on the schematic |
+| efficiency at 60 mA | at least 55 | 69.242 | % | fs_hot iload=0.06 | 69.242 | 71.355 | met on the schematic |
+| output voltage at 60 mA with the nominal duty, typical | at least 1.164, at most 1.236 | 1.2218 | V | tt iload=0.06 | 1.2218 | 1.2218 | met on the schematic |
+| output voltage at 60 mA with the nominal duty | at least 1.14, at most 1.26 | 1.2553 | V | sf_hot iload=0.06 | 1.1519 | 1.2553 | met on the schematic |
+| enable to VOUT within 5 percent of its final value | at most 1000 | 51.562 | ns | tt | 37.192 | 51.562 | met on the schematic |
+| flags counted in a 64-cycle window of normal switching at 60 mA | at most 0 | 0 |  | tt forced=0 | 0 | 0 | met on the schematic |
+| cross-conduction count of a window with five forced 1 ns overlaps | at least 5, at most 5 | 5 |  | tt forced=5 | 5 | 5 | met on the schematic |
+| worst dead-time error of the model against transistors | at most 25 | 14.51 | % | tt | 14.51 | 14.51 | met on the schematic |
+| output ripple at 60 mA on the model, half peak-to-peak over VOUT | at most 5 | 3.587 | % | tt | 3.587 | 3.587 | met on the schematic (stretch) |
+| supply current of both detectors when enabled, normal switching at 60 mA | at most 300 | 36.62 | uA | ff_hot forced=0 | 14.707 | 36.62 | met on the schematic (stretch) |
+| failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs still unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow corner, 5 percent derate | at least 0 | 7.1944 | ns | tt | 7.1944 | 7.1944 | met |
+| worst hold slack, fast corner, 5 percent derate | at least 0 | 0.1199 | ns | tt | 0.1199 | 0.1199 | met |
+| violations left by the router | at most 0 | 0 |  | tt | 0 | 0 | met |
+| M1 and M4 both conducting over the first 20 cycles after EN rises, from K's start state | at most 20 | 0 | ps | tt | 0 | 0 | met on the schematic |
+| low-side hold-off margin, NFB at rest above the level where M9 conducts | at least 0.1 | 0.32269 | V | sf_hot | 0.32269 | 0.45091 | met on the schematic |
+| low-side hold-off margin under mismatch at the corner with the least | at least 0.1 | 0.3188 | V | sf_hot sample 4 | 0.3188 | 0.32591 | met on the schematic |
+| VX at which NDR reaches half swing on a slow fall | at least 0.4 | 0.31249 | V | ss_cold | 0.31249 | 0.66018 | missed on the schematic |
+| high-side hold-off margin, PFB at rest below the level where M6 conducts | at least 0.1 | 0.26627 | V | fs_hot | 0.26627 | 0.39649 | met on the schematic |
+| high-side hold-off margin under mismatch at the corner with the least | at least 0.1 | 0.26478 | V | fs_hot sample 4 | 0.26478 | 0.26974 | met on the schematic |
+| VB less the VX at which PDR reaches half swing on a slow rise | at least 0.4 | 0.46009 | V | ss_cold | 0.46009 | 0.73386 | met on the schematic |
+| MS alone takes PDR from VB to VB - 0.5 V | at least 1.3, at most 4 | 1.6559 | ns | ff_hot | 1.6559 | 3.0667 | met on the schematic |
+| NDR falling through 0.25 V to PDR falling through VB - 0.3 V by MF | at least 30 | 37.798 | ps | ff_hot | 37.798 | 111.64 | met on the schematic |
+| MF brings the high side on soon after M4 is off | at most 150 | 111.64 | ps | ss_cold | 111.64 | 111.64 | met on the schematic |
+| NDR falling through 0.25 V to PDR falling through VB - 0.3 V by MF, under mismatch | at least 30 | 36.448 | ps | ff_hot sample 1 | 36.448 | 38.135 | met on the schematic |
+| high side armed before the low side is released, rising PWM edge | at least 50, at most 300 | 646.85 | ps | ss_cold | 271.68 | 646.85 | missed on the schematic |
+| low side armed before the high side is released, falling PWM edge | at least 50 | 624.88 | ps | ff_hot | 624.88 | 1440.2 | met on the schematic |
+| down_shifter current from VB and VDDN at 100 MHz | at most 50 | 14.534 | uA | ff_hot | 11.29 | 14.534 | met on the schematic |
+| level_shifter current from VB and VDDD late in each half period | at most 1 | 0.49709 | uA | ss_cold | 0.15396 | 0.49709 | met on the schematic |
+| det_xc flags 350 ps overlaps formed by either gate | at least 1 | 0 |  | ss_cold | 0 | 1 | missed on the schematic |
+| det_xc ignores 250 ps overlaps | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| det_dio flags 350 ps with VX below -0.3 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| det_dio ignores 250 ps with VX below -0.3 V | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| det_xc flag high time after a long overlap | at least 300 | 0 | ps | ss_cold | 0 | 881.25 | missed on the schematic |
+| det_dio flag high time after a long event | at least 300 | 712.5 | ps | ff_hot | 712.5 | 1301.2 | met on the schematic |
+| no det_xc flag in normal dead times | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| no det_dio flag on an 80 ps dip to -0.45 V | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| supply current of both detectors with TEST_EN low, normal switching | at most 1 | 7.2141 | uA | sf_hot | 5.4903 | 7.2141 | missed on the schematic |
+| det_xc flags 350 ps overlaps formed by either gate, under mismatch | at least 1 | 0 |  | tt sample 1 | 0 | 0 | missed on the schematic |
+| det_xc ignores 250 ps overlaps, under mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| det_dio flags 350 ps with VX below -0.3 V, under mismatch | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| det_dio ignores 250 ps with VX below -0.3 V, under mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| det_dio sense reference 1 ns after TEST_EN rises | at least 50, at most 250 | 92.935 | mV | ss_cold | 92.935 | 160.46 | met on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 1.65 | 1.6461 | V | ff_hot | 1.4543 | 1.6461 | met on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 2 | 1.826 | V | ss_cold | 1.7451 | 1.826 | met on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more from EN rising to steady switching, 60 mA | at most 2 | 2.3338 | V | sf_hot | 2.1149 | 2.3338 | missed on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more after EN falls at 60 mA | at most 2 | 2.2824 | V | sf_hot | 2.0666 | 2.2824 | missed on the schematic |
+| highest VOUT while the rails ramp from 0 in 100 ns with EN low, 60 mA load: both switches stay off | at most 50 | 1.2443 | mV | ff_hot | 0.72121 | 1.2443 | met on the schematic |
+| highest VOUT while the rails ramp from 0 in 100 ns with EN low, under mismatch | at most 50 | 0.84806 | mV | tt sample 1 | 0.84466 | 0.84806 | met on the schematic |
+| model's DTHL at 60 mA from this corner's block decks: PDR rising through its midpoint to NDR rising through its own | at most 150 | 87.28 | ps | tt | 87.28 | 87.28 | met on the schematic |
 
 ## Set-up
 
@@ -82,7 +87,7 @@ python3 -m pip install pytest matplotlib numpy
 make test
 ```
 
-`make` netlists the schematics into `build/`, draws the three driver cells into `build/gds/`, extracts them into `build/pex/` (Magic's devices with their fingers merged, and Magic's wiring capacitance) and compiles the test logic for ngspice's d_cosim. `make test` adds the unit tests, the logic smoke deck and the kit's KLayout LVS of hs_driver. `make run` simulates steady switching at tt and 60 mA and writes `build/steady_tt.png` (VX, PDR and NDR over two cycles), and `make figures` redraws the layout pictures in `doc/`. `make logic` runs the test logic's self-checking bench and its reset test in Icarus and prints their figures. `make flow` takes the test logic through OpenROAD-flow-scripts (from `$FLOW_HOME`, platform ihp-sg13g2) into `build/flow/` and prints its worst setup slack at the slow corner, its worst hold slack at the fast corner and the router's remaining violations, and `make flow-picture` then draws the routed block into `doc/logic_flow.png`. `signoff run signoff/iwads.toml` runs every bench at every corner and judges the figures, and `.ci/run` runs every configuration in `signoff/`.
+`make` netlists the schematics into `build/`, draws the three driver cells into `build/gds/`, extracts them into `build/pex/` (Magic's devices with their fingers merged, and Magic's wiring capacitance) and compiles the test logic for ngspice's d_cosim. `make test` adds the unit tests, the logic smoke deck and the kit's KLayout LVS of hs_driver. `make run` simulates steady switching at tt and 60 mA and writes `build/steady_tt.png` (VX, PDR and NDR over two cycles), and `make figures` redraws the layout pictures in `doc/`. `make logic` runs the test logic's self-checking bench and its reset test in Icarus and prints their figures. `make model-params` writes the model's tt parameters for the logic bench (`model/params_tt.txt`), and `make datasheet-plots` runs the datasheet's simulations at tt into `build/datasheet/` and draws its curves into `doc/`. `make flow` takes the test logic through OpenROAD-flow-scripts (from `$FLOW_HOME`, platform ihp-sg13g2) into `build/flow/` and prints its worst setup slack at the slow corner, its worst hold slack at the fast corner and the router's remaining violations, and `make flow-picture` then draws the routed block into `doc/logic_flow.png`. `signoff run signoff/iwads.toml` runs every bench at every corner and judges the figures, and `.ci/run` runs every configuration in `signoff/`.
 
 Two sweeps run outside CI and their tables are in the design notes: `make zvs` runs the steady bench at 2.2 V and 60 mA over duty at ss_cold, fs_hot and tt, and `make -j4 crossings` runs the block benches at the crossings of the ranges (ss at 2.6 V and -20 C, ff at 2.2 V and 100 C, and ff and ss with the passives skewed against them).
 
@@ -95,9 +100,9 @@ Two sweeps run outside CI and their tables are in the design notes: `make zvs` r
 | KLayout with the kit's PCells | draws hs_driver, ls_driver and hs_startup, and runs the kit's LVS deck on hs_driver |
 | Magic with the kit's tech | extracts the drawn cells for simulation (layout/extract.py, `make pex`) |
 | ngspice 45 with the kit's OSDI models | every bench, with the logic in d_cosim |
-| Icarus Verilog | compiles the test logic for d_cosim, and runs its bench and reset test |
+| Icarus Verilog | compiles the test logic for d_cosim, runs its bench and reset test, and runs the real-number model |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys, OpenROAD and OpenSTA | takes the test logic from SystemVerilog to a routed block and times it at the slow and fast corners (`flow/`) |
-| Python 3 with pytest and matplotlib | edge measurements, their tests, plots |
+| Python 3 with pytest, NumPy and matplotlib | edge measurements, the model's characterisation, their tests, plots |
 | signoff | the project's sign-off; only its last line SIGNOFF PASS means signed off |
 
 ## Layout of the repository
@@ -108,9 +113,10 @@ Two sweeps run outside CI and their tables are in the design notes: `make zvs` r
 | `layout/` | the KLayout script that draws the driver cells, and the one that pictures them |
 | `spice/` | `output_stage.spice` and `iwads.spice`, the levels above the leaf cells |
 | `rtl/` | `test_logic.sv` and its d_cosim wrapper |
+| `model/` | the real-number model of the stage, its run bench, the script that characterises it at a corner, and its tt parameters for the logic bench |
 | `flow/` | the stock flow's settings, constraints and routing tracks for the test logic, the script that runs it and the one-corner timing script |
 | `benches/` | ngspice decks with their shared rails and converter includes, the measurement scripts, the plot script, and the test logic's Icarus benches with their run script |
-| `tests/` | unit tests of the measurement scripts and of the logic benches' run script; `tests/faults/` holds planted faults |
+| `tests/` | unit tests of the measurement scripts, the model and the logic benches' run script; `tests/cases/` holds the model's known-answer parameters and `tests/faults/` the planted faults |
 | `signoff/` | the configurations (the stage, one for each drawn cell, and the kept crossing cases), the locked limits and the list of pending items |
-| `doc/` | design notes and the design review table |
+| `doc/` | the datasheet, design notes and the design review table |
 | `.ci/run` | the continuous-integration script |

@@ -36,3 +36,117 @@ The frame of each 64-cycle window is a start bit, the 7-bit cross-conduction cou
 | output capacitor | | 2 nF, 10 mohm | | |
 
 The corners are tt (2.4 V, 27 C), ss_cold (2.2 V, -20 C, wcs passives, VDDD 1.08 V), ff_hot (2.6 V, 100 C, bcs passives, VDDD 1.32 V), sf_hot (2.6 V, 100 C) and fs_hot (2.2 V, 100 C).
+
+## Results at every corner
+
+The figures below are from `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit 1609773 (37 min 19 s for the whole of CI). Where the table says transistors, hs_driver, ls_driver and hs_startup are simulated from their extracted layouts and the other cells (switches, shifters, input stage, detectors) from their schematics with estimated wire loads. Limits are the specification's, or the project's own where marked.
+
+| Row | tt | ss_cold | ff_hot | sf_hot | fs_hot | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| cross-conduction per edge, 60 mA (ps) | 0 | 0 | 0 | 0 | 0 | at most 20 | transistors |
+| cross-conduction per edge, 20 mA (ps) | 0 | 0 | 0 | 0 | 0 | at most 20 | transistors |
+| diode conduction per cycle, 60 mA (ps) | 32.4 | 41.1 | 27.7 | 31.8 | 43.4 | at most 100 | transistors |
+| diode conduction per cycle, 20 mA (ps) | 25.1 | 36.0 | 15.0 | 20.9 | 35.6 | at most 100 | transistors |
+| efficiency at 60 mA (%) | 71.4 | 69.6 | 70.7 | 70.6 | 69.2 | at least 65 at tt, 55 elsewhere | transistors |
+| VOUT at 60 mA, nominal duty (V) | 1.222 | 1.167 | 1.244 | 1.255 | 1.152 | 1.164 to 1.236 at tt, 1.14 to 1.26 elsewhere | transistors |
+| enable to VOUT within 5 % (ns) | 51.6 | 39.6 | 50.7 | 51.1 | 37.2 | at most 1000 | transistors |
+| count in a window of normal switching | 0 | 0 | 0 | 0 | 0 | 0 | transistors with the logic |
+| count with five forced 1 ns overlaps | 5 | 5 | 5 | 5 | 5 | 5 | transistors with the logic |
+| both detectors enabled, 60 mA (uA) | 20.0 | 14.7 | 36.6 | 21.6 | 26.5 | at most 300 (stretch) | transistors |
+| both detectors with TEST_EN low (uA) | 6.07 | 5.64 | 6.82 | 7.21 | 5.49 | at most 1 (project) | transistors, missed |
+| oxide voltage, steady switching (V) | 1.514 | 1.454 | 1.646 | 1.645 | 1.467 | at most 1.65 (project) | transistors |
+| drain-source voltage, steady switching (V) | 1.764 | 1.826 | 1.768 | 1.802 | 1.745 | at most 2.0 (project) | transistors |
+| drain-source voltage, start-up (V) | 2.313 | 2.279 | 2.161 | 2.334 | 2.115 | at most 2.0 (project) | transistors, missed |
+| drain-source voltage after EN falls (V) | 2.223 | 2.243 | 2.211 | 2.282 | 2.067 | at most 2.0 (project) | transistors, missed |
+| highest VOUT at power-up with EN low (mV) | 0.85 | 0.72 | 1.24 | 1.09 | 0.83 | at most 50 (project) | transistors |
+| low-side trip point (V) | 0.485 | 0.312 | 0.660 | 0.643 | 0.399 | at least 0.4 (project) | ls_driver extracted, missed |
+| rising-edge lead, arm before release (ps) | 396 | 647 | 272 | 324 | 504 | 50 to 300 (project) | transistors, missed |
+
+At tt alone:
+
+| Row | Value | Limit | Source |
+|---|---|---|---|
+| dead-time error of the model against transistors, 60 and 20 mA | 14.5 % | at most 25 % | model and transistors |
+| output ripple at 60 mA, 1000 cycles | 3.59 % | at most 5 % (stretch) | model |
+| model's DTHL at 60 mA | 87.3 ps | at most 150 ps (project) | model |
+| failed checks of the logic bench around the model | 0 | 0 | Icarus |
+| outputs unknown after reset | 0 | 0 | Icarus |
+| worst setup slack, slow corner, 5 % derate | 7.19 ns | at least 0 | routed block, OpenSTA |
+| worst hold slack, fast corner, 5 % derate | 0.120 ns | at least 0 | routed block, OpenSTA |
+| router violations | 0 | 0 | routed block |
+
+The model's dead times against the transistors' in that run:
+
+| Load | DTHL, model | DTHL, transistors | DTLH, model | DTLH, transistors |
+|---|---|---|---|---|
+| 60 mA | 87.3 ps | 78.0 ps | 90.0 ps | 94.3 ps |
+| 20 mA | 104.3 ps | 118.7 ps | 129.1 ps | 151.0 ps |
+
+The full table of every row, with its worst corner, is in the README, and every block row is in `signoff/iwads.toml`.
+
+## Unmet rows
+
+Each of these is listed in `signoff/pending` and was attempted at least three times (the attempts are in the design notes). The best figures are from the run above.
+
+| Row | Best figure | Why |
+|---|---|---|
+| low-side trip point, at least 0.4 V | 0.312 V at ss_cold, 0.399 V at fs_hot | M9 conducts only well below VDDN - VTP9, and NFB follows VX through M3; M9's well on its source and a wider M9 (400 um) raised the first cut's 0.21 V to 0.35 and 0.37 V, and MF did not move it |
+| rising-edge lead, 50 to 300 ps | 272 ps at ff_hot, 647 ps at ss_cold | the down shifter, the input gate and ls_driver's taper in series are too slow at 1.0 V of high-side drive |
+| det_xc flags every 350 ps overlap | missed at ss_cold and sf_hot, and at tt under mismatch (threshold 340 to 360 ps) | its high-side chain sits in the substrate and its single-phase timer follows the gates |
+| det_xc flag held 300 ps | no flag at ss_cold and sf_hot | follows from the row above |
+| detectors off with TEST_EN low, at most 1 uA | 5.5 to 7.2 uA | det_xc's high-side chain follows PDR; gating it either stopped its flags or still drew 2.3 to 5.3 uA |
+| drain-source voltage at start-up, at most 2.0 V | 2.11 to 2.33 V across M2 | in the first periods VX sits on the low side's diode while M2 holds PFB near VDDN + VTP2; a clamp on VX brought it to 1.91 V on a copy, and is a new block |
+| drain-source voltage after EN falls, at most 2.0 V | 2.07 to 2.28 V across M2 | with both switches off the coil current holds VX on the low side's diode; holding the low side on needs an EN latch and a minimum EN-low time |
+
+Three cases at the crossings of the ranges are listed and not mended: the level shifter's static current at ss with 2.6 V and -20 C (1.42 uA), det_xc at four crossings and det_dio with the passives skewed (design notes, Crossings of the ranges). hs_driver's LVS through signoff stands open with a reason that starts with 'tool:', because signoff refuses the kit's isolbox. The kit's KLayout LVS matches the cell in `make test`.
+
+## Normal operation
+
+Each PWM edge is handled by the latches without a dead-time command. At the falling edge the low side is armed first, the high side is released about 1.24 ns after PWM falls (this includes the on-time extension of the input stage), and the coil's peak current pulls VX down. NDR rises once VX has passed the low-side trip point (0.49 V at tt). At the rising edge the high side is armed, the low side is released once the arm has come back through the down shifter, and MF turns the high side on about 90 ps after NDR has fallen. Where the valley current is strongly negative (light load) VX also rises by itself and M6 can fire first.
+
+![VX, PDR and NDR over two cycles at tt and 60 mA](datasheet_switching.png)
+
+The dead times shrink as the load rises. A larger peak current moves VX faster at the falling edge, and at light load the strongly negative valley lifts PFB at the rising edge, which holds PDR back through M1's gate-drain charge. Efficiency peaks at 72.1 % near 40 to 50 mA. At 10 mA the nominal duty puts VOUT at 1.32 V, and efficiency drops to 53 %, because the coil current swings to -63 mA every cycle.
+
+![Efficiency and dead times against load at tt](datasheet_load.png)
+
+| Load (mA) | Efficiency (%) | DTHL (ps) | DTLH (ps) |
+|---|---|---|---|
+| 10 | 52.96 | 134.64 | 169.49 |
+| 20 | 66.07 | 118.74 | 151.00 |
+| 30 | 70.66 | 105.73 | 121.33 |
+| 40 | 72.13 | 94.89 | 98.76 |
+| 50 | 72.14 | 85.63 | 95.63 |
+| 60 | 71.36 | 77.99 | 94.27 |
+
+These curves and the table come from `make datasheet-plots` on commit 1609773 (transistors at tt, the three drivers from their extracted layouts and the other cells from their schematics). At 2.2 V the rising edge is partly hard, because MF turns the high side on before VX has resonated up. The duty sweep below (from `make zvs` on the design with MF and the drivers still schematics, in the design notes under Duty sweep at 2.2 V) shows VOUT and diode conduction against duty at ss_cold, fs_hot and tt.
+
+![Duty sweep at 2.2 V and 60 mA](zvs_duty_sweep.png)
+
+## Start-up
+
+From rest (no coil current, VOUT at 0) the stage starts on the enable alone. MS turns the high side on slowly at the first edge, while no reverse current exists. VOUT enters the 5 % band in 51.6 ns on transistors and 43.4 ns in the model, against 1 us allowed.
+
+![Start-up at tt, 60 mA](datasheet_startup.png)
+
+## Model
+
+The real-number model (model/iwads_model.sv) carries the records that transistors cannot afford in CI. Its parameters come from block decks run at the same corner. At tt the model puts its dead times within 14.5 % of transistors at 60 and 20 mA. It gives 3.59 % ripple at 60 mA over 1000 cycles, against 3.60 % on transistors over ten cycles. The load step from 20 to 60 mA is run with the duty of 20 mA held, since the stage has no loop. VOUT falls from 1.30 V to 1.13 V with the resistive drop of the coil and the switches.
+
+![Model against transistors at tt](datasheet_model.png)
+
+![Model: load step and ripple at tt](datasheet_long.png)
+
+## Test logic
+
+test_logic counts each detector's flags over 64-cycle windows (clocked by PWM) and shifts the frame out in the next window. Its self-checking bench runs in Icarus around the model. It went through the kit's stock OpenROAD flow at a 10 ns clock with the slow and fast corners and a 5 % derate.
+
+![test_logic routed](logic_flow.png)
+
+## Layout
+
+hs_driver, ls_driver and hs_startup are drawn with the kit's PCells and simulated from their extracted layouts. The switches, shifters, input stage and detectors are schematics with estimated wire loads.
+
+| ls_driver | hs_driver | hs_startup |
+|---|---|---|
+| ![ls_driver](layout_ls_driver.png) | ![hs_driver](layout_hs_driver.png) | ![hs_startup](layout_hs_startup.png) |

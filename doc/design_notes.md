@@ -435,25 +435,26 @@ The `model` bench (model/characterise.py, a command bench) takes every parameter
 | VX at the high-side trip to M6's start, k_miller | model_timing, hs_driver and hs_switch alone | 30.1 ps, 0.34 |
 | trip points | ls_latch, hs_latch | 0.485 V, 1.794 V |
 
-A gate's edge is a straight ramp from the point where the gate has moved 30 mV from its level to its midpoint, so that the model's gate passes its midpoint when the deck's does. The bench then runs the steady deck at 60 and 20 mA on transistors and the model at both loads over the same 40 cycles, and measures both with benches/edges.py. Running the bench at tt (the design of the clean-clone run in the README, run by hand with signoff's header and netlist) gave:
+A gate's edge is a straight ramp from the point where the gate has moved 30 mV from its level to its midpoint, so that the model's gate passes its midpoint when the deck's does. The bench then runs the steady deck at 60 and 20 mA on transistors and the model at both loads over the same 40 cycles, and measures both with benches/edges.py. The parameters in the table above and the figures below are from the model bench in the clean-clone CI run on commit 1609773.
 
 | Load | DTHL, model | DTHL, transistors | DTLH, model | DTLH, transistors |
 |---|---|---|---|---|
 | 60 mA | 87.3 ps | 78.0 ps | 90.0 ps | 94.3 ps |
-| 20 mA | 104.3 ps | 118.7 ps | 140.6 ps | 151.0 ps |
+| 20 mA | 104.3 ps | 118.7 ps | 129.1 ps | 151.0 ps |
 
-The worst error, dt_error_pct, is 12.2 % (DTHL at 60 mA). The model puts VOUT at 1.232 V against 1.222 V on transistors, and its 1000-cycle ripple at 60 mA is 3.59 % (transistors: 3.60 % over ten cycles). A known-answer test (tests/test_model.py) runs the model with ideal switches (tests/cases/ideal_switches.params) against the periodic steady state of the coil, capacitor and load under a square VX, computed with matrix exponentials. Both VOUT and ripple agree within 2 %, and a swapped duty or a doubled coil is more than 2 % away.
+The worst error, dt_error_pct, is 14.5 % (DTLH at 20 mA). The model puts VOUT at 1.233 V against 1.222 V on transistors, and its 1000-cycle ripple at 60 mA is 3.59 % (transistors: 3.60 % over ten cycles). A known-answer test (tests/test_model.py) runs the model with ideal switches (tests/cases/ideal_switches.params) against the periodic steady state of the coil, capacitor and load under a square VX, computed with matrix exponentials. Both VOUT and ripple agree within 2 %, and a swapped duty or a doubled coil is more than 2 % away.
 
 ### Failures on the way
 
 - With gate slews fitted from 25 to 75 % of the swing, MF's and M6's ramps started before NDR had fallen (negative delays). The real PDR holds and then drops fast, so a slew over the whole swing is too slow near the midpoint. The edge is now fitted from its departure to its midpoint.
 - The first cut had no push of PFB on PDR and gave DTLH at 20 mA near its 60 mA value. At 20 mA the -52 mA valley lifts VX to VB in about 150 ps, and PFB holds PDR near 2.22 V for about 50 ps (151 ps on transistors against 94 ps at 60 mA). k_miller is taken from the M6 deck, where PFB's rise lifts the armed PDR by 0.35 V before M6 pulls it down.
 - Coarse steps ran to their full length, so a command edge waited up to one step. With 10 ps steps the known-answer ripple read 2.2 % high. A step now ends at a command edge, and the ripple agrees within 0.1 %.
+- The charge table ends 0.24 V below ground and 0.01 V below VB, and past its ends the node's capacitance fell to its 0.1 pF floor. VX then overshot to -1.4 V at the falling edge (transistors: -0.55 V) and to 2.9 V at the rising edge at 20 mA, where the false overshoot lifted PFB and so stretched DTLH. The charge and diode curves now go on along their end segments. VX stays within -0.75 and 2.56 V, and the model's DTLH at 20 mA went from 140.6 to 129.1 ps (dt_error_pct from 12.2 to 14.5 %).
 - Icarus takes about 90 us a step, and 1000 cycles took more than 8 minutes. The tables are resampled onto a uniform grid when they are loaded, and the model takes 50 ps steps whenever one switch is fully on and no gate moves (1 ps otherwise). 1000 cycles now take about 75 s.
 
 ### Weakened M9
 
-The planted fault tests/faults/weak_m9.patch enters and draws M9 at 30 um in three fingers. On a copy, the `model_short` bench (the block decks and the model at 60 mA, no transistor runs) read a latch delay of 81.0 ps against 24.5 ps and a model DTHL of 295 ps, so its project row `model_dthl` (at most 150 ps at tt) fails. The first try at 25 um in 25 fingers broke the drawing, because the 1 um fingers left M9's ring short of the M8 drain bar that ties n1, and signoff refused the extraction.
+The planted fault tests/faults/weak_m9.patch enters and draws M9 at 30 um in three fingers. In the clean-clone CI run on commit 1609773 the fault's rerun of the `model_short` bench (the block decks and the model at 60 mA, no transistor runs) read a latch delay of 81.0 ps against 24.5 ps and a model DTHL of 295 ps against 87 ps, so its project row `model_dthl` (at most 150 ps at tt) fails and the fault is caught. The first try at 25 um in 25 fingers broke the drawing, because the 1 um fingers left M9's ring short of the M8 drain bar that ties n1, and signoff refused the extraction.
 
 ## Power-up with EN low
 
