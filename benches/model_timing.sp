@@ -29,6 +29,6 @@ xhs6 vb pdr6 pfb6 vx6 vddn hs_switch
 run
 set wr_singlescale
 set wr_vecnames
-wrdata timing.dat v(pwm) v(pdr) v(ndr) v(vx) v(xdut.pfb) v(xdut.arm) v(xdut.cmd_ls) v(pdr6) v(vx6) v(pfb6)
+wrdata timing.dat v(pwm) v(pdr) v(ndr) v(vx) v(xdut.arm) v(xdut.cmd_ls) v(pdr6) v(vx6) v(pfb6)
 .endc
 .end

@@ -155,9 +155,9 @@ def switch_tables(folder):
 
 def timing(folder, vb, trip_ls, trip_hs):
     """Driver delays and slews from the stage with VX forced, and M6 alone."""
-    names = ["time", "v(pwm)", "v(pdr)", "v(ndr)", "v(vx)", "v(xdut.pfb)", "v(xdut.arm)", "v(xdut.cmd_ls)",
-             "v(pdr6)", "v(vx6)", "v(pfb6)"]
-    t, pwm, pdr, ndr, vx, pfb, arm, cmd_ls, pdr6, vx6, pfb6 = columns(folder / "timing.dat", names)
+    names = ["time", "v(pwm)", "v(pdr)", "v(ndr)", "v(vx)", "v(xdut.arm)", "v(xdut.cmd_ls)", "v(pdr6)", "v(vx6)",
+             "v(pfb6)"]
+    t, pwm, pdr, ndr, vx, arm, cmd_ls, pdr6, vx6, pfb6 = columns(folder / "timing.dat", names)
     vssp, vddn = vb / 2 + 0.1, vb / 2 - 0.1
     pdr_mid, ndr_mid = (vb + vssp) / 2, vddn / 2
     p = {}
@@ -277,11 +277,14 @@ def transistor_runs(folder, header, netlist, vb, loads):
         run.mkdir(exist_ok=True)
         write_spiceinit(run)
         deck = prepare(ROOT / "benches" / "steady.sp", run, header, netlist, {"iload": iload})
-        runs.append((run, deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=run,
-                                                 stdout=open(run / "steady.log", "w"), stderr=subprocess.STDOUT)))
+        log = open(run / "steady.log", "w")
+        runs.append((run, deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=run, stdout=log,
+                                                      stderr=subprocess.STDOUT)))
     results = []
-    for run, deck, process in runs:
-        text = (run / "steady.log").read_text() if process.wait() == 0 else ""
+    for run, deck, log, process in runs:
+        status = process.wait()
+        log.close()
+        text = (run / "steady.log").read_text() if status == 0 else ""
         if not text or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
             raise RunError(f"{deck} failed, see {run / 'steady.log'}")
         results.append(dead_times(run / "edges.dat", vb, 302e-9))

@@ -402,7 +402,7 @@ Magic's 510 fF of wiring is far more than the 95 fF of wire loads in the schemat
 
 ## Test logic through the stock flow
 
-`make flow` runs flow/run_flow.sh, which takes rtl/test_logic.sv through OpenROAD-flow-scripts from `$FLOW_HOME` on platform ihp-sg13g2 with two threads, reading the SystemVerilog through Yosys's slang front end. The flow's settings are in flow/config.mk and the constraints in flow/constraint.sdc. It repairs at the slow and fast Liberty corners together (slow_1p08V_125C and fast_1p32V_m40C) with 0.1 ns of setup and hold margin. The 5 % derate (set_timing_derate -early 0.95 -late 1.05) sits in the SDC, so every step that repairs or reports reads it. Once the block is routed, the script times it again in OpenSTA from the final netlist and the SPEF that OpenRCX extracted, with one corner loaded at a time, because with both corners in one session a clock's latency can mix them.
+`make flow` runs flow/run_flow.sh, which takes rtl/test_logic.sv through OpenROAD-flow-scripts from `$FLOW_HOME` on platform ihp-sg13g2 with two threads, reading the SystemVerilog through Yosys's slang front end. The flow's settings are in flow/config.mk and the constraints in flow/constraint.sdc. It repairs at the slow and fast Liberty corners together (slow_1p08V_125C and fast_1p32V_m40C) with 0.1 ns of setup and hold margin. The 5 % derate (set_timing_derate -early 0.95 -late 1.05) sits in the SDC, so every step that repairs or reports reads it. Once the block is routed, the script times it again in OpenSTA from the final netlist and the SPEF that OpenRCX extracted, with one corner loaded at a time, because with both corners loaded at once a clock's latency can mix them.
 
 PWM is clk, at 10 ns. Each flag clocks its own Johnson counter, so xc_flag and dio_flag are clocks as well, each in a group asynchronous to clk. The only paths between the groups are the counters into their two-flop synchronizers and reset_n into the flag counters' clears. We gave the flags the PWM period, since a detector flags at most once a cycle. rst_n only clears the reset synchronizer and is a false path. SDO and FRAME have 2 ns of output delay against clk and a 10 fF load.
 
