@@ -7,13 +7,21 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/iwads.toml
 
+# The kit's PCell library, loaded by KLayout's autorun before any script runs, writes preprocessed
+# modules under fixed names into the temporary folder and deletes them, so two KLayout runs side by
+# side (signoff builds planted faults that way) can lose each other's files. Every run that loads
+# the kit's macros gets a fresh folder of its own.
+FRESH_TMP = sh -c 'tmp=$$(mktemp -d) || exit 1; TMPDIR=$$tmp "$$@"; status=$$?; rm -rf "$$tmp"; exit $$status' fresh_tmp
+KLAYOUT = $(FRESH_TMP) env KLAYOUT_PATH=$(KLAYOUT_PATH) klayout
+DRAW = $(KLAYOUT) -zz -rd out=$(1) -r layout/draw_drivers.py
+
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 DRAWN := ls_driver hs_startup hs_driver
 FIGURES := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all netlists gds pex figures cosim logic run test lvs-hs-driver crossings zvs datasheet-plots flow flow-picture model-params clean
+.PHONY: all netlists gds gds-own-tmp pex figures cosim logic run test lvs-hs-driver crossings zvs datasheet-plots flow flow-picture model-params clean
 
 all: netlists gds pex cosim
 
@@ -29,7 +37,7 @@ build/xschem/%.spice: xschem/%.sch
 gds:
 	@mkdir -p build/gds
 	rm -f $(DRAWN:%=build/gds/%.gds)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/gds -r layout/draw_drivers.py
+	$(call DRAW,build/gds)
 	@for cell in $(DRAWN); do test -s build/gds/$$cell.gds || exit 1; done
 
 # the drawn cells' netlists for simulation (Magic's devices and wiring, fingers merged): signoff
@@ -40,7 +48,7 @@ pex: gds netlists
 # pictures of the drawn cells for the design notes, committed with this target
 figures: gds
 	for cell in $(DRAWN); do \
-	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png \
+	  $(KLAYOUT) -zz -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png \
 	    -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp -r layout/picture.py || exit 1; \
 	done
 
@@ -52,7 +60,7 @@ flow:
 
 # picture of the routed logic for the design notes, committed with this target
 flow-picture: flow
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/logic_flow.png \
+	$(KLAYOUT) -zz -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/logic_flow.png \
 	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -r layout/picture.py
 
 # the model's parameters at tt for the logic bench, committed with this target: the block decks
@@ -98,13 +106,22 @@ lvs-hs-driver: gds build/xschem/hs_driver.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^X\([MC]\)/\1/' \
 	  -e 's/^XD\([0-9]*\) \([^ ]*\) [^ ]* /D\1 \2 ring\1 /' build/xschem/hs_driver.spice > build/lvs/hs_driver.cdl
 	! grep -q '^X' build/lvs/hs_driver.cdl
-	$(KLAYOUT_PYTHON) $(LVS_DECK) --layout=build/gds/hs_driver.gds --netlist=build/lvs/hs_driver.cdl \
+	$(FRESH_TMP) $(KLAYOUT_PYTHON) $(LVS_DECK) --layout=build/gds/hs_driver.gds --netlist=build/lvs/hs_driver.cdl \
 	  --topcell=hs_driver --run_dir=build/lvs/hs_driver > build/lvs/hs_driver.log 2>&1 || true
 	@grep -q 'Congratulations! Netlists match.' build/lvs/hs_driver/hs_driver.log || \
 	  { tail -20 build/lvs/hs_driver.log; echo "hs_driver: layout and schematic do not match"; exit 1; }
 	@echo "hs_driver: layout and schematic match"
 
-test: all build/cosim/logic_cosim.log lvs-hs-driver
+# the drawing with the kit's fixed file name blocked in the temporary folder it inherits: it passes
+# only if KLayout writes into a folder of its own
+gds-own-tmp:
+	rm -rf build/blocked_tmp
+	mkdir -p build/blocked_tmp/via_stack_code_pre.py build/blocked_tmp/gds
+	TMPDIR=$(CURDIR)/build/blocked_tmp $(call DRAW,build/blocked_tmp/gds)
+	@for cell in $(DRAWN); do test -s build/blocked_tmp/gds/$$cell.gds || exit 1; done
+	@echo "drawing with a blocked temporary folder: passed"
+
+test: all build/cosim/logic_cosim.log lvs-hs-driver gds-own-tmp
 	awk '/^xc_count /{x = $$3} /^dio_count /{d = $$3} END {print "logic smoke: xc_count", x, "dio_count", d; exit !(x == 5 && d == 4)}' build/cosim/logic_cosim.log
 	$(PYTHON) -m pytest -q tests
 
