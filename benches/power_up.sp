@@ -1,4 +1,4 @@
-* IWADS power-up with EN low: the rails ramp from 0 in tramp, and both switches must stay off
+* IWADS power-up with EN low: the rails ramp from 0 in tramp, and the high side must stay off
 .include ../spice/output_stage.spice
 
 .param tramp=100n

@@ -106,7 +106,7 @@ def edge(times, values, origin, target, after):
 
 def node_tables(folder, vb):
     """Charge against VX for a fall and a rise at 100 mA, and the cascode nodes against VX."""
-    times, vx, pfb, nfb = columns(folder / "node.dat", ["time", "v(vx)", "v(xdut.pfb)", "v(xdut.nfb)"])
+    times, vx, pfb, nfb = columns(folder / "node.dat", ["time", "v(vx)", "v(pfb)", "v(nfb)"])
     drive = [(0.0, 0.0), (0.2e-9, 0.0), (0.21e-9, 0.1), (2.5e-9, 0.1), (2.51e-9, -0.1), (5e-9, -0.1)]
 
     def current(moment):

@@ -176,23 +176,27 @@ module iwads_model (
   logic cmd_hs, cmd_ls, command_edge;
   real now;
 
-  // commands: the input stage gates PWM with EN
+  // commands: EN reaches the stage only between high phases (the input stage's EN latch), and
+  // with EN low the low side stays armed
+  logic es = 1'b0;
+
   always @(pwm or en) begin
     now = $realtime * 1e-12;
-    if (cmd_hs && !(pwm && en)) begin
+    if (!pwm) es = en;
+    if (cmd_hs && !(pwm && es)) begin
       hs_release_at = now + d_hs_release;
       hs_arm_at = Never;
     end
-    if (!cmd_hs && (pwm && en)) hs_arm_at = now + d_hs_arm;
-    if (cmd_ls && !(!pwm && en)) begin
+    if (!cmd_hs && (pwm && es)) hs_arm_at = now + d_hs_arm;
+    if (cmd_ls && (pwm && es)) begin
       ls_release_at = now + d_ls_release;
       ls_arm_at = Never;
       ls_armed = 1'b0;
       ls_fire_at = Never;
     end
-    if (!cmd_ls && (!pwm && en)) ls_arm_at = now + d_ls_arm;
-    cmd_hs = pwm && en;
-    cmd_ls = !pwm && en;
+    if (!cmd_ls && !(pwm && es)) ls_arm_at = now + d_ls_arm;
+    cmd_hs = pwm && es;
+    cmd_ls = !(pwm && es);
     command_edge = 1;
   end
 

@@ -13,7 +13,7 @@ C {ipin.sym} 0 80 0 0 {name=p5 lab=en}
 C {ipin.sym} 0 110 0 0 {name=p6 lab=ack}
 C {opin.sym} 0 140 0 1 {name=p7 lab=cmd_hs}
 C {opin.sym} 0 170 0 1 {name=p8 lab=cmd_ls}
-T {cmd_hs = en and (pwm or pwm delayed): the falling edge is held back by the on-time extension} 360 -40 0 0 0.3 0.3 {}
+T {cmd_hs = es and (pwm or pwm delayed): the falling edge is held back by the on-time extension} 360 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 60 0 0 {name=M1
 l=0.13u
 w=2u
@@ -36,7 +36,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 420 170 0 1 {name=l5 lab=vddd}
-C {lab_pin.sym} 380 200 0 0 {name=l6 lab=en}
+C {lab_pin.sym} 380 200 0 0 {name=l6 lab=es}
 C {lab_pin.sym} 420 230 0 1 {name=l7 lab=hn}
 C {lab_pin.sym} 420 200 0 1 {name=l8 lab=vddd}
 T {OAI21} 510 180 0 0 0.2 0.2 {}
@@ -62,7 +62,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 420 450 0 1 {name=l13 lab=hm}
-C {lab_pin.sym} 380 480 0 0 {name=l14 lab=en}
+C {lab_pin.sym} 380 480 0 0 {name=l14 lab=es}
 C {lab_pin.sym} 420 510 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 420 480 0 1 {name=l16 lab=vss}
 T {stacked pair} 510 460 0 0 0.2 0.2 {}
@@ -96,33 +96,7 @@ C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=C1 model=cparasitic C=5f spicepref
 C {lab_pin.sym} 400 870 0 1 {name=l25 lab=cmd_hs}
 C {lab_pin.sym} 400 930 0 1 {name=l26 lab=vss}
 T {wire to level_shifter} 510 880 0 0 0.2 0.2 {}
-T {cmd_ls = not (pwm and ack or not en) (VDDN)} 1060 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 60 0 0 {name=M7
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 30 0 1 {name=l27 lab=vddn}
-C {lab_pin.sym} 1080 60 0 0 {name=l28 lab=en}
-C {lab_pin.sym} 1120 90 0 1 {name=l29 lab=enb}
-C {lab_pin.sym} 1120 60 0 1 {name=l30 lab=vddn}
-T {en at VDDD levels, at most 0.12 V below VDDN (ss at 2.6 V), which keeps M7 off} 1210 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=M8
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 170 0 1 {name=l31 lab=enb}
-C {lab_pin.sym} 1080 200 0 0 {name=l32 lab=en}
-C {lab_pin.sym} 1120 230 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 1120 200 0 1 {name=l34 lab=vss}
-T {not timed} 1210 180 0 0 0.2 0.2 {}
+T {cmd_ls = not (ack and (pwm or not es)) (VDDN)} 1060 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 340 0 0 {name=M9
 l=0.13u
 w=6u
@@ -151,17 +125,17 @@ C {lab_pin.sym} 1120 480 0 1 {name=l42 lab=vss}
 T {stack drives ls_driver cmd (6 um)} 1210 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 620 0 0 {name=M11
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 590 0 1 {name=l43 lab=cmd_ls}
-C {lab_pin.sym} 1080 620 0 0 {name=l44 lab=enb}
+C {lab_pin.sym} 1120 590 0 1 {name=l43 lab=lm}
+C {lab_pin.sym} 1080 620 0 0 {name=l44 lab=esb}
 C {lab_pin.sym} 1120 650 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1120 620 0 1 {name=l46 lab=vss}
-T {disable only} 1210 600 0 0 0.2 0.2 {}
+T {ES low: ack alone releases the low side, so an armed high side never meets it on; not timed} 1210 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 760 0 0 {name=M12
 l=0.13u
 w=6u
@@ -171,10 +145,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1120 730 0 1 {name=l47 lab=lp}
-C {lab_pin.sym} 1080 760 0 0 {name=l48 lab=enb}
+C {lab_pin.sym} 1080 760 0 0 {name=l48 lab=esb}
 C {lab_pin.sym} 1120 790 0 1 {name=l49 lab=cmd_ls}
 C {lab_pin.sym} 1120 760 0 1 {name=l50 lab=vddn}
-T {in series with every rise} 1210 740 0 0 0.2 0.2 {}
+T {in series with the arming at a falling PWM edge} 1210 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 900 0 0 {name=M13
 l=0.13u
 w=6u
@@ -198,9 +172,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1120 1010 0 1 {name=l55 lab=vddn}
 C {lab_pin.sym} 1080 1040 0 0 {name=l56 lab=ack}
-C {lab_pin.sym} 1120 1070 0 1 {name=l57 lab=lp}
+C {lab_pin.sym} 1120 1070 0 1 {name=l57 lab=cmd_ls}
 C {lab_pin.sym} 1120 1040 0 1 {name=l58 lab=vddn}
-T {ack falls later, not timed} 1210 1020 0 0 0.2 0.2 {}
+T {ack low arms the low side whatever ES is, so it stays on while disabled} 1210 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 1180 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1100 1150 0 1 {name=l59 lab=cmd_ls}
 C {lab_pin.sym} 1100 1210 0 1 {name=l60 lab=vss}
@@ -356,3 +330,324 @@ C {lab_pin.sym} 760 1570 0 1 {name=l141 lab=pwd}
 C {lab_pin.sym} 720 1600 0 0 {name=l142 lab=dly4}
 C {lab_pin.sym} 760 1630 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 760 1600 0 1 {name=l144 lab=vss}
+T {EN latch: EN reaches es only while pwm, pwd and ack are all low, so a disable always lets the} 1560 -40 0 0 0.3 0.3 {}
+T {high phase under way finish and an enable waits for the next PWM rising edge} 1560 -10 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 60 0 0 {name=M31
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 30 0 1 {name=l200 lab=vddd}
+C {lab_pin.sym} 1580 60 0 0 {name=l201 lab=pwm}
+C {lab_pin.sym} 1620 90 0 1 {name=l202 lab=ln}
+C {lab_pin.sym} 1620 60 0 1 {name=l203 lab=vddd}
+T {NOR of pwm, pwd and ack: open only once the high side is disarmed} 1710 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M32
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 170 0 1 {name=l204 lab=ln}
+C {lab_pin.sym} 1580 200 0 0 {name=l205 lab=pwd}
+C {lab_pin.sym} 1620 230 0 1 {name=l206 lab=ln2}
+C {lab_pin.sym} 1620 200 0 1 {name=l207 lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 340 0 0 {name=M33
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 310 0 1 {name=l208 lab=open}
+C {lab_pin.sym} 1580 340 0 0 {name=l209 lab=pwm}
+C {lab_pin.sym} 1620 370 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 1620 340 0 1 {name=l211 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 480 0 0 {name=M34
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 450 0 1 {name=l212 lab=open}
+C {lab_pin.sym} 1580 480 0 0 {name=l213 lab=pwd}
+C {lab_pin.sym} 1620 510 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 1620 480 0 1 {name=l215 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 620 0 0 {name=M35
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 590 0 1 {name=l216 lab=vddd}
+C {lab_pin.sym} 1580 620 0 0 {name=l217 lab=open}
+C {lab_pin.sym} 1620 650 0 1 {name=l218 lab=closed}
+C {lab_pin.sym} 1620 620 0 1 {name=l219 lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 760 0 0 {name=M36
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 730 0 1 {name=l220 lab=closed}
+C {lab_pin.sym} 1580 760 0 0 {name=l221 lab=open}
+C {lab_pin.sym} 1620 790 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 1620 760 0 1 {name=l223 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=M37
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 870 0 1 {name=l224 lab=en}
+C {lab_pin.sym} 1580 900 0 0 {name=l225 lab=open}
+C {lab_pin.sym} 1620 930 0 1 {name=l226 lab=store}
+C {lab_pin.sym} 1620 900 0 1 {name=l227 lab=vss}
+T {transmission gate from EN} 1710 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1040 0 0 {name=M38
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1010 0 1 {name=l228 lab=en}
+C {lab_pin.sym} 1580 1040 0 0 {name=l229 lab=closed}
+C {lab_pin.sym} 1620 1070 0 1 {name=l230 lab=store}
+C {lab_pin.sym} 1620 1040 0 1 {name=l231 lab=vddd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1180 0 0 {name=M39
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1150 0 1 {name=l232 lab=vddd}
+C {lab_pin.sym} 1580 1180 0 0 {name=l233 lab=store}
+C {lab_pin.sym} 1620 1210 0 1 {name=l234 lab=esb}
+C {lab_pin.sym} 1620 1180 0 1 {name=l235 lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1320 0 0 {name=M40
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1290 0 1 {name=l236 lab=esb}
+C {lab_pin.sym} 1580 1320 0 0 {name=l237 lab=store}
+C {lab_pin.sym} 1620 1350 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 1620 1320 0 1 {name=l239 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1460 0 0 {name=M41
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1430 0 1 {name=l240 lab=vddd}
+C {lab_pin.sym} 1580 1460 0 0 {name=l241 lab=esb}
+C {lab_pin.sym} 1620 1490 0 1 {name=l242 lab=es}
+C {lab_pin.sym} 1620 1460 0 1 {name=l243 lab=vddd}
+T {drives M2, M4, M11 and M12 (about 17 um of gate)} 1710 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=M42
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1570 0 1 {name=l244 lab=es}
+C {lab_pin.sym} 1580 1600 0 0 {name=l245 lab=esb}
+C {lab_pin.sym} 1620 1630 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 1620 1600 0 1 {name=l247 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1740 0 0 {name=M43
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1710 0 1 {name=l248 lab=vddd}
+C {lab_pin.sym} 1580 1740 0 0 {name=l249 lab=esb}
+C {lab_pin.sym} 1620 1770 0 1 {name=l250 lab=hold_p}
+C {lab_pin.sym} 1620 1740 0 1 {name=l251 lab=vddd}
+T {feedback, off while the gate is open} 1710 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1880 0 0 {name=M44
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1850 0 1 {name=l252 lab=hold_p}
+C {lab_pin.sym} 1580 1880 0 0 {name=l253 lab=open}
+C {lab_pin.sym} 1620 1910 0 1 {name=l254 lab=store}
+C {lab_pin.sym} 1620 1880 0 1 {name=l255 lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2020 0 0 {name=M45
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1990 0 1 {name=l256 lab=store}
+C {lab_pin.sym} 1580 2020 0 0 {name=l257 lab=closed}
+C {lab_pin.sym} 1620 2050 0 1 {name=l258 lab=hold_n}
+C {lab_pin.sym} 1620 2020 0 1 {name=l259 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2160 0 0 {name=M46
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2130 0 1 {name=l260 lab=hold_n}
+C {lab_pin.sym} 1580 2160 0 0 {name=l261 lab=esb}
+C {lab_pin.sym} 1620 2190 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 1620 2160 0 1 {name=l263 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 2300 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 2270 0 1 {name=l264 lab=es}
+C {lab_pin.sym} 1600 2330 0 1 {name=l265 lab=vss}
+T {wire to the two gates} 1710 2280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2300 0 0 {name=M47
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2270 0 1 {name=l300 lab=store}
+C {lab_pin.sym} 1580 2300 0 0 {name=l301 lab=clr}
+C {lab_pin.sym} 1620 2330 0 1 {name=l302 lab=vss}
+C {lab_pin.sym} 1620 2300 0 1 {name=l303 lab=vss}
+T {clears the latch when EN has been low for about 15 ns, so a PWM held high cannot keep the stage on} 1710 2280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2440 0 0 {name=M49
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2410 0 1 {name=l304 lab=vddd}
+C {lab_pin.sym} 1580 2440 0 0 {name=l305 lab=en}
+C {lab_pin.sym} 1620 2470 0 1 {name=l306 lab=enn}
+C {lab_pin.sym} 1620 2440 0 1 {name=l307 lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2580 0 0 {name=M50
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2550 0 1 {name=l308 lab=enn}
+C {lab_pin.sym} 1580 2580 0 0 {name=l309 lab=en}
+C {lab_pin.sym} 1620 2610 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 1620 2580 0 1 {name=l311 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2720 0 0 {name=M48
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2690 0 1 {name=l312 lab=vddd}
+C {lab_pin.sym} 1580 2720 0 0 {name=l313 lab=enn}
+C {lab_pin.sym} 1620 2750 0 1 {name=l314 lab=edl}
+C {lab_pin.sym} 1620 2720 0 1 {name=l315 lab=vddd}
+T {charges 216 fF in about 0.3 ns once EN rises} 1710 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2860 0 0 {name=M51
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2830 0 1 {name=l316 lab=edl}
+C {lab_pin.sym} 1580 2860 0 0 {name=l317 lab=enn}
+C {lab_pin.sym} 1620 2890 0 1 {name=l318 lab=rtop}
+C {lab_pin.sym} 1620 2860 0 1 {name=l319 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1600 3000 0 0 {name=R2 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2970 0 1 {name=l320 lab=rtop}
+C {lab_pin.sym} 1600 3030 0 1 {name=l321 lab=vss}
+T {about 60 kohm: with C5, edl reaches the inverter threshold well after the longest high phase with its extension (7.4 ns)} 1710 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 3140 0 0 {name=C5 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 3110 0 1 {name=l322 lab=edl}
+C {lab_pin.sym} 1600 3170 0 1 {name=l323 lab=vss}
+T {216 fF} 1710 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3280 0 0 {name=M52
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 3250 0 1 {name=l324 lab=vddd}
+C {lab_pin.sym} 1580 3280 0 0 {name=l325 lab=edl}
+C {lab_pin.sym} 1620 3310 0 1 {name=l326 lab=clr}
+C {lab_pin.sym} 1620 3280 0 1 {name=l327 lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3420 0 0 {name=M53
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 3390 0 1 {name=l328 lab=clr}
+C {lab_pin.sym} 1580 3420 0 0 {name=l329 lab=edl}
+C {lab_pin.sym} 1620 3450 0 1 {name=l330 lab=vss}
+C {lab_pin.sym} 1620 3420 0 1 {name=l331 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3560 0 0 {name=M54
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 3530 0 1 {name=l400 lab=ln2}
+C {lab_pin.sym} 1580 3560 0 0 {name=l401 lab=ack}
+C {lab_pin.sym} 1620 3590 0 1 {name=l402 lab=open}
+C {lab_pin.sym} 1620 3560 0 1 {name=l403 lab=vddd}
+T {ack at VDDN levels, at most 0.2 V below VDDD (fs_hot)} 1710 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3700 0 0 {name=M55
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 3670 0 1 {name=l404 lab=open}
+C {lab_pin.sym} 1580 3700 0 0 {name=l405 lab=ack}
+C {lab_pin.sym} 1620 3730 0 1 {name=l406 lab=vss}
+C {lab_pin.sym} 1620 3700 0 1 {name=l407 lab=vss}
