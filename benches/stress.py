@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oxide and drain-source voltages of the devices on the switch node, held for 50 ps or more, from the stress bench's wrdata file."""
+"""Oxide and drain-source voltages of the devices on the switch node, held for 50 ps or more, from a stress run's wrdata file."""
 
 import argparse
 import math
@@ -23,10 +23,58 @@ DEVICES = {
     "det_dio m3": ("v(vddd)", "v(xdio.sense_source)", "v(vx)"),
 }
 
+# events of a run in the order they happen; each opens its window, which closes at the next event
+# or at the end of the run (steady_end opens none)
+EVENTS = ("enable", "steady_start", "steady_end", "disable", "reenable")
+WINDOWS = {"enable": "startup", "steady_start": "steady", "disable": "enfall", "reenable": "restart"}
 
-def read_table(path):
-    columns = read_columns(path, COLUMNS)
+
+def read_table(path, extra=()):
+    columns = read_columns(path, COLUMNS + tuple(extra))
     return {name: numpy.array(values) for name, values in columns.items()}
+
+
+def read_times(path):
+    """Event times that the deck wrote, one 'name seconds' a line."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    times = {}
+    for number, words in enumerate(lines, start=1):
+        if len(words) != 2 or words[0] not in EVENTS:
+            raise MeasurementError(f"{path} line {number}: expected an event ({', '.join(EVENTS)}) and a time, got {' '.join(words)}")
+        name, value = words
+        if name in times:
+            raise MeasurementError(f"{path} line {number}: {name} given twice")
+        try:
+            times[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path} line {number}: {value} is not a time") from None
+        if not math.isfinite(times[name]):
+            raise MeasurementError(f"{path} line {number}: {value} is not a time")
+    if not times:
+        raise MeasurementError(f"{path} holds no event")
+    return times
+
+
+def windows(times, end):
+    """Window name to (start, stop) from the event times."""
+    if ("steady_start" in times) != ("steady_end" in times):
+        raise MeasurementError("steady_start and steady_end must come together")
+    if "reenable" in times and "disable" not in times:
+        raise MeasurementError("reenable without disable")
+    present = [name for name in EVENTS if name in times]
+    for earlier, later in zip(present, present[1:]):
+        if times[later] <= times[earlier]:
+            raise MeasurementError(f"{later} at {times[later]:.4g} s does not come after {earlier} at {times[earlier]:.4g} s")
+    spans = {}
+    for position, name in enumerate(present):
+        if name in WINDOWS:
+            stop = times[present[position + 1]] if position + 1 < len(present) else end
+            spans[WINDOWS[name]] = (times[name], stop)
+    return spans
 
 
 def held(times, values, start, end):
@@ -53,20 +101,50 @@ def stress(columns, start, end):
     return oxide, drain_source
 
 
+def excursions(columns, start):
+    """Lowest VOUT, and how far VX goes above VB and below ground, from start to the end of the run."""
+    after = columns["time"] >= start
+    if not after.any():
+        raise MeasurementError(f"the run ends before {start:.4g} s")
+    vx = columns["v(vx)"][after]
+    return {
+        "vout_min_v": float(columns["v(vout)"][after].min()),
+        "vx_max_over_vb_v": float((vx - columns["v(vb)"][after]).max()),
+        "vx_min_v": float(vx.min()),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data")
-    parser.add_argument("--enable", type=float, required=True, help="time EN rises (s)")
-    parser.add_argument("--steady", type=float, nargs=2, required=True, metavar=("START", "END"), help="window of steady switching (s)")
-    parser.add_argument("--disable", type=float, required=True, help="time EN falls (s)")
+    parser.add_argument("--times", help="event times written by the deck, one 'name seconds' a line")
+    parser.add_argument("--enable", type=float, help="time EN rises (s)")
+    parser.add_argument("--steady", type=float, nargs=2, metavar=("START", "END"), help="window of steady switching (s)")
+    parser.add_argument("--disable", type=float, help="time EN falls (s)")
+    parser.add_argument("--excursions", action="store_true", help="also VOUT's minimum and VX's excursions after EN falls")
     args = parser.parse_args(argv)
     try:
-        columns = read_table(args.data)
-        end = float(columns["time"][-1])
-        windows = {"startup": (args.enable, args.steady[0]), "steady": tuple(args.steady), "enfall": (args.disable, end)}
+        times = read_times(args.times) if args.times else {}
+        given = {"enable": args.enable, "disable": args.disable}
+        if args.steady:
+            given["steady_start"], given["steady_end"] = args.steady
+        for name, value in given.items():
+            if value is None:
+                continue
+            if name in times:
+                raise MeasurementError(f"{name} is given both in {args.times} and on the command line")
+            times[name] = value
+        if not times:
+            raise MeasurementError("no event time given")
+
+        columns = read_table(args.data, ["v(vout)"] if args.excursions else [])
         figures = {}
-        for phase, (start, stop) in windows.items():
+        for phase, (start, stop) in windows(times, float(columns["time"][-1])).items():
             figures[f"ox_{phase}_v"], figures[f"vds_{phase}_v"] = stress(columns, start, stop)
+        if args.excursions:
+            if "disable" not in times:
+                raise MeasurementError("--excursions needs the time EN falls")
+            figures.update(excursions(columns, times["disable"]))
     except MeasurementError as error:
         print(f"stress.py: {error}", file=sys.stderr)
         return 1
