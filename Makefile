@@ -21,7 +21,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := ls_driver hs_startup hs_driver
 FIGURES := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all netlists gds gds-own-tmp pex figures cosim logic run test lvs-hs-driver crossings zvs datasheet-plots flow flow-picture model-params clean
+.PHONY: all netlists gds gds-own-tmp pex figures cosim logic run test lvs-hs-driver crossings zvs enfall datasheet-plots flow flow-picture model-params clean
 
 all: netlists gds pex cosim
 
@@ -152,6 +152,28 @@ zvs: netlists
 	  xargs -P $(ZVS_JOBS) -n 2 sh -c 'signoff sim $(CONFIG) steady --corner $$0 --at vdd=2.2 --at iload=0.06 \
 	    --at duty_set=$$1 --samples 0 -j 1 --out build/zvs/$$0_$$1 > build/zvs/$$0_$$1.log 2>&1; true'
 	$(PYTHON) benches/zvs_sweep.py build/zvs/*_*/ --png doc/zvs_duty_sweep.png
+
+# EN falling at four points of the period at 20 and 60 mA, then EN rising again after each delay at
+# every corner's worst case, outside CI; a run folder a case (CORNER-LOAD-PHASE-DELAY), ENFALL_JOBS
+# at once. signoff sim exits non-zero on a missed row, so the table script judges every run instead.
+ENFALL_CORNERS := tt ss_cold ff_hot sf_hot fs_hot
+ENFALL_LOADS := 0.02 0.06
+ENFALL_PHASES := 1 2 3 4
+ENFALL_DELAYS := 20 50 100
+ENFALL_JOBS ?= 3
+ENFALL_RUN = signoff sim $(CONFIG) enfall --corner $$0 --at iload=$$1 --at phase=$$2 --at reenable_ns=$$3 --samples 0 -j 1 \
+  --out build/enfall/$$0-$$1-$$2-$$3 > build/enfall/$$0-$$1-$$2-$$3.log 2>&1 || echo "$$0-$$1-$$2-$$3: signoff sim exited non-zero"
+
+enfall: all
+	rm -rf build/enfall
+	mkdir -p build/enfall
+	for corner in $(ENFALL_CORNERS); do for load in $(ENFALL_LOADS); do for phase in $(ENFALL_PHASES); do \
+	  echo $$corner $$load $$phase 0; done; done; done | xargs -P $(ENFALL_JOBS) -n 4 sh -c '$(ENFALL_RUN)'
+	$(PYTHON) benches/enfall_table.py build/enfall --worst > build/enfall/worst.txt
+	while read corner load phase; do for delay in $(ENFALL_DELAYS); do echo $$corner $$load $$phase $$delay; done; done \
+	  < build/enfall/worst.txt | xargs -P $(ENFALL_JOBS) -n 4 sh -c '$(ENFALL_RUN)'
+	$(PYTHON) benches/enfall_table.py build/enfall > build/enfall/table.md
+	cat build/enfall/table.md
 
 # datasheet curves at tt: the model bench, start-up and steady runs over load, each in its own
 # folder of build/datasheet, DATASHEET_JOBS at once; the PNGs in doc/ are committed with this target.
