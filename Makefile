@@ -155,7 +155,8 @@ zvs: netlists
 
 # EN falling at four points of the period at 20 and 60 mA, then EN rising again after each delay at
 # every corner's worst case, outside CI; a run folder a case (CORNER-LOAD-PHASE-DELAY), ENFALL_JOBS
-# at once. signoff sim exits non-zero on a missed row, so the table script judges every run instead.
+# at once. signoff sim exits non-zero on a missed row, so a run's status is only reported, and the
+# table script fails on any run it cannot read.
 ENFALL_CORNERS := tt ss_cold ff_hot sf_hot fs_hot
 ENFALL_LOADS := 0.02 0.06
 ENFALL_PHASES := 1 2 3 4
