@@ -127,7 +127,7 @@ test: all build/cosim/logic_cosim.log lvs-hs-driver gds-own-tmp
 
 # block benches at the crossings of the ranges, outside CI (make -j4 crossings)
 CROSS_CORNERS := ss_2v6_cold ff_2v2_hot ff_wcs ss_bcs
-CROSS_BENCHES := ls_latch hs_latch startup_device mf_race shifters detector power_up
+CROSS_BENCHES := ls_latch hs_latch startup_device mf_race shifters detector power_up enable
 CROSS_LOGS := $(foreach bench,$(CROSS_BENCHES),$(CROSS_CORNERS:%=build/crossings/$(bench).%.log))
 
 build/crossings/%.log: all

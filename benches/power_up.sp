@@ -1,7 +1,7 @@
 * IWADS power-up with EN low: the rails ramp from 0 in tramp, and the high side must stay off
 .include ../spice/output_stage.spice
 
-.param tramp=100n
+.param tramp=100n pwm_running=0
 .csparam settled={tramp+50n}
 .csparam tend={tramp+200n}
 .param vddn={vdd/2-0.1} vssp={vdd/2+0.1}
@@ -24,8 +24,10 @@ rd vd_src vddd 0.1
 cd vddd cd_esr 10n
 rcd cd_esr 0 10m
 
-* PWM and EN held low through 100 ohm
-vpwm pwm_src 0 0
+* EN held low through 100 ohm; PWM held low too, or with pwm_running=1 running at 50 % duty from
+* the start at the ramping VDDD level
+vclock clock 0 pulse(0 {pwm_running} 2n 50p 50p {5n-50p} 10n)
+bpwm pwm_src 0 v=v(clock)*v(vd_src)
 rpwm pwm_src pwm 100
 ven en_src 0 0
 ren en_src en 100

@@ -96,7 +96,7 @@ C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=C1 model=cparasitic C=5f spicepref
 C {lab_pin.sym} 400 870 0 1 {name=l25 lab=cmd_hs}
 C {lab_pin.sym} 400 930 0 1 {name=l26 lab=vss}
 T {wire to level_shifter} 510 880 0 0 0.2 0.2 {}
-T {cmd_ls = not (ack and (pwm or not es)) (VDDN)} 1060 -40 0 0 0.3 0.3 {}
+T {cmd_ls = not (ack and (pwm or clr)) (VDDN)} 1060 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 340 0 0 {name=M9
 l=0.13u
 w=6u
@@ -132,10 +132,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1120 590 0 1 {name=l43 lab=lm}
-C {lab_pin.sym} 1080 620 0 0 {name=l44 lab=esb}
+C {lab_pin.sym} 1080 620 0 0 {name=l44 lab=clr}
 C {lab_pin.sym} 1120 650 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1120 620 0 1 {name=l46 lab=vss}
-T {ES low: ack alone releases the low side, so an armed high side never meets it on; not timed} 1210 600 0 0 0.2 0.2 {}
+T {EN low for 10 to 35 ns: ack alone releases the low side, so an armed high side never meets it on; not timed} 1210 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 760 0 0 {name=M12
 l=0.13u
 w=6u
@@ -145,7 +145,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1120 730 0 1 {name=l47 lab=lp}
-C {lab_pin.sym} 1080 760 0 0 {name=l48 lab=esb}
+C {lab_pin.sym} 1080 760 0 0 {name=l48 lab=clr}
 C {lab_pin.sym} 1120 790 0 1 {name=l49 lab=cmd_ls}
 C {lab_pin.sym} 1120 760 0 1 {name=l50 lab=vddn}
 T {in series with the arming at a falling PWM edge} 1210 740 0 0 0.2 0.2 {}
@@ -330,7 +330,7 @@ C {lab_pin.sym} 760 1570 0 1 {name=l141 lab=pwd}
 C {lab_pin.sym} 720 1600 0 0 {name=l142 lab=dly4}
 C {lab_pin.sym} 760 1630 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 760 1600 0 1 {name=l144 lab=vss}
-T {EN latch: EN reaches es only while pwm, pwd and ack are all low, so a disable always lets the} 1560 -40 0 0 0.3 0.3 {}
+T {EN latch: EN reaches es only while pwm and pwd are both low, so a disable always lets the} 1560 -40 0 0 0.3 0.3 {}
 T {high phase under way finish and an enable waits for the next PWM rising edge} 1560 -10 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 60 0 0 {name=M31
 l=0.13u
@@ -344,7 +344,7 @@ C {lab_pin.sym} 1620 30 0 1 {name=l200 lab=vddd}
 C {lab_pin.sym} 1580 60 0 0 {name=l201 lab=pwm}
 C {lab_pin.sym} 1620 90 0 1 {name=l202 lab=ln}
 C {lab_pin.sym} 1620 60 0 1 {name=l203 lab=vddd}
-T {NOR of pwm, pwd and ack: open only once the high side is disarmed} 1710 40 0 0 0.2 0.2 {}
+T {NOR of pwm and pwd: open only between high phases} 1710 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M32
 l=0.13u
 w=1u
@@ -355,7 +355,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1620 170 0 1 {name=l204 lab=ln}
 C {lab_pin.sym} 1580 200 0 0 {name=l205 lab=pwd}
-C {lab_pin.sym} 1620 230 0 1 {name=l206 lab=ln2}
+C {lab_pin.sym} 1620 230 0 1 {name=l206 lab=open}
 C {lab_pin.sym} 1620 200 0 1 {name=l207 lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 340 0 0 {name=M33
 l=0.13u
@@ -466,7 +466,7 @@ C {lab_pin.sym} 1620 1430 0 1 {name=l240 lab=vddd}
 C {lab_pin.sym} 1580 1460 0 0 {name=l241 lab=esb}
 C {lab_pin.sym} 1620 1490 0 1 {name=l242 lab=es}
 C {lab_pin.sym} 1620 1460 0 1 {name=l243 lab=vddd}
-T {drives M2, M4, M11 and M12 (about 17 um of gate)} 1710 1440 0 0 0.2 0.2 {}
+T {drives M2 and M4} 1710 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=M42
 l=0.13u
 w=1u
@@ -532,7 +532,8 @@ C {sg13g2_pr/cap_cpara.sym} 1600 2300 0 0 {name=C4 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 1600 2270 0 1 {name=l264 lab=es}
 C {lab_pin.sym} 1600 2330 0 1 {name=l265 lab=vss}
 T {wire to the two gates} 1710 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2300 0 0 {name=M47
+T {clear after a long EN low} 2260 -10 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 60 0 0 {name=M47
 l=0.13u
 w=1u
 ng=1
@@ -540,12 +541,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 2270 0 1 {name=l300 lab=store}
-C {lab_pin.sym} 1580 2300 0 0 {name=l301 lab=clr}
-C {lab_pin.sym} 1620 2330 0 1 {name=l302 lab=vss}
-C {lab_pin.sym} 1620 2300 0 1 {name=l303 lab=vss}
-T {clears the latch when EN has been low for about 15 ns, so a PWM held high cannot keep the stage on} 1710 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2440 0 0 {name=M49
+C {lab_pin.sym} 2320 30 0 1 {name=l300 lab=store}
+C {lab_pin.sym} 2280 60 0 0 {name=l301 lab=clr}
+C {lab_pin.sym} 2320 90 0 1 {name=l302 lab=vss}
+C {lab_pin.sym} 2320 60 0 1 {name=l303 lab=vss}
+T {clears the latch when EN has been low for 10 to 35 ns, so a PWM held high cannot keep the stage on} 2410 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 200 0 0 {name=M49
 l=0.13u
 w=0.5u
 ng=1
@@ -553,11 +554,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 2410 0 1 {name=l304 lab=vddd}
-C {lab_pin.sym} 1580 2440 0 0 {name=l305 lab=en}
-C {lab_pin.sym} 1620 2470 0 1 {name=l306 lab=enn}
-C {lab_pin.sym} 1620 2440 0 1 {name=l307 lab=vddd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2580 0 0 {name=M50
+C {lab_pin.sym} 2320 170 0 1 {name=l304 lab=vddd}
+C {lab_pin.sym} 2280 200 0 0 {name=l305 lab=en}
+C {lab_pin.sym} 2320 230 0 1 {name=l306 lab=enn}
+C {lab_pin.sym} 2320 200 0 1 {name=l307 lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 340 0 0 {name=M50
 l=0.13u
 w=0.5u
 ng=1
@@ -565,11 +566,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 2550 0 1 {name=l308 lab=enn}
-C {lab_pin.sym} 1580 2580 0 0 {name=l309 lab=en}
-C {lab_pin.sym} 1620 2610 0 1 {name=l310 lab=vss}
-C {lab_pin.sym} 1620 2580 0 1 {name=l311 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2720 0 0 {name=M48
+C {lab_pin.sym} 2320 310 0 1 {name=l308 lab=enn}
+C {lab_pin.sym} 2280 340 0 0 {name=l309 lab=en}
+C {lab_pin.sym} 2320 370 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 2320 340 0 1 {name=l311 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 480 0 0 {name=M48
 l=0.13u
 w=1u
 ng=1
@@ -577,12 +578,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 2690 0 1 {name=l312 lab=vddd}
-C {lab_pin.sym} 1580 2720 0 0 {name=l313 lab=enn}
-C {lab_pin.sym} 1620 2750 0 1 {name=l314 lab=edl}
-C {lab_pin.sym} 1620 2720 0 1 {name=l315 lab=vddd}
-T {charges 216 fF in about 0.3 ns once EN rises} 1710 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2860 0 0 {name=M51
+C {lab_pin.sym} 2320 450 0 1 {name=l312 lab=vddd}
+C {lab_pin.sym} 2280 480 0 0 {name=l313 lab=enn}
+C {lab_pin.sym} 2320 510 0 1 {name=l314 lab=edl}
+C {lab_pin.sym} 2320 480 0 1 {name=l315 lab=vddd}
+T {charges 216 fF in about 0.3 ns once EN rises} 2410 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 620 0 0 {name=M51
 l=0.13u
 w=0.5u
 ng=1
@@ -590,19 +591,19 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 2830 0 1 {name=l316 lab=edl}
-C {lab_pin.sym} 1580 2860 0 0 {name=l317 lab=enn}
-C {lab_pin.sym} 1620 2890 0 1 {name=l318 lab=rtop}
-C {lab_pin.sym} 1620 2860 0 1 {name=l319 lab=vss}
-C {sg13g2_pr/rhigh.sym} 1600 3000 0 0 {name=R2 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 2970 0 1 {name=l320 lab=rtop}
-C {lab_pin.sym} 1600 3030 0 1 {name=l321 lab=vss}
-T {about 60 kohm: with C5, edl reaches the inverter threshold well after the longest high phase with its extension (7.4 ns)} 1710 2980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 3140 0 0 {name=C5 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 3110 0 1 {name=l322 lab=edl}
-C {lab_pin.sym} 1600 3170 0 1 {name=l323 lab=vss}
-T {216 fF} 1710 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3280 0 0 {name=M52
+C {lab_pin.sym} 2320 590 0 1 {name=l316 lab=edl}
+C {lab_pin.sym} 2280 620 0 0 {name=l317 lab=enn}
+C {lab_pin.sym} 2320 650 0 1 {name=l318 lab=rtop}
+C {lab_pin.sym} 2320 620 0 1 {name=l319 lab=vss}
+C {sg13g2_pr/rhigh.sym} 2300 760 0 0 {name=R2 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2300 730 0 1 {name=l320 lab=rtop}
+C {lab_pin.sym} 2300 790 0 1 {name=l321 lab=vss}
+T {about 60 kohm: with C5, edl reaches the inverter threshold well after the longest high phase with its extension (7.4 ns)} 2410 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 900 0 0 {name=C5 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 870 0 1 {name=l322 lab=edl}
+C {lab_pin.sym} 2300 930 0 1 {name=l323 lab=vss}
+T {216 fF} 2410 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1040 0 0 {name=M52
 l=0.13u
 w=0.5u
 ng=1
@@ -610,11 +611,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 3250 0 1 {name=l324 lab=vddd}
-C {lab_pin.sym} 1580 3280 0 0 {name=l325 lab=edl}
-C {lab_pin.sym} 1620 3310 0 1 {name=l326 lab=clr}
-C {lab_pin.sym} 1620 3280 0 1 {name=l327 lab=vddd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3420 0 0 {name=M53
+C {lab_pin.sym} 2320 1010 0 1 {name=l324 lab=vddd}
+C {lab_pin.sym} 2280 1040 0 0 {name=l325 lab=edl}
+C {lab_pin.sym} 2320 1070 0 1 {name=l326 lab=clr}
+C {lab_pin.sym} 2320 1040 0 1 {name=l327 lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1180 0 0 {name=M53
 l=0.13u
 w=0.5u
 ng=1
@@ -622,32 +623,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 3390 0 1 {name=l328 lab=clr}
-C {lab_pin.sym} 1580 3420 0 0 {name=l329 lab=edl}
-C {lab_pin.sym} 1620 3450 0 1 {name=l330 lab=vss}
-C {lab_pin.sym} 1620 3420 0 1 {name=l331 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3560 0 0 {name=M54
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 3530 0 1 {name=l400 lab=ln2}
-C {lab_pin.sym} 1580 3560 0 0 {name=l401 lab=ack}
-C {lab_pin.sym} 1620 3590 0 1 {name=l402 lab=open}
-C {lab_pin.sym} 1620 3560 0 1 {name=l403 lab=vddd}
-T {ack at VDDN levels, at most 0.2 V below VDDD (fs_hot)} 1710 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3700 0 0 {name=M55
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 3670 0 1 {name=l404 lab=open}
-C {lab_pin.sym} 1580 3700 0 0 {name=l405 lab=ack}
-C {lab_pin.sym} 1620 3730 0 1 {name=l406 lab=vss}
-C {lab_pin.sym} 1620 3700 0 1 {name=l407 lab=vss}
+C {lab_pin.sym} 2320 1150 0 1 {name=l328 lab=clr}
+C {lab_pin.sym} 2280 1180 0 0 {name=l329 lab=edl}
+C {lab_pin.sym} 2320 1210 0 1 {name=l330 lab=vss}
+C {lab_pin.sym} 2320 1180 0 1 {name=l331 lab=vss}
