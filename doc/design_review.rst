@@ -162,3 +162,108 @@ To hold VX inside the rails after EN falls (R17), holding the low side on while 
      - minor
      - Harmless for the gates that take EN at VDDD levels in the VDDN domain (their PMOS stays off with 0 to 0.12 V of gate drive); the schematic comment was corrected.
      - ``shifters`` bench and the crossing at ss, 2.6 V and -20 C (``make crossings``).
+
+Review of the finished stage
+----------------------------
+
+The stage with every part of the specification built was read again after a clean-clone sign-off run that failed, its netlists, curves and pending list were read, and stand-ins were run on copies of the stress bench at sf_hot. One reviewer who had no part in it then worked the amendment to the plan (enable and disable, the cross-conduction detector, the CPU budget) by reading and arithmetic. R27 and R28 belong to the cross-conduction detector and the CPU budget and stay open until that work is done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R25
+     - Signoff built the planted faults m9_gate_on_vddn and weak_m9 side by side; both drew the layout, and the kit's PCell library, loaded by KLayout's autorun, writes via_stack_code_pre.py into the temporary folder and deletes it, so one build lost the file and the clean-clone run failed.
+     - serious
+     - Every KLayout run that loads the kit's macros (drawing, pictures, the KLayout LVS) gets a fresh TMPDIR from the Makefile recipe that starts it.
+     - ``make gds-own-tmp`` in ``make test``: the drawing with a folder named via_stack_code_pre.py in its inherited temporary folder, which failed before the change; the clean-clone CI run, whose fault builds run side by side.
+   * - R26
+     - Enable and disable overstress the stack at every corner: start-up 2.33 V of drain-source on M2 and 2.14 V of oxide on M3 at sf_hot, EN falling at 60 mA 2.28 and 2.18 V, and EN falling 0.3 ns into the high phase at 20 mA lifts VX to VB + 0.5 V (2.26 V on det_dio's sense device).
+     - serious
+     - The sequenced disable in the input stage: EN acts only between high phases, and the low side stays on while EN is low. Every EN-fall case is inside both limits at every corner. Start-up and re-enable still miss after three recorded attempts (design notes, Enable and disable) and stay pending.
+     - ``enfall`` bench: rows ``enfall_oxide``, ``enfall_drain_source``, ``enfall_light_oxide``, ``enfall_light_drain_source``, ``enfall_restart_oxide``, ``enfall_restart_drain_source``; ``stress`` bench: rows ``stress_enfall_oxide``, ``stress_enfall_drain_source``, ``stress_startup_oxide``, ``stress_startup_drain_source`` and the two 20 mA start-up rows; ``make enfall`` (table in the design notes).
+   * - R27
+     - det_xc's two overlap paths reach its timer with delays up to 65 ps apart, so it misses 350 ps overlaps at ss_cold and sf_hot, and its chain draws 5.5 to 7.2 uA with TEST_EN low.
+     - serious
+     - Open: det_xc on a replica of the stack, with the cross-conduction detector's work.
+     - Rows ``detector_xc_long``, ``detector_xc_hold``, ``detector_xc_long_mismatch`` and ``detector_off_current``, pending.
+   * - R28
+     - A CI run takes 200 to 245 CPU-min, 100 to 125 min on two cores against CI's 120 min stop; the count bench is two thirds of it.
+     - serious
+     - Open: budget of 185 CPU-min, no run over 10 min, count runs at most 5.3 s a cycle, with the cross-conduction detector's work.
+     - ``ci_time`` in signoff/pending; CPU per bench in the closing figures of each CI run.
+   * - R29
+     - The steady device limits at 2.2 V hold only while a second high-side trigger works: without MF the rising edges spend 0.23 to 1.39 ns a cycle on the diode.
+     - serious
+     - MF stays; the sequenced disable does not touch the rising edge.
+     - Rows ``stress_oxide`` and ``stress_drain_source`` at ss_cold and fs_hot.
+   * - R30
+     - A disable taken in the low phase once the valley current is negative opens the low side against that current and lifts VX to VB + 0.5 V.
+     - serious
+     - The low side is never opened by a disable: it stays on while EN is low, so the current rings down through it.
+     - ``make enfall``: EN falling 0.5 ns before PWM rises at 20 mA, every corner (VX at least 1.5 V under VB).
+   * - R31
+     - A one-way clamp on VX built as one device sees all of VB across it in every cycle.
+     - minor
+     - No clamp was built: at 2.6 V it would have to carry 0.3 A within 0.15 V of a rail, more than the low side itself does.
+     - None (no clamp).
+   * - R32
+     - A higher low-side trip cannot shorten the first falling edges enough (7 to 13 ps of 44 to 65).
+     - minor
+     - Not tried.
+     - None (no change).
+
+Review of the sequenced disable
+-------------------------------
+
+The sequenced disable was proposed with its stand-in figures and worked through by one reviewer who had no part in it and read only the specification, the plan and the proposal, by reading and arithmetic. Seven findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R33
+     - The latch follows EN only while PWM and pwd are low, so a PWM held high (or at full duty) keeps the high side on with EN low, where the earlier stage turned off at once.
+     - serious
+     - An RC copy of EN (clr) clears the latch once EN has been low longer than any high phase with its extension (7.4 ns); the high side then turns off 9.9 to 36.4 ns after EN falls.
+     - ``enable`` bench: rows ``enable_stuck_off_late`` (at least 7.5 ns) and ``enable_stuck_off`` (at most 50 ns), every corner and the crossings.
+   * - R34
+     - With the low side held on whatever ack says, anything that arms the high side while EN is low (the level shifter's power-up state, a runt of cmd_hs when EN falls just before PWM rises) lets MS turn M1 on into M4: a shoot-through for as long as EN is low.
+     - serious
+     - cmd_ls = not (ack and (PWM or clr)): once EN has been low for a while, ack alone releases the low side. The reviewer's form with ES in place of clr released the low side at every disable and was dropped (design notes). A refresh pulse on cmd_hs was not built, because the ack it raises would release the held low side against the ringing current.
+     - ``enable`` bench: row ``enable_race`` (EN falling 40, 20 and 0 ps before PWM rises leaves arm low) and ``enable_low_side_held``; ``power_up`` rows.
+   * - R35
+     - A re-enable finds the coil and COUT ringing (computed from the lumped output circuit: down to -167 mA after 10 ns, a few mA after 100 ns), so the first edge is a fast soft one or a hard one.
+     - serious
+     - No minimum EN-low time: every delay gives the start-up's stress within 20 mV, and start-up from rest misses too. Pending with start-up.
+     - ``make enfall`` (re-enable after 20, 50 and 100 ns at each corner's worst point); rows ``enfall_restart_oxide`` and ``enfall_restart_drain_source``, pending.
+   * - R36
+     - A lumped estimate puts VOUT's undershoot at -0.28 to -0.35 V at tt, lower than the stand-in's figures, 31 to 33 ns after the last edge.
+     - minor
+     - The bench runs 40 ns after EN falls; the transistor runs read -0.07 to -0.18 V, which the datasheet states.
+     - ``enfall`` bench figure ``vout_min_v``; ``make enfall``.
+   * - R37
+     - The transistor run at sf_hot read 1.86 V of drain-source, more than the stand-in, with no device named.
+     - minor
+     - det_dio's sense device at the soft rising edge of the 20 mA high phase that finishes before the disable, as in steady switching at 20 mA; under the limit.
+     - Row ``enfall_light_drain_source``; ``make enfall``.
+   * - R38
+     - If PWM or pwd is high when VDDD comes up, the latch may hold ES high and run a high phase with EN low.
+     - minor
+     - The clear holds ES low from power-up while EN is low; a power-up run with PWM running.
+     - ``power_up`` bench: row ``power_up_off_pwm`` at every corner.
+   * - R39
+     - The stand-in set of 40 runs (five corners, two loads, four points) would take about 73 CPU-min in CI.
+     - minor
+     - CI runs the worst point at each load and corner (two runs a corner) and one re-enable; the whole set is ``make enfall``.
+     - CPU per bench in the closing figures of the CI run.

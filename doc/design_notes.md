@@ -317,6 +317,123 @@ The stress bench at sf_hot (signoff sim signoff/iwads.toml stress --corner sf_ho
 - Attempt 2: a stand-in clamp from ground to VX (an ideal diode of about 0.3 V at these currents, not a part of the design), to size what a Schottky clamp would give. On a copy of the final deck at sf_hot VX stays above -0.26 V, and the figures fall to 1.912 V during start-up and 1.748 V after EN falls, with 1.597 V of oxide.
 - Attempt 3: the kit's Schottky diode, schottky_nbl1 with 50 by 40 units, from ground to VX, on the same copy: 2.154 V during start-up (missed) and 1.880 V after EN falls (met), with 1.796 V of oxide on start-up. Each unit has 1.36 kohm in series and 0.87 fF across, so the 2000 units hold about 0.7 ohm and add 1.7 pF to VX, and their forward drop at the first periods' currents of a few hundred mA is still near that of the body diode. Meeting start-up takes several times more units, with their capacitance on VX, where the 2.2 V rising edge has no time to spare, and their leakage at 100 C. A clamp that holds VX above -0.3 V would also blind det_dio, whose threshold is VX below -0.3 V for more than 300 ps, and it is a new block on VX, which needs a fresh review before it is built. It was not built, and both rows stay pending with the figures of the final deck.
 
+## Enable and disable
+
+With EN low both drivers used to hold their switches off (PDR = VB, NDR = 0), so whenever EN fell with current in the coil, VX went a diode drop outside the rails until the current decayed. In steady switching every device stays inside 1.65 V of oxide and 2.0 V of drain-source held 50 ps, but not at those mode changes. The earlier attempts are in the two sections above.
+
+### The cases as benches
+
+The stress bench now takes its windows from the times its deck writes (times.txt), so its EN-fall window follows toff, and a start-up-only run (startup_only = 1, five periods) covers start-up at 20 mA for a fifth of the CPU. It gave the same start-up figures as the full run at all five corners at 20 mA.
+
+The `enfall` bench starts from the analytic operating point as the steady bench does, settles for five cycles, drops EN at one of four points of a period and can raise it again 20, 50 or 100 ns later. At tt five settling cycles give the figures of thirty within 3 mV (60 mA, EN falling 0.3 ns after PWM falls: 2.0414 against 2.0426 V of oxide). The points are 0.3 ns after PWM rises, 0.5 ns before it falls, 0.3 ns after it falls and 0.5 ns before the next rise. `make enfall` runs the five corners, both loads and the four points, then the three re-enable delays at each corner's worst point, one run folder a worker, and prints the table below.
+
+On the design before the change (`make enfall`, 55 runs, 24.6 CPU-min), every corner missed, and the worst of each corner was:
+
+| Corner | EN falling, 60 mA, 0.3 ns after PWM falls (oxide / drain-source, V) | EN falling 0.3 ns after PWM rises, 20 mA | Re-enable after 100 ns, 60 mA |
+|---|---|---|---|
+| tt | 2.041 / 2.235 | 1.854 / 2.132, VX at VB + 0.56 V | 2.009 / 2.297 |
+| ss_cold | 1.958 / 2.268 | 1.771 / 2.143, VB + 0.58 V | 1.901 / 2.267 |
+| ff_hot | 2.130 / 2.209 | 1.883 / 2.044, VB + 0.49 V | 2.032 / 2.128 |
+| sf_hot | 2.173 / 2.280 | 1.904 / 2.257, VB + 0.51 V | 2.121 / 2.305 |
+| fs_hot | 1.887 / 2.096 | 1.733 / 1.831, VB + 0.54 V | 1.814 / 2.100 |
+
+### Sequenced disable
+
+The plan named four schemes. Clamps on VX would have to carry 0.3 A within 0.15 V of a rail, and at 2.6 V the low side itself, fully on, passes -0.25 V above about 150 mA at sf_hot (1.6 ohm for M3 and M4), so a clamp would be larger than the switches. We chose the sequenced disable, because the stage already has the device that keeps VX at ground: the low side.
+
+The input stage gets an EN latch. EN reaches an internal enable ES only while PWM and pwd (PWM delayed by the on-time extension) are both low, so a high phase under way always finishes with its extension, and an enable waits for the next PWM rising edge. cmd_hs is ES and (PWM or pwd), as before with EN. cmd_ls is not (ack and (PWM or clr)), so with ES low the high side is never armed, ack stays low and the low side stays armed. The last falling edge is then an ordinary soft edge at the peak current, the low-side latch turns M4 on, and M4 stays on for as long as EN is low. The coil current decays through the low side, reverses and rings down with COUT, and VX stays within the low side's drop of ground. VOUT is discharged through the coil and undershoots to -0.07 to -0.18 V (`make enfall` below).
+
+clr is a slow copy of EN: an RC (about 60 kohm of rhigh and 216 fF) that discharges after EN falls and recharges in about 0.3 ns when EN rises. It clears the latch, so a PWM held high cannot keep the stage on, and it lets ack alone release the low side, so a high side armed by anything while EN is low (the level shifter's power-up state, a runt of cmd_hs) never meets the low side on. Its delay must exceed the longest high phase with its extension, 7.4 ns at ss_cold and 60 mA.
+
+An ideal stand-in for the latch (the EN edge moved by hand to 1.5 ns after PWM falls) on a copy of the stage with the extracted drivers met 1.65 V and 2.0 V at every corner, with 1.63 V of oxide at sf_hot from the last falling edge, which is an ordinary steady edge. The proposal went to one fresh reviewer with the specification and the plan, and the review found three serious faults and four minor ones (design review, R33 to R39). Three changed the design: the clear (a PWM held high, R33), the release of the low side by ack once EN has been low for a while (an armed high side meeting the held low side, R34), and a power-up run with PWM running (R38).
+
+Two failures on the way, both found by the benches of the change:
+
+- The reviewer's first form of R34's fix, cmd_ls = not (ack and (PWM or not ES)), released the low side at every disable: ES falls at the end of the high phase while ack is still high, because ack falls only after arm has come back through the down shifter. The enable bench read 1110 mV of droop on cmd_ls at tt. Opening the latch only once ack had fallen too (a NOR of PWM, pwd and ack) mended that at tt, but at ss_cold and 60 mA the low phase is short (3.3 ns less the extension) and ack fell too late in it, so the latch never opened and the stage went on switching with EN low (`make enfall` on that form: 1.80 to 1.88 V of oxide and VOUT near 1.0 V after EN fell). The delayed clr in place of ES fixes both: it changes cmd_ls only long after ack has fallen.
+- The first enable bench drove PWM from a behavioural source that switched from a pulse to a constant, and ngspice stopped at 172 ns (timestep too small) as the pulse it no longer followed rose. PWM is now one PWL.
+
+The `enable` bench drives the input stage with the level shifter, down shifter and both drivers as loads and reads seven rows at every corner: the high phase under way keeps its length within 0.4 ps when EN falls 0.3 ns into it (at most 20 ps), cmd_ls stays within 36 mV of VDDN over the two PWM rising edges after a disable (at most 100 mV), cmd_hs stays under 5 mV where it must stay low, the first cycle after an enable keeps its length within 1.3 ps, EN falling 40, 20 and 0 ps before a PWM rising edge never leaves arm raised, and with PWM held high EN low turns the high side off 9.9 to 36.4 ns after EN falls (at least 7.5 and at most 50 ns). At the four crossings of `make crossings` the same rows hold (cmd_ls within 39 mV, 9.9 to 36.4 ns).
+
+`make enfall` on the built design (commit 585ea40, 55 runs of 17 to 64 s of ngspice time, seven at once) gives:
+
+| Corner | Load (mA) | EN falls | Re-enable (ns) | Oxide (V) | Drain-source (V) | Oxide, restart (V) | Drain-source, restart (V) | Least VOUT (V) | VX over VB (V) | Least VX (V) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 20 | 0.3 ns after PWM rises | stays low | 1.458 | 1.685 |  |  | -0.171 | 0.103 | -0.453 | 16.9 |
+| tt | 20 | 0.5 ns before PWM falls | stays low | 1.458 | 1.682 |  |  | -0.174 | -0.117 | -0.448 | 24.9 |
+| tt | 20 | 0.3 ns after PWM falls | stays low | 1.458 | 1.682 |  |  | -0.174 | -0.157 | -0.453 | 17.0 |
+| tt | 20 | 0.5 ns before PWM rises | stays low | 1.333 | 1.348 |  |  | -0.174 | -2.013 | -0.033 | 18.3 |
+| tt | 60 | 0.3 ns after PWM rises | stays low | 1.513 | 1.762 |  |  | -0.147 | 0.009 | -0.572 | 17.9 |
+| tt | 60 | 0.5 ns before PWM falls | stays low | 1.512 | 1.763 |  |  | -0.147 | -0.219 | -0.573 | 17.8 |
+| tt | 60 | 0.3 ns after PWM falls | stays low | 1.512 | 1.763 |  |  | -0.147 | -0.258 | -0.572 | 17.8 |
+| tt | 60 | 0.5 ns before PWM rises | stays low | 1.376 | 1.437 |  |  | -0.147 | -2.106 | -0.079 | 18.4 |
+| tt | 60 | 0.3 ns after PWM rises | 20 | 1.513 | 1.762 | 2.032 | 2.332 | -0.037 | 0.129 | -0.749 | 41.7 |
+| tt | 60 | 0.3 ns after PWM rises | 50 | 1.513 | 1.762 | 2.021 | 2.315 | -0.147 | 0.009 | -0.743 | 48.8 |
+| tt | 60 | 0.3 ns after PWM rises | 100 | 1.513 | 1.762 | 2.022 | 2.319 | -0.147 | 0.009 | -0.740 | 58.8 |
+| ss_cold | 20 | 0.3 ns after PWM rises | stays low | 1.438 | 1.829 |  |  | -0.069 | 0.279 | -0.524 | 17.5 |
+| ss_cold | 20 | 0.5 ns before PWM falls | stays low | 1.404 | 1.747 |  |  | -0.109 | -0.112 | -0.523 | 18.6 |
+| ss_cold | 20 | 0.3 ns after PWM falls | stays low | 1.403 | 1.751 |  |  | -0.111 | -0.154 | -0.526 | 18.3 |
+| ss_cold | 20 | 0.5 ns before PWM rises | stays low | 1.256 | 1.449 |  |  | -0.111 | -1.546 | -0.059 | 18.1 |
+| ss_cold | 60 | 0.3 ns after PWM rises | stays low | 1.473 | 1.825 |  |  | -0.098 | -0.005 | -0.625 | 20.7 |
+| ss_cold | 60 | 0.5 ns before PWM falls | stays low | 1.434 | 1.824 |  |  | -0.104 | -0.252 | -0.630 | 18.1 |
+| ss_cold | 60 | 0.3 ns after PWM falls | stays low | 1.438 | 1.819 |  |  | -0.104 | -0.306 | -0.631 | 24.3 |
+| ss_cold | 60 | 0.5 ns before PWM rises | stays low | 1.346 | 1.559 |  |  | -0.104 | -1.811 | -0.149 | 24.7 |
+| ss_cold | 20 | 0.3 ns after PWM rises | 20 | 1.438 | 1.829 | 1.879 | 2.232 | 0.125 | 0.588 | -0.681 | 43.4 |
+| ss_cold | 20 | 0.3 ns after PWM rises | 50 | 1.438 | 1.829 | 1.889 | 2.251 | -0.111 | 0.279 | -0.691 | 49.9 |
+| ss_cold | 20 | 0.3 ns after PWM rises | 100 | 1.438 | 1.829 | 1.887 | 2.246 | -0.111 | 0.279 | -0.688 | 61.4 |
+| ff_hot | 20 | 0.3 ns after PWM rises | stays low | 1.579 | 1.683 |  |  | -0.174 | 0.082 | -0.362 | 25.7 |
+| ff_hot | 20 | 0.5 ns before PWM falls | stays low | 1.579 | 1.684 |  |  | -0.175 | -0.109 | -0.365 | 19.7 |
+| ff_hot | 20 | 0.3 ns after PWM falls | stays low | 1.579 | 1.684 |  |  | -0.175 | -0.137 | -0.365 | 27.5 |
+| ff_hot | 20 | 0.5 ns before PWM rises | stays low | 1.437 | 1.354 |  |  | -0.175 | -2.237 | -0.037 | 25.2 |
+| ff_hot | 60 | 0.3 ns after PWM rises | stays low | 1.645 | 1.767 |  |  | -0.146 | 0.018 | -0.505 | 22.2 |
+| ff_hot | 60 | 0.5 ns before PWM falls | stays low | 1.645 | 1.766 |  |  | -0.146 | -0.185 | -0.505 | 21.8 |
+| ff_hot | 60 | 0.3 ns after PWM falls | stays low | 1.645 | 1.767 |  |  | -0.146 | -0.217 | -0.510 | 21.6 |
+| ff_hot | 60 | 0.5 ns before PWM rises | stays low | 1.443 | 1.353 |  |  | -0.146 | -2.304 | -0.046 | 21.7 |
+| ff_hot | 60 | 0.3 ns after PWM rises | 20 | 1.645 | 1.767 | 2.057 | 2.170 | -0.043 | 0.079 | -0.785 | 42.9 |
+| ff_hot | 60 | 0.3 ns after PWM rises | 50 | 1.645 | 1.767 | 2.058 | 2.177 | -0.146 | 0.018 | -0.808 | 50.5 |
+| ff_hot | 60 | 0.3 ns after PWM rises | 100 | 1.645 | 1.767 | 2.058 | 2.176 | -0.146 | 0.018 | -0.802 | 63.7 |
+| sf_hot | 20 | 0.3 ns after PWM rises | stays low | 1.578 | 1.859 |  |  | -0.160 | 0.103 | -0.413 | 24.2 |
+| sf_hot | 20 | 0.5 ns before PWM falls | stays low | 1.578 | 1.714 |  |  | -0.163 | -0.108 | -0.413 | 22.4 |
+| sf_hot | 20 | 0.3 ns after PWM falls | stays low | 1.578 | 1.715 |  |  | -0.163 | -0.148 | -0.413 | 22.9 |
+| sf_hot | 20 | 0.5 ns before PWM rises | stays low | 1.433 | 1.344 |  |  | -0.163 | -2.185 | -0.033 | 20.6 |
+| sf_hot | 60 | 0.3 ns after PWM rises | stays low | 1.643 | 1.801 |  |  | -0.140 | 0.017 | -0.558 | 23.6 |
+| sf_hot | 60 | 0.5 ns before PWM falls | stays low | 1.643 | 1.800 |  |  | -0.140 | -0.196 | -0.550 | 27.4 |
+| sf_hot | 60 | 0.3 ns after PWM falls | stays low | 1.643 | 1.800 |  |  | -0.140 | -0.235 | -0.555 | 23.2 |
+| sf_hot | 60 | 0.5 ns before PWM rises | stays low | 1.460 | 1.402 |  |  | -0.140 | -2.279 | -0.063 | 24.6 |
+| sf_hot | 60 | 0.3 ns after PWM rises | 20 | 1.643 | 1.801 | 2.137 | 2.341 | -0.031 | 0.099 | -0.804 | 42.4 |
+| sf_hot | 60 | 0.3 ns after PWM rises | 50 | 1.643 | 1.801 | 2.139 | 2.343 | -0.140 | 0.017 | -0.819 | 49.2 |
+| sf_hot | 60 | 0.3 ns after PWM rises | 100 | 1.643 | 1.801 | 2.139 | 2.343 | -0.140 | 0.017 | -0.817 | 60.4 |
+| fs_hot | 20 | 0.3 ns after PWM rises | stays low | 1.413 | 1.648 |  |  | -0.091 | 0.122 | -0.479 | 19.2 |
+| fs_hot | 20 | 0.5 ns before PWM falls | stays low | 1.413 | 1.643 |  |  | -0.109 | -0.146 | -0.482 | 25.2 |
+| fs_hot | 20 | 0.3 ns after PWM falls | stays low | 1.411 | 1.644 |  |  | -0.109 | -0.190 | -0.484 | 26.1 |
+| fs_hot | 20 | 0.5 ns before PWM rises | stays low | 1.218 | 1.249 |  |  | -0.109 | -1.709 | -0.020 | 29.4 |
+| fs_hot | 60 | 0.3 ns after PWM rises | stays low | 1.466 | 1.744 |  |  | -0.095 | -0.002 | -0.587 | 28.5 |
+| fs_hot | 60 | 0.5 ns before PWM falls | stays low | 1.465 | 1.740 |  |  | -0.097 | -0.287 | -0.586 | 29.4 |
+| fs_hot | 60 | 0.3 ns after PWM falls | stays low | 1.466 | 1.741 |  |  | -0.097 | -0.336 | -0.585 | 27.5 |
+| fs_hot | 60 | 0.5 ns before PWM rises | stays low | 1.322 | 1.365 |  |  | -0.097 | -1.849 | -0.125 | 29.9 |
+| fs_hot | 60 | 0.3 ns after PWM falls | 20 | 1.466 | 1.741 | 1.833 | 2.127 | 0.023 | 0.191 | -0.643 | 43.3 |
+| fs_hot | 60 | 0.3 ns after PWM falls | 50 | 1.466 | 1.741 | 1.825 | 2.114 | -0.097 | -0.013 | -0.644 | 50.7 |
+| fs_hot | 60 | 0.3 ns after PWM falls | 100 | 1.466 | 1.741 | 1.826 | 2.115 | -0.097 | -0.014 | -0.641 | 61.2 |
+
+Every EN-fall case is now inside both limits, with the oxide at 1.645 V at ff_hot and 60 mA, the same figure as steady switching there (stress_oxide, 1.646 V), because the last falling edge is a steady one. Drain-source is highest at 20 mA when EN falls early in the high phase (1.859 V at sf_hot, det_dio's sense device at the soft rising edge of that high phase), where VX used to reach VB + 0.5 V. The stage's CI rows sit on the short bench at 0.3 ns into the high phase: at 60 mA with a re-enable after 100 ns, and at 20 mA with EN left low.
+
+A re-enable starts a normal cycle at the next PWM rising edge from whatever the ring has left, and every delay gives the start-up's stress (1.83 to 2.14 V of oxide and 2.11 to 2.34 V of drain-source, the three delays within 20 mV). The reviewer's minimum EN-low time (R35) would make every re-enable a start from rest, which misses by as much, so it was not built.
+
+### Start-up: three attempts
+
+Start-up from rest still misses. In the first periods the valley current is positive, so every rising edge is hard: the low side lets go, VX falls onto the diode and waits there about 200 ps for MF and M1. Even at zero current NDR's fall kicks VX down by about 0.3 V through M4's gate-drain charge for about 100 ps. At 2.6 V (VSSP = 1.4 V) M3's oxide limit needs VX above -0.25 V, and the first peak currents of 0.24 A put the low side's own drop past that. Stand-ins ran on a copy of the stage with the stand-in latch (exploration runs, start-up from rest, 20 and 60 mA, windows from EN rising to the end):
+
+| Attempt | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| 1. the sequenced disable alone, built (stress bench, this design: oxide / drain-source, V) | 2.01 / 2.30 | 1.91 / 2.28 | 2.04 / 2.14 | 2.12 / 2.32 | 1.82 / 2.10 |
+| 2. a high phase skipped while the coil current at the PWM rising edge exceeds 20 mA (ideal sense) | 1.65 / 1.97 | 1.75 / 2.14 | 1.84 / 2.01 | 1.84 / 2.05 | 1.60 / 1.89 |
+| 3. the on-time limited by a ramp from 0 to a full period over 60 cycles after EN rises (ideal soft start) | 1.68 / 1.78 | 1.72 / 1.98 | 1.66 / 1.78 | 1.69 / 1.86 | 1.52 / 1.76 |
+
+Attempt 2 also stalls: the valley stays positive until VOUT is near 1.2 V, so the stand-in skips every other cycle and VOUT stays between 0.39 and 0.82 V at every corner, which fails the start-up row. Attempt 3 brings drain-source under 2.0 V at every corner and VOUT to its final value, but its many hard edges at small current still hold M3's oxide at 1.66 to 1.72 V for 50 ps at four corners. A soft start of the on-time, built, would therefore meet the drain-source rows; the oxide rows also need the hard edge's dead time under about 50 ps or a second low-side trigger. The start-up and re-enable rows stay in signoff/pending with the built design's figures.
+
+## KLayout runs side by side
+
+A clean-clone CI run failed because signoff built the planted faults m9_gate_on_vddn and weak_m9 side by side, both drew the layout, and the kit's PCell library, which KLayout's autorun loads before any script runs, writes via_stack_code_pre.py into the temporary folder and deletes it. One build lost the file. The Makefile now starts every KLayout run that loads the kit's macros (drawing, pictures and the KLayout LVS) with a fresh TMPDIR of its own, removed afterwards. `make gds-own-tmp`, part of `make test`, draws the cells with a folder named via_stack_code_pre.py in the temporary folder they inherit. Before the change that drawing stopped with the kit's error; now it passes.
+
 ## Layout of ls_driver and hs_startup
 
 ls_driver and hs_startup are drawn by the KLayout script `layout/draw_drivers.py` from the kit's PCells, and `make gds` writes their GDS into build/. Every size sits at the top of the script, each structure (a multi-finger device with its straps, a tap ring, a rail) is one function, and each cell is drawn by one function, so a third cell is one more function and one more entry in the script's table of cells. The signoff flow extracts both cells with Magic, and the whole-circuit benches now simulate the extracted netlists in place of the schematics, which have lost their wire loads.
@@ -456,6 +573,20 @@ The worst error, dt_error_pct, is 14.5 % (DTLH at 20 mA). The model puts VOUT at
 
 The planted fault tests/faults/weak_m9.patch enters and draws M9 at 30 um in three fingers. In the clean-clone CI run on commit 1609773 the fault's rerun of the `model_short` bench (the block decks and the model at 60 mA, no transistor runs) read a latch delay of 81.0 ps against 24.5 ps and a model DTHL of 295 ps against 87 ps, so its project row `model_dthl` (at most 150 ps at tt) fails and the fault is caught. The first try at 25 um in 25 fingers broke the drawing, because the 1 um fingers left M9's ring short of the M8 drain bar that ties n1, and signoff refused the extraction.
 
+## Rising edge at 20 mA
+
+At tt the dead time from NDR falling to PDR falling (DTLH) is 94.3 ps at 60 mA and 151.0 ps at 20 mA, the same in each of the last ten cycles of the steady bench. The earlier notes and the model assumed that M6 times the 20 mA edge, because the -52 mA valley lifts VX early. Copies of the steady deck at tt that save the drivers' inner nodes and channel currents (extracted drivers, devices identified by their nets; the copies reproduce both DTLH figures to 0.01 ps) show that MF times the edge at both loads:
+
+- MF fires at the same moment at both loads. lsoff passes its midpoint 37.7 and 38.5 ps after NDR passes VDDN/2, and MF passes 1 mA at 32.5 ps in both. MS has pulled PDR to 2.223 and 2.225 V by then, so PDR starts from the same point.
+- M6 never fires first. At 60 mA it passes 1 mA 155 ps after NDR's midpoint, when PDR is already at 1.70 V, and holding it off gives 94.4 ps. At 20 mA VX passes 1.2 V 51 ps after NDR's midpoint and PFB follows through M2, but M6 passes 1 mA only at 118 ps, with PDR at 1.92 V.
+
+The 20 mA edge is later for two reasons of about equal weight:
+
+1. Miller charge through M1's gate (about 30 ps). PFB rises by 1 V while PDR falls, so the pull-downs must remove 3.24 pC from PDR down to its midpoint at 20 mA against 1.70 pC at 60 mA, of which M1's gate supplies 2.13 and 1.08 pC. With M6 held off the 20 mA edge takes 124.6 ps.
+2. M6 on the shared pds (about 26 ps). M6's current through the shared M7 lifts pds to 1.616 V at PDR's midpoint (1.512 V at 60 mA, 1.504 V with M6 off), so MF's gate-source voltage drops from 0.877 to 0.786 V and it leaves saturation. MF carries 18.1 mA there against 30.3 mA at 60 mA. With M6 on a pds of its own (a copy of M7), DTLH is 127.3 ps.
+
+So at 20 mA M6 slows the edge it was meant to speed up. The split between the two causes is good to a few ps only, because both copies also move PFB's rest level through M6's gate. The model takes DTLH from the first of MF and M6 and puts the 20 mA figure at 129.1 ps against 151.0 ps (14.5 %, inside the 25 % of dt_error_pct); it has no term for pds rising under M6. Only tt was run. Giving M6 its own M7 was not tried against the latch rows or the other corners.
+
 ## Power-up with EN low
 
 Design review R21 asked what the level shifter's latch does when the rails come up with EN low, since it has no DC path and no reset. The `power_up` bench ramps VB, VSSP, VDDN and VDDD together from 0 (100 ns, with the 60 mA load on the coil and capacitor) and reads the highest VOUT and PDR after the ramp. In every run PDR stayed at VB and NDR at 0, so the latch came up disarmed and VOUT stayed under 2.5 mV.
@@ -467,7 +598,7 @@ Design review R21 asked what the level shifter's latch does when the rails come 
 | the four crossings | 0.70 to 1.26 mV |
 | ramps of 10 ns and 1 us at tt, ss_cold and ff_hot | 0.10 to 2.44 mV |
 
-So no power-on reset was built. It stays the fix if the low side is ever held on while EN is low (R19 to R23), because then an armed high side would be a shoot-through.
+So no power-on reset was built. Since the sequenced disable the low side is held on while EN is low, and an armed high side would meet it, so the clear of the EN latch lets ack alone release the low side (Enable and disable, above). The bench now also runs with PWM running at 50 % while the rails ramp (row power_up_off_pwm), where the EN latch would otherwise hold whatever state it came up in: at tt VOUT stayed at 1.14 mV.
 
 ## Crossings of the ranges
 
