@@ -15,6 +15,8 @@ IWADS is the output stage of a 100 MHz integrated buck converter on IHP SG13G2. 
              det_dio (VX) ------dio_flag--+--> test_logic (SystemVerilog) --> SDO, FRAME
 ```
 
+EN acts only between high phases. A disable lets the high phase under way finish with its on-time extension and then holds the low side on, so the coil current rings down through it and VX stays near ground; with PWM held high, EN low turns the high side off by itself 10 to 36 ns after it falls. An enable waits for the next PWM rising edge.
+
 ## Results
 
 The IWADS output stage datasheet, in `doc/`, gives the results at every corner, the curves and the unmet rows. The table below is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit 1609773 (37 min 19 s for the whole of CI on 8 cores, with the datasheet's simulations sharing the machine for about half of it). The run on commit ae11564, which changed only the documents, the model's characterisation script and the columns its timing deck saves, gave the same table row for row in 31 min 47 s with the machine to itself. The three drawn drivers (hs_driver, ls_driver, hs_startup) are simulated from their layouts, extracted by `make pex` (Magic's devices with the fingers of each transistor merged, and Magic's wiring capacitance), and the other leaf cells from their schematics, which is why signoff writes 'met on the schematic' (it does so when any cell of a bench comes from a schematic). Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`.
@@ -87,9 +89,9 @@ python3 -m pip install pytest matplotlib numpy
 make test
 ```
 
-`make` netlists the schematics into `build/`, draws the three driver cells into `build/gds/`, extracts them into `build/pex/` (Magic's devices with their fingers merged, and Magic's wiring capacitance) and compiles the test logic for ngspice's d_cosim. `make test` adds the unit tests, the logic smoke deck and the kit's KLayout LVS of hs_driver. `make run` simulates steady switching at tt and 60 mA and writes `build/steady_tt.png` (VX, PDR and NDR over two cycles), and `make figures` redraws the layout pictures in `doc/`. `make logic` runs the test logic's self-checking bench and its reset test in Icarus and prints their figures. `make model-params` writes the model's tt parameters for the logic bench (`model/params_tt.txt`), and `make datasheet-plots` runs the datasheet's simulations at tt into `build/datasheet/` and draws its curves into `doc/`. `make flow` takes the test logic through OpenROAD-flow-scripts (from `$FLOW_HOME`, platform ihp-sg13g2) into `build/flow/` and prints its worst setup slack at the slow corner, its worst hold slack at the fast corner and the router's remaining violations, and `make flow-picture` then draws the routed block into `doc/logic_flow.png`. `signoff run signoff/iwads.toml` runs every bench at every corner and judges the figures, and `.ci/run` runs every configuration in `signoff/`.
+`make` netlists the schematics into `build/`, draws the three driver cells into `build/gds/`, extracts them into `build/pex/` (Magic's devices with their fingers merged, and Magic's wiring capacitance) and compiles the test logic for ngspice's d_cosim. `make test` adds the unit tests, the logic smoke deck, the kit's KLayout LVS of hs_driver and a drawing of the cells with the kit's fixed temporary file name blocked (`make gds-own-tmp`: every KLayout run gets a temporary folder of its own, because signoff builds planted faults side by side). `make run` simulates steady switching at tt and 60 mA and writes `build/steady_tt.png` (VX, PDR and NDR over two cycles), and `make figures` redraws the layout pictures in `doc/`. `make logic` runs the test logic's self-checking bench and its reset test in Icarus and prints their figures. `make model-params` writes the model's tt parameters for the logic bench (`model/params_tt.txt`), and `make datasheet-plots` runs the datasheet's simulations at tt into `build/datasheet/` and draws its curves into `doc/`. `make flow` takes the test logic through OpenROAD-flow-scripts (from `$FLOW_HOME`, platform ihp-sg13g2) into `build/flow/` and prints its worst setup slack at the slow corner, its worst hold slack at the fast corner and the router's remaining violations, and `make flow-picture` then draws the routed block into `doc/logic_flow.png`. `signoff run signoff/iwads.toml` runs every bench at every corner and judges the figures, and `.ci/run` runs every configuration in `signoff/`.
 
-Two sweeps run outside CI and their tables are in the design notes: `make zvs` runs the steady bench at 2.2 V and 60 mA over duty at ss_cold, fs_hot and tt, and `make -j4 crossings` runs the block benches at the crossings of the ranges (ss at 2.6 V and -20 C, ff at 2.2 V and 100 C, and ff and ss with the passives skewed against them). `make enfall` drops EN at four points of the period at 20 and 60 mA at every corner, raises it again 20, 50 and 100 ns later at each corner's worst case, and writes the figures of every run to `build/enfall/table.md` (`ENFALL_JOBS` runs at once, 3 by default).
+Three sweeps run outside CI and their tables are in the design notes: `make zvs` runs the steady bench at 2.2 V and 60 mA over duty at ss_cold, fs_hot and tt, and `make -j4 crossings` runs the block benches at the crossings of the ranges (ss at 2.6 V and -20 C, ff at 2.2 V and 100 C, and ff and ss with the passives skewed against them). `make enfall` drops EN at four points of the period at 20 and 60 mA at every corner, raises it again 20, 50 and 100 ns later at each corner's worst case, and writes the figures of every run to `build/enfall/table.md` (`ENFALL_JOBS` runs at once, 3 by default).
 
 ## Tools
 

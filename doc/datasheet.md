@@ -14,7 +14,7 @@ The stage has no voltage loop. PWM sets the duty, and VOUT follows the duty, the
 | vddd | supply | 1.2 V (1.08 to 1.32 V) | logic and input rail |
 | vss | ground | 0 | |
 | pwm | input | VDDD | high turns the high side on; also clocks the test logic |
-| en | input | VDDD | low holds both switches off (PDR = VB, NDR = 0) and leaves VX floating |
+| en | input | VDDD | low disables the stage at the end of the high phase under way, then holds the high side off (PDR = VB) and the low side on (NDR = VDDN) |
 | test_en | input | VDDD | high enables both detectors and releases the test logic from reset |
 | vx | output | -0.3 to VB + 0.3 V | switch node, to the coil |
 | pdr, ndr | output | | main gates of M1 and M4, brought out for test |
@@ -39,35 +39,44 @@ The corners are tt (2.4 V, 27 C), ss_cold (2.2 V, -20 C, wcs passives, VDDD 1.08
 
 ## Results at every corner
 
-The figures below are from `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit 1609773 (37 min 19 s for the whole of CI). Where the table says transistors, hs_driver, ls_driver and hs_startup are simulated from their extracted layouts and the other cells (switches, shifters, input stage, detectors) from their schematics with estimated wire loads. Limits are the specification's, or the project's own where marked.
+The figures below are from `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit 9b52761 (19 min 14 s for the whole of CI). Where the table says transistors, hs_driver, ls_driver and hs_startup are simulated from their extracted layouts and the other cells (switches, shifters, input stage, detectors) from their schematics with estimated wire loads. Limits are the specification's, or the project's own where marked.
 
 | Row | tt | ss_cold | ff_hot | sf_hot | fs_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | cross-conduction per edge, 60 mA (ps) | 0 | 0 | 0 | 0 | 0 | at most 20 | transistors |
 | cross-conduction per edge, 20 mA (ps) | 0 | 0 | 0 | 0 | 0 | at most 20 | transistors |
-| diode conduction per cycle, 60 mA (ps) | 32.4 | 41.1 | 27.7 | 31.8 | 43.4 | at most 100 | transistors |
-| diode conduction per cycle, 20 mA (ps) | 25.1 | 36.0 | 15.0 | 20.9 | 35.6 | at most 100 | transistors |
-| efficiency at 60 mA (%) | 71.4 | 69.6 | 70.7 | 70.6 | 69.2 | at least 65 at tt, 55 elsewhere | transistors |
-| VOUT at 60 mA, nominal duty (V) | 1.222 | 1.167 | 1.244 | 1.255 | 1.152 | 1.164 to 1.236 at tt, 1.14 to 1.26 elsewhere | transistors |
-| enable to VOUT within 5 % (ns) | 51.6 | 39.6 | 50.7 | 51.1 | 37.2 | at most 1000 | transistors |
+| diode conduction per cycle, 60 mA (ps) | 32.4 | 41.0 | 27.7 | 31.6 | 43.6 | at most 100 | transistors |
+| diode conduction per cycle, 20 mA (ps) | 25.1 | 36.1 | 14.7 | 20.9 | 35.6 | at most 100 | transistors |
+| efficiency at 60 mA (%) | 71.4 | 69.6 | 70.7 | 70.7 | 69.3 | at least 65 at tt, 55 elsewhere | transistors |
+| VOUT at 60 mA, nominal duty (V) | 1.223 | 1.168 | 1.246 | 1.257 | 1.153 | 1.164 to 1.236 at tt, 1.14 to 1.26 elsewhere | transistors |
+| enable to VOUT within 5 % (ns) | 51.5 | 39.6 | 50.6 | 51.1 | 36.9 | at most 1000 | transistors |
 | count in a window of normal switching | 0 | 0 | 0 | 0 | 0 | 0 | transistors with the logic |
 | count with five forced 1 ns overlaps | 5 | 5 | 5 | 5 | 5 | 5 | transistors with the logic |
 | both detectors enabled, 60 mA (uA) | 20.0 | 14.7 | 36.6 | 21.6 | 26.5 | at most 300 (stretch) | transistors |
 | both detectors with TEST_EN low (uA) | 6.07 | 5.64 | 6.82 | 7.21 | 5.49 | at most 1 (project) | transistors, missed |
-| oxide voltage, steady switching (V) | 1.514 | 1.454 | 1.646 | 1.645 | 1.467 | at most 1.65 (project) | transistors |
-| drain-source voltage, steady switching (V) | 1.764 | 1.826 | 1.768 | 1.802 | 1.745 | at most 2.0 (project) | transistors |
-| drain-source voltage, start-up (V) | 2.313 | 2.279 | 2.161 | 2.334 | 2.115 | at most 2.0 (project) | transistors, missed |
-| drain-source voltage after EN falls (V) | 2.223 | 2.243 | 2.211 | 2.282 | 2.067 | at most 2.0 (project) | transistors, missed |
-| highest VOUT at power-up with EN low (mV) | 0.85 | 0.72 | 1.24 | 1.09 | 0.83 | at most 50 (project) | transistors |
+| oxide voltage, steady switching (V) | 1.513 | 1.462 | 1.646 | 1.645 | 1.467 | at most 1.65 (project) | transistors |
+| drain-source voltage, steady switching (V) | 1.765 | 1.822 | 1.768 | 1.803 | 1.742 | at most 2.0 (project) | transistors |
+| oxide voltage after EN falls, stress bench (V) | 1.513 | 1.438 | 1.646 | 1.644 | 1.466 | at most 1.65 (project) | transistors |
+| drain-source voltage after EN falls, stress bench (V) | 1.765 | 1.822 | 1.768 | 1.801 | 1.740 | at most 2.0 (project) | transistors |
+| oxide voltage, start-up at 60 mA (V) | 2.012 | 1.909 | 2.040 | 2.124 | 1.817 | at most 1.65 (project) | transistors, missed |
+| drain-source voltage, start-up at 60 mA (V) | 2.302 | 2.282 | 2.143 | 2.317 | 2.101 | at most 2.0 (project) | transistors, missed |
+| oxide voltage, start-up at 20 mA (V) | 1.973 | 1.883 | 1.983 | 2.076 | 1.781 | at most 1.65 (project) | transistors, missed |
+| drain-source voltage, start-up at 20 mA (V) | 2.229 | 2.238 | 2.039 | 2.222 | 2.045 | at most 2.0 (project) | transistors, missed |
+| oxide voltage, re-enable after 100 ns (V) | 2.022 | 1.911 | 2.058 | 2.139 | 1.826 | at most 1.65 (project) | transistors, missed |
+| drain-source voltage, re-enable after 100 ns (V) | 2.319 | 2.283 | 2.176 | 2.343 | 2.115 | at most 2.0 (project) | transistors, missed |
+| highest VOUT at power-up with EN low (mV) | 1.09 | 1.32 | 1.34 | 1.19 | 1.23 | at most 50 (project) | transistors |
+| the same with PWM running (mV) | 1.11 | 1.17 | 1.40 | 1.15 | 1.22 | at most 50 (project) | transistors |
 | low-side trip point (V) | 0.485 | 0.312 | 0.660 | 0.643 | 0.399 | at least 0.4 (project) | ls_driver extracted, missed |
-| rising-edge lead, arm before release (ps) | 396 | 647 | 272 | 324 | 504 | 50 to 300 (project) | transistors, missed |
+| rising-edge lead, arm before release (ps) | 397 | 649 | 272 | 324 | 505 | 50 to 300 (project) | transistors, missed |
+
+The EN-fall rows of the short bench (EN falling 0.3 ns into the high phase at 20 and 60 mA) are in the section on enable and disable.
 
 At tt alone:
 
 | Row | Value | Limit | Source |
 |---|---|---|---|
 | dead-time error of the model against transistors, 60 and 20 mA | 14.5 % | at most 25 % | model and transistors |
-| output ripple at 60 mA, 1000 cycles | 3.59 % | at most 5 % (stretch) | model |
+| output ripple at 60 mA, 1000 cycles | 3.62 % | at most 5 % (stretch) | model |
 | model's DTHL at 60 mA | 87.3 ps | at most 150 ps (project) | model |
 | failed checks of the logic bench around the model | 0 | 0 | Icarus |
 | outputs unknown after reset | 0 | 0 | Icarus |
@@ -79,8 +88,8 @@ The model's dead times against the transistors' in that run:
 
 | Load | DTHL, model | DTHL, transistors | DTLH, model | DTLH, transistors |
 |---|---|---|---|---|
-| 60 mA | 87.3 ps | 78.0 ps | 90.0 ps | 94.3 ps |
-| 20 mA | 104.3 ps | 118.7 ps | 129.1 ps | 151.0 ps |
+| 60 mA | 87.3 ps | 78.0 ps | 90.0 ps | 94.2 ps |
+| 20 mA | 104.3 ps | 118.8 ps | 129.3 ps | 151.2 ps |
 
 The full table of every row, with its worst corner, is in the README, and every block row is in `signoff/iwads.toml`.
 
@@ -95,14 +104,14 @@ Each of these is listed in `signoff/pending` and was attempted at least three ti
 | det_xc flags every 350 ps overlap | missed at ss_cold and sf_hot, and at tt under mismatch (threshold 340 to 360 ps) | its high-side chain sits in the substrate and its single-phase timer follows the gates |
 | det_xc flag held 300 ps | no flag at ss_cold and sf_hot | follows from the row above |
 | detectors off with TEST_EN low, at most 1 uA | 5.5 to 7.2 uA | det_xc's high-side chain follows PDR; gating it either stopped its flags or still drew 2.3 to 5.3 uA |
-| drain-source voltage at start-up, at most 2.0 V | 2.11 to 2.33 V across M2 | in the first periods VX sits on the low side's diode while M2 holds PFB near VDDN + VTP2; a clamp on VX brought it to 1.91 V on a copy, and is a new block |
-| drain-source voltage after EN falls, at most 2.0 V | 2.07 to 2.28 V across M2 | with both switches off the coil current holds VX on the low side's diode; holding the low side on needs an EN latch and a minimum EN-low time |
+| oxide and drain-source voltage at start-up, at most 1.65 and 2.0 V | 1.78 to 2.12 V and 2.04 to 2.32 V (60 and 20 mA) | in the first periods the valley current is positive, so every rising edge is hard and VX waits on the low side's diode for MF and M1; at 2.6 V M3's oxide also needs VX above -0.25 V, which the low side's own drop passes above about 150 mA. A stand-in soft start of the on-time met drain-source but not oxide |
+| the same after a re-enable 100 ns after a disable | 1.83 to 2.14 V and 2.12 to 2.34 V | the stage starts nearly from rest, as above |
 
 Three cases at the crossings of the ranges are listed and not mended: the level shifter's static current at ss with 2.6 V and -20 C (1.42 uA), det_xc at four crossings and det_dio with the passives skewed (design notes, Crossings of the ranges). hs_driver's LVS through signoff stands open with a reason that starts with 'tool:', because signoff refuses the kit's isolbox. The kit's KLayout LVS matches the cell in `make test`.
 
 ## Normal operation
 
-Each PWM edge is handled by the latches without a dead-time command. At the falling edge the low side is armed first, the high side is released about 1.24 ns after PWM falls (this includes the on-time extension of the input stage), and the coil's peak current pulls VX down. NDR rises once VX has passed the low-side trip point (0.49 V at tt). At the rising edge the high side is armed, the low side is released once the arm has come back through the down shifter, and MF turns the high side on about 90 ps after NDR has fallen. Where the valley current is strongly negative (light load) VX also rises by itself and M6 can fire first.
+Each PWM edge is handled by the latches without a dead-time command. At the falling edge the low side is armed first, the high side is released about 1.24 ns after PWM falls (this includes the on-time extension of the input stage), and the coil's peak current pulls VX down. NDR rises once VX has passed the low-side trip point (0.49 V at tt). At the rising edge the high side is armed, the low side is released once the arm has come back through the down shifter, and MF turns the high side on about 90 ps after NDR has fallen. MF times the rising edge at every load at tt. Where the valley current is strongly negative (light load) VX also rises by itself, but M6 turns on only after MF, and because it shares pds with MF it slows the edge (design notes, Rising edge at 20 mA).
 
 ![VX, PDR and NDR over two cycles at tt and 60 mA](datasheet_switching.png)
 
@@ -119,19 +128,35 @@ The dead times shrink as the load rises. A larger peak current moves VX faster a
 | 50 | 72.14 | 85.63 | 95.63 |
 | 60 | 71.36 | 77.99 | 94.27 |
 
-These curves and the table come from `make datasheet-plots` on commit 1609773 (transistors at tt, the three drivers from their extracted layouts and the other cells from their schematics). At 2.2 V the rising edge is partly hard, because MF turns the high side on before VX has resonated up. The duty sweep below (from `make zvs` on the design with MF and the drivers still schematics, in the design notes under Duty sweep at 2.2 V) shows VOUT and diode conduction against duty at ss_cold, fs_hot and tt.
+These curves and the table come from `make datasheet-plots` on commit 1609773 (transistors at tt, the three drivers from their extracted layouts and the other cells from their schematics), before the EN latch of the input stage, which moved no steady figure by more than 0.02 points of efficiency at tt in the CI run. At 2.2 V the rising edge is partly hard, because MF turns the high side on before VX has resonated up. The duty sweep below (from `make zvs` on the design with MF and the drivers still schematics, in the design notes under Duty sweep at 2.2 V) shows VOUT and diode conduction against duty at ss_cold, fs_hot and tt.
 
 ![Duty sweep at 2.2 V and 60 mA](zvs_duty_sweep.png)
 
 ## Start-up
 
-From rest (no coil current, VOUT at 0) the stage starts on the enable alone. MS turns the high side on slowly at the first edge, while no reverse current exists. VOUT enters the 5 % band in 51.6 ns on transistors and 43.4 ns in the model, against 1 us allowed.
+From rest (no coil current, VOUT at 0) the stage starts on the enable alone. The low side, held on while EN was low, lets go at the first PWM rising edge, and MF turns the high side on after it, while no reverse current exists. VOUT enters the 5 % band in 51.6 ns on transistors and 43.4 ns in the model, against 1 us allowed.
 
 ![Start-up at tt, 60 mA](datasheet_startup.png)
 
+## Enable and disable
+
+EN passes through a latch in the input stage that is open only between high phases. When EN falls, the high phase under way finishes with its on-time extension, the falling edge that follows is an ordinary soft one, and the low side then stays on for as long as EN is low. The coil current decays through the low side and rings with the output capacitor, so VX stays near ground and VOUT is discharged to zero, with an undershoot of up to 0.18 V. If PWM is held high, EN low turns the high side off by itself 9.9 to 36.4 ns after it falls. When EN rises, the stage waits until PWM is low and starts at the next PWM rising edge.
+
+EN falling at any of four points of the period keeps every device inside its limits. The worst of each corner from `make enfall` on commit 585ea40 (transistors, drivers extracted):
+
+| Corner | Oxide (V) | Drain-source (V) | Lowest VOUT (V) |
+|---|---|---|---|
+| tt | 1.513 | 1.763 | -0.174 |
+| ss_cold | 1.473 | 1.829 | -0.111 |
+| ff_hot | 1.645 | 1.767 | -0.175 |
+| sf_hot | 1.643 | 1.859 | -0.163 |
+| fs_hot | 1.466 | 1.744 | -0.109 |
+
+The limits are 1.65 V and 2.0 V held 50 ps. Start-up from rest, and a re-enable 20 to 100 ns after a disable, still exceed them in the first periods (Unmet rows).
+
 ## Model
 
-The real-number model (model/iwads_model.sv) carries the records that transistors cannot afford in CI. Its parameters come from block decks run at the same corner. At tt the model puts its dead times within 14.5 % of transistors at 60 and 20 mA. It gives 3.59 % ripple at 60 mA over 1000 cycles, against 3.60 % on transistors over ten cycles. The load step from 20 to 60 mA is run with the duty of 20 mA held, since the stage has no loop. VOUT falls from 1.30 V to 1.13 V with the resistive drop of the coil and the switches.
+The real-number model (model/iwads_model.sv) carries the records that transistors cannot afford in CI. Its parameters come from block decks run at the same corner. At tt the model puts its dead times within 14.5 % of transistors at 60 and 20 mA. It gives 3.62 % ripple at 60 mA over 1000 cycles in the CI run on commit 9b52761, against 3.60 % on transistors over ten cycles. The load step from 20 to 60 mA is run with the duty of 20 mA held, since the stage has no loop. VOUT falls from 1.30 V to 1.13 V with the resistive drop of the coil and the switches.
 
 ![Model against transistors at tt](datasheet_model.png)
 
