@@ -357,6 +357,7 @@ C {lab_pin.sym} 1620 170 0 1 {name=l204 lab=ln}
 C {lab_pin.sym} 1580 200 0 0 {name=l205 lab=pwd}
 C {lab_pin.sym} 1620 230 0 1 {name=l206 lab=open}
 C {lab_pin.sym} 1620 200 0 1 {name=l207 lab=vddd}
+T {series PMOS at twice the NMOS: the NOR is not timed} 1710 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 340 0 0 {name=M33
 l=0.13u
 w=0.5u
@@ -369,6 +370,7 @@ C {lab_pin.sym} 1620 310 0 1 {name=l208 lab=open}
 C {lab_pin.sym} 1580 340 0 0 {name=l209 lab=pwm}
 C {lab_pin.sym} 1620 370 0 1 {name=l210 lab=vss}
 C {lab_pin.sym} 1620 340 0 1 {name=l211 lab=vss}
+T {minimum} 1710 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 480 0 0 {name=M34
 l=0.13u
 w=0.5u
@@ -381,6 +383,7 @@ C {lab_pin.sym} 1620 450 0 1 {name=l212 lab=open}
 C {lab_pin.sym} 1580 480 0 0 {name=l213 lab=pwd}
 C {lab_pin.sym} 1620 510 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 1620 480 0 1 {name=l215 lab=vss}
+T {minimum} 1710 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 620 0 0 {name=M35
 l=0.13u
 w=1u
@@ -393,6 +396,7 @@ C {lab_pin.sym} 1620 590 0 1 {name=l216 lab=vddd}
 C {lab_pin.sym} 1580 620 0 0 {name=l217 lab=open}
 C {lab_pin.sym} 1620 650 0 1 {name=l218 lab=closed}
 C {lab_pin.sym} 1620 620 0 1 {name=l219 lab=vddd}
+T {complement for the PMOS of the gate} 1710 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 760 0 0 {name=M36
 l=0.13u
 w=0.5u
@@ -405,6 +409,7 @@ C {lab_pin.sym} 1620 730 0 1 {name=l220 lab=closed}
 C {lab_pin.sym} 1580 760 0 0 {name=l221 lab=open}
 C {lab_pin.sym} 1620 790 0 1 {name=l222 lab=vss}
 C {lab_pin.sym} 1620 760 0 1 {name=l223 lab=vss}
+T {minimum} 1710 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=M37
 l=0.13u
 w=1u
@@ -430,6 +435,7 @@ C {lab_pin.sym} 1620 1010 0 1 {name=l228 lab=en}
 C {lab_pin.sym} 1580 1040 0 0 {name=l229 lab=closed}
 C {lab_pin.sym} 1620 1070 0 1 {name=l230 lab=store}
 C {lab_pin.sym} 1620 1040 0 1 {name=l231 lab=vddd}
+T {equal to M37} 1710 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1180 0 0 {name=M39
 l=0.13u
 w=1u
@@ -442,6 +448,7 @@ C {lab_pin.sym} 1620 1150 0 1 {name=l232 lab=vddd}
 C {lab_pin.sym} 1580 1180 0 0 {name=l233 lab=store}
 C {lab_pin.sym} 1620 1210 0 1 {name=l234 lab=esb}
 C {lab_pin.sym} 1620 1180 0 1 {name=l235 lab=vddd}
+T {storage inverter, not timed} 1710 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1320 0 0 {name=M40
 l=0.13u
 w=0.5u
@@ -454,6 +461,7 @@ C {lab_pin.sym} 1620 1290 0 1 {name=l236 lab=esb}
 C {lab_pin.sym} 1580 1320 0 0 {name=l237 lab=store}
 C {lab_pin.sym} 1620 1350 0 1 {name=l238 lab=vss}
 C {lab_pin.sym} 1620 1320 0 1 {name=l239 lab=vss}
+T {minimum} 1710 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1460 0 0 {name=M41
 l=0.13u
 w=2u
@@ -479,6 +487,7 @@ C {lab_pin.sym} 1620 1570 0 1 {name=l244 lab=es}
 C {lab_pin.sym} 1580 1600 0 0 {name=l245 lab=esb}
 C {lab_pin.sym} 1620 1630 0 1 {name=l246 lab=vss}
 C {lab_pin.sym} 1620 1600 0 1 {name=l247 lab=vss}
+T {half of M41} 1710 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1740 0 0 {name=M43
 l=0.13u
 w=0.5u
@@ -504,6 +513,7 @@ C {lab_pin.sym} 1620 1850 0 1 {name=l252 lab=hold_p}
 C {lab_pin.sym} 1580 1880 0 0 {name=l253 lab=open}
 C {lab_pin.sym} 1620 1910 0 1 {name=l254 lab=store}
 C {lab_pin.sym} 1620 1880 0 1 {name=l255 lab=vddd}
+T {weak, so the clear (M47) overrides it} 1710 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2020 0 0 {name=M45
 l=0.13u
 w=0.5u
@@ -516,6 +526,7 @@ C {lab_pin.sym} 1620 1990 0 1 {name=l256 lab=store}
 C {lab_pin.sym} 1580 2020 0 0 {name=l257 lab=closed}
 C {lab_pin.sym} 1620 2050 0 1 {name=l258 lab=hold_n}
 C {lab_pin.sym} 1620 2020 0 1 {name=l259 lab=vss}
+T {minimum} 1710 2000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2160 0 0 {name=M46
 l=0.13u
 w=0.5u
@@ -528,6 +539,7 @@ C {lab_pin.sym} 1620 2130 0 1 {name=l260 lab=hold_n}
 C {lab_pin.sym} 1580 2160 0 0 {name=l261 lab=esb}
 C {lab_pin.sym} 1620 2190 0 1 {name=l262 lab=vss}
 C {lab_pin.sym} 1620 2160 0 1 {name=l263 lab=vss}
+T {minimum} 1710 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 2300 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1600 2270 0 1 {name=l264 lab=es}
 C {lab_pin.sym} 1600 2330 0 1 {name=l265 lab=vss}
@@ -558,6 +570,7 @@ C {lab_pin.sym} 2320 170 0 1 {name=l304 lab=vddd}
 C {lab_pin.sym} 2280 200 0 0 {name=l305 lab=en}
 C {lab_pin.sym} 2320 230 0 1 {name=l306 lab=enn}
 C {lab_pin.sym} 2320 200 0 1 {name=l307 lab=vddd}
+T {minimum: only M48 and M51 load it} 2410 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 340 0 0 {name=M50
 l=0.13u
 w=0.5u
@@ -570,6 +583,7 @@ C {lab_pin.sym} 2320 310 0 1 {name=l308 lab=enn}
 C {lab_pin.sym} 2280 340 0 0 {name=l309 lab=en}
 C {lab_pin.sym} 2320 370 0 1 {name=l310 lab=vss}
 C {lab_pin.sym} 2320 340 0 1 {name=l311 lab=vss}
+T {minimum} 2410 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 480 0 0 {name=M48
 l=0.13u
 w=1u
@@ -595,6 +609,7 @@ C {lab_pin.sym} 2320 590 0 1 {name=l316 lab=edl}
 C {lab_pin.sym} 2280 620 0 0 {name=l317 lab=enn}
 C {lab_pin.sym} 2320 650 0 1 {name=l318 lab=rtop}
 C {lab_pin.sym} 2320 620 0 1 {name=l319 lab=vss}
+T {minimum: R2 sets the discharge} 2410 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2300 760 0 0 {name=R2 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 730 0 1 {name=l320 lab=rtop}
 C {lab_pin.sym} 2300 790 0 1 {name=l321 lab=vss}
@@ -615,6 +630,7 @@ C {lab_pin.sym} 2320 1010 0 1 {name=l324 lab=vddd}
 C {lab_pin.sym} 2280 1040 0 0 {name=l325 lab=edl}
 C {lab_pin.sym} 2320 1070 0 1 {name=l326 lab=clr}
 C {lab_pin.sym} 2320 1040 0 1 {name=l327 lab=vddd}
+T {minimum: clr is not timed} 2410 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1180 0 0 {name=M53
 l=0.13u
 w=0.5u
@@ -627,3 +643,4 @@ C {lab_pin.sym} 2320 1150 0 1 {name=l328 lab=clr}
 C {lab_pin.sym} 2280 1180 0 0 {name=l329 lab=edl}
 C {lab_pin.sym} 2320 1210 0 1 {name=l330 lab=vss}
 C {lab_pin.sym} 2320 1180 0 1 {name=l331 lab=vss}
+T {minimum} 2410 1160 0 0 0.2 0.2 {}
