@@ -19,9 +19,9 @@ EN acts only between high phases. A disable lets the high phase under way finish
 
 ## Results
 
-The IWADS output stage datasheet, in `doc/`, gives the results at every corner, the curves and the unmet rows. The table below is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit 1609773 (37 min 19 s for the whole of CI on 8 cores, with the datasheet's simulations sharing the machine for about half of it). The run on commit ae11564, which changed only the documents, the model's characterisation script and the columns its timing deck saves, gave the same table row for row in 31 min 47 s with the machine to itself. The three drawn drivers (hs_driver, ls_driver, hs_startup) are simulated from their layouts, extracted by `make pex` (Magic's devices with the fingers of each transistor merged, and Magic's wiring capacitance), and the other leaf cells from their schematics, which is why signoff writes 'met on the schematic' (it does so when any cell of a bench comes from a schematic). Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`.
+The IWADS output stage datasheet, in `doc/`, gives the results at every corner, the curves and the unmet rows. The table below is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit 2828988 (22 min 1 s for the whole of CI on 8 cores, with the machine to itself). The run on commit 9b52761, which differed only in how one figure of the enable bench is read and in the schematic's comments, gave the same figures row for row in 19 min 14 s. The three drawn drivers (hs_driver, ls_driver, hs_startup) are simulated from their layouts, extracted by `make pex` (Magic's devices with the fingers of each transistor merged, and Magic's wiring capacitance), and the other leaf cells from their schematics, which is why signoff writes 'met on the schematic' (it does so when any cell of a bench comes from a schematic). Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`.
 
-At tt and 60 mA the stage converts at 71.4 % to 1.222 V with no cross-conduction, 32 ps of diode conduction a cycle and dead times of 78 ps (high to low) and 94 ps (low to high, timed by MF). Over the five corners VOUT stays between 1.152 V (fs_hot) and 1.255 V (sf_hot) and diode conduction under 44 ps. The stage settles from rest in at most 52 ns, and the test logic reads five of five forced overlaps and nothing in normal switching. The real-number model puts its dead times within 14.5 % of the transistors' at 60 and 20 mA and its ripple at 3.59 %. The logic bench around the model and the reset test find no failure and no unknown output, and the routed logic has 7.19 ns of setup slack at the slow corner, 0.12 ns of hold slack at the fast corner and no router violation. All three planted faults of the stage's configuration (M9's gate on VDDN, a weakened M9 and a 63-cycle window) are caught, and so is the layout fault of ls_driver.
+At tt and 60 mA the stage converts at 71.4 % to 1.223 V with no cross-conduction, 32 ps of diode conduction a cycle and dead times of 78 ps (high to low) and 94 ps (low to high, timed by MF). Over the five corners VOUT stays between 1.153 V (fs_hot) and 1.257 V (sf_hot) and diode conduction under 44 ps. The stage settles from rest in at most 52 ns, and the test logic reads five of five forced overlaps and nothing in normal switching. When EN falls at any point of the period every device stays inside 1.65 V of oxide and 2.0 V of drain-source held 50 ps (1.645 V and 1.859 V at worst); start-up from rest and a re-enable still exceed both in the first periods. The real-number model puts its dead times within 14.5 % of the transistors' at 60 and 20 mA and its ripple at 3.62 %. The logic bench around the model and the reset test find no failure and no unknown output, and the routed logic has 7.19 ns of setup slack at the slow corner, 0.12 ns of hold slack at the fast corner and no router violation. All three planted faults of the stage's configuration (M9's gate on VDDN, a weakened M9 and a 63-cycle window) are caught, and so is the layout fault of ls_driver.
 
 The three drawn cells have their own configurations: `signoff/ls_driver.toml` and `signoff/hs_startup.toml` pass DRC, LVS, extraction and their block rows at tt, ss_cold and ff_hot; `signoff/hs_driver.toml` passes DRC, extraction and its block row (129.6 ps at ss_cold against at most 150 ps), while its LVS stands open with a reason that starts with 'tool:' and the kit's KLayout LVS (`make lvs-hs-driver`, part of `make test`) matches it. `signoff/crossings.toml` keeps the crossing case that was mended.
 
@@ -29,17 +29,17 @@ The three drawn cells have their own configurations: `signoff/ls_driver.toml` an
 |---|---|---|---|---|---|---|---|
 | cross-conduction per edge, worst edge | at most 20 | 0 | ps | tt iload=0.06 | 0 | 0 | met on the schematic |
 | cross-conduction per edge under mismatch, 60 mA | at most 20 | 0 | ps | tt iload=0.06 sample 1 | 0 | 0 | met on the schematic |
-| body-diode conduction per cycle, worst cycle | at most 100 | 43.44 | ps | fs_hot iload=0.06 | 14.96 | 43.44 | met on the schematic |
-| efficiency at 60 mA, typical | at least 65 | 71.355 | % | tt iload=0.06 | 71.355 | 71.355 | met on the schematic |
-| efficiency at 60 mA | at least 55 | 69.242 | % | fs_hot iload=0.06 | 69.242 | 71.355 | met on the schematic |
-| output voltage at 60 mA with the nominal duty, typical | at least 1.164, at most 1.236 | 1.2218 | V | tt iload=0.06 | 1.2218 | 1.2218 | met on the schematic |
-| output voltage at 60 mA with the nominal duty | at least 1.14, at most 1.26 | 1.2553 | V | sf_hot iload=0.06 | 1.1519 | 1.2553 | met on the schematic |
-| enable to VOUT within 5 percent of its final value | at most 1000 | 51.562 | ns | tt | 37.192 | 51.562 | met on the schematic |
+| body-diode conduction per cycle, worst cycle | at most 100 | 43.62 | ps | fs_hot iload=0.06 | 14.72 | 43.62 | met on the schematic |
+| efficiency at 60 mA, typical | at least 65 | 71.373 | % | tt iload=0.06 | 71.373 | 71.373 | met on the schematic |
+| efficiency at 60 mA | at least 55 | 69.255 | % | fs_hot iload=0.06 | 69.255 | 71.373 | met on the schematic |
+| output voltage at 60 mA with the nominal duty, typical | at least 1.164, at most 1.236 | 1.2229 | V | tt iload=0.06 | 1.2229 | 1.2229 | met on the schematic |
+| output voltage at 60 mA with the nominal duty | at least 1.14, at most 1.26 | 1.2566 | V | sf_hot iload=0.06 | 1.1527 | 1.2566 | met on the schematic |
+| enable to VOUT within 5 percent of its final value | at most 1000 | 51.465 | ns | tt | 36.869 | 51.465 | met on the schematic |
 | flags counted in a 64-cycle window of normal switching at 60 mA | at most 0 | 0 |  | tt forced=0 | 0 | 0 | met on the schematic |
 | cross-conduction count of a window with five forced 1 ns overlaps | at least 5, at most 5 | 5 |  | tt forced=5 | 5 | 5 | met on the schematic |
-| worst dead-time error of the model against transistors | at most 25 | 14.51 | % | tt | 14.51 | 14.51 | met on the schematic |
-| output ripple at 60 mA on the model, half peak-to-peak over VOUT | at most 5 | 3.587 | % | tt | 3.587 | 3.587 | met on the schematic (stretch) |
-| supply current of both detectors when enabled, normal switching at 60 mA | at most 300 | 36.62 | uA | ff_hot forced=0 | 14.707 | 36.62 | met on the schematic (stretch) |
+| worst dead-time error of the model against transistors | at most 25 | 14.47 | % | tt | 14.47 | 14.47 | met on the schematic |
+| output ripple at 60 mA on the model, half peak-to-peak over VOUT | at most 5 | 3.615 | % | tt | 3.615 | 3.615 | met on the schematic (stretch) |
+| supply current of both detectors when enabled, normal switching at 60 mA | at most 300 | 36.623 | uA | ff_hot forced=0 | 14.735 | 36.623 | met on the schematic (stretch) |
 | failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs still unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow corner, 5 percent derate | at least 0 | 7.1944 | ns | tt | 7.1944 | 7.1944 | met |
@@ -56,10 +56,10 @@ The three drawn cells have their own configurations: `signoff/ls_driver.toml` an
 | NDR falling through 0.25 V to PDR falling through VB - 0.3 V by MF | at least 30 | 37.798 | ps | ff_hot | 37.798 | 111.64 | met on the schematic |
 | MF brings the high side on soon after M4 is off | at most 150 | 111.64 | ps | ss_cold | 111.64 | 111.64 | met on the schematic |
 | NDR falling through 0.25 V to PDR falling through VB - 0.3 V by MF, under mismatch | at least 30 | 36.448 | ps | ff_hot sample 1 | 36.448 | 38.135 | met on the schematic |
-| high side armed before the low side is released, rising PWM edge | at least 50, at most 300 | 646.85 | ps | ss_cold | 271.68 | 646.85 | missed on the schematic |
-| low side armed before the high side is released, falling PWM edge | at least 50 | 624.88 | ps | ff_hot | 624.88 | 1440.2 | met on the schematic |
-| down_shifter current from VB and VDDN at 100 MHz | at most 50 | 14.534 | uA | ff_hot | 11.29 | 14.534 | met on the schematic |
-| level_shifter current from VB and VDDD late in each half period | at most 1 | 0.49709 | uA | ss_cold | 0.15396 | 0.49709 | met on the schematic |
+| high side armed before the low side is released, rising PWM edge | at least 50, at most 300 | 648.77 | ps | ss_cold | 272.06 | 648.77 | missed on the schematic |
+| low side armed before the high side is released, falling PWM edge | at least 50 | 627.41 | ps | ff_hot | 627.41 | 1442.2 | met on the schematic |
+| down_shifter current from VB and VDDN at 100 MHz | at most 50 | 14.535 | uA | ff_hot | 11.292 | 14.535 | met on the schematic |
+| level_shifter current from VB and VDDD late in each half period | at most 1 | 0.49833 | uA | ss_cold | 0.15412 | 0.49833 | met on the schematic |
 | det_xc flags 350 ps overlaps formed by either gate | at least 1 | 0 |  | ss_cold | 0 | 1 | missed on the schematic |
 | det_xc ignores 250 ps overlaps | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | det_dio flags 350 ps with VX below -0.3 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -74,13 +74,31 @@ The three drawn cells have their own configurations: `signoff/ls_driver.toml` an
 | det_dio flags 350 ps with VX below -0.3 V, under mismatch | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | det_dio ignores 250 ps with VX below -0.3 V, under mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | det_dio sense reference 1 ns after TEST_EN rises | at least 50, at most 250 | 92.935 | mV | ss_cold | 92.935 | 160.46 | met on the schematic |
-| worst gate-oxide voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 1.65 | 1.6461 | V | ff_hot | 1.4543 | 1.6461 | met on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 2 | 1.826 | V | ss_cold | 1.7451 | 1.826 | met on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more from EN rising to steady switching, 60 mA | at most 2 | 2.3338 | V | sf_hot | 2.1149 | 2.3338 | missed on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more after EN falls at 60 mA | at most 2 | 2.2824 | V | sf_hot | 2.0666 | 2.2824 | missed on the schematic |
-| highest VOUT while the rails ramp from 0 in 100 ns with EN low, 60 mA load: both switches stay off | at most 50 | 1.2443 | mV | ff_hot | 0.72121 | 1.2443 | met on the schematic |
-| highest VOUT while the rails ramp from 0 in 100 ns with EN low, under mismatch | at most 50 | 0.84806 | mV | tt sample 1 | 0.84466 | 0.84806 | met on the schematic |
-| model's DTHL at 60 mA from this corner's block decks: PDR rising through its midpoint to NDR rising through its own | at most 150 | 87.28 | ps | tt | 87.28 | 87.28 | met on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 1.65 | 1.646 | V | ff_hot | 1.4621 | 1.646 | met on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 2 | 1.8222 | V | ss_cold | 1.7423 | 1.8222 | met on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more from EN rising to steady switching, 60 mA | at most 2 | 2.317 | V | sf_hot | 2.1011 | 2.317 | missed on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more after EN falls at 60 mA | at most 2 | 1.8219 | V | ss_cold | 1.7404 | 1.8219 | met on the schematic |
+| cmd_hs high time in the cycle where EN falls 0.3 ns after PWM rises, against a normal cycle | at most 20 | 0.34 | ps | ss_cold | 0.09 | 0.34 | met on the schematic |
+| cmd_ls below VDDN over the two PWM rising edges after a disable: the low side stays armed | at most 100 | 36.146 | mV | ss_cold | 1.923 | 36.146 | met on the schematic |
+| highest cmd_hs while disabled, after EN rises inside a high phase, and after EN rises while pwd is high | at most 100 | 4.5818 | mV | ff_hot | 2.8103 | 4.5818 | met on the schematic |
+| cmd_hs high time of the first cycle after an enable, against a normal cycle | at most 20 | 1.3 | ps | tt | 0.69 | 1.3 | met on the schematic |
+| arm above VSSP after EN falls 40, 20 and 0 ps before PWM rises: the high side is never left armed | at most 100 | 0.095 | mV | ss_cold | 0.013 | 0.095 | met on the schematic |
+| with PWM held high, EN low turns the high side off only after the longest high phase with its extension | at least 7.5 | 9.8609 | ns | ff_hot | 9.8609 | 36.44 | met on the schematic |
+| with PWM held high, EN low turns the high side off by itself | at most 50 | 36.44 | ns | ss_cold | 9.8609 | 36.44 | met on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more from EN rising to steady switching, 60 mA | at most 1.65 | 2.124 | V | sf_hot | 1.817 | 2.124 | missed on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more after EN falls at 60 mA | at most 1.65 | 1.6461 | V | ff_hot | 1.4381 | 1.6461 | met on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more in the first five periods after EN rises, 20 mA | at most 1.65 | 2.0755 | V | sf_hot iload=0.02 startup_only=1 | 1.7806 | 2.0755 | missed on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more in the first five periods after EN rises, 20 mA | at most 2 | 2.238 | V | ss_cold iload=0.02 startup_only=1 | 2.0387 | 2.238 | missed on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more after EN falls 0.3 ns into the high phase, 60 mA | at most 1.65 | 1.6451 | V | ff_hot iload=0.06 phase=1 reenable_ns=100 | 1.4658 | 1.6451 | met on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more after EN falls 0.3 ns into the high phase, 60 mA | at most 2 | 1.8245 | V | ss_cold iload=0.06 phase=1 reenable_ns=100 | 1.7438 | 1.8245 | met on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more after EN falls 0.3 ns into the high phase, 20 mA | at most 1.65 | 1.5791 | V | ff_hot iload=0.02 phase=1 | 1.4135 | 1.5791 | met on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more after EN falls 0.3 ns into the high phase, 20 mA | at most 2 | 1.8586 | V | sf_hot iload=0.02 phase=1 | 1.6479 | 1.8586 | met on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more after EN rises again 100 ns after it fell, 60 mA | at most 1.65 | 2.1387 | V | sf_hot iload=0.06 phase=1 reenable_ns=100 | 1.8258 | 2.1387 | missed on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more after EN rises again 100 ns after it fell, 60 mA | at most 2 | 2.3434 | V | sf_hot iload=0.06 phase=1 reenable_ns=100 | 2.1151 | 2.3434 | missed on the schematic |
+| highest VOUT while the rails ramp from 0 in 100 ns with EN low, 60 mA load: the high side stays off | at most 50 | 1.335 | mV | ff_hot | 1.0915 | 1.335 | met on the schematic |
+| highest VOUT while the rails ramp from 0 in 100 ns with EN low and PWM running, 60 mA load: the high side stays off | at most 50 | 1.4021 | mV | ff_hot pwm_running=1 | 1.1126 | 1.4021 | met on the schematic |
+| highest VOUT while the rails ramp from 0 in 100 ns with EN low, under mismatch | at most 50 | 1.6098 | mV | tt sample 3 | 1.2085 | 1.6098 | met on the schematic |
+| model's DTHL at 60 mA from this corner's block decks: PDR rising through its midpoint to NDR rising through its own | at most 150 | 87.29 | ps | tt | 87.29 | 87.29 | met on the schematic |
 
 ## Set-up
 
