@@ -4,7 +4,6 @@
 
 .param tper=10n tstart=2n
 .csparam hs_mid={vddd/2}
-.csparam arm_mid={0.75*vdd+0.05}
 .csparam vddn_level={vddn}
 .csparam vssp_level={vssp}
 
@@ -54,7 +53,7 @@ vnfb nfb_src 0 {vssp-0.4}
 rnfb nfb_src nfb 1k
 
 .ic v(vb)={vdd} v(vddn)={vddn} v(vssp)={vssp} v(vddd)={vddd} v(xhd.k)={vdd}
-.save v(pwm) v(en) v(cmd_hs) v(cmd_ls) v(arm) v(ack)
+.save v(cmd_hs) v(cmd_ls) v(arm)
 .tran 20p 215n uic
 
 .control

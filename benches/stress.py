@@ -117,26 +117,11 @@ def excursions(columns, start):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data")
-    parser.add_argument("--times", help="event times written by the deck, one 'name seconds' a line")
-    parser.add_argument("--enable", type=float, help="time EN rises (s)")
-    parser.add_argument("--steady", type=float, nargs=2, metavar=("START", "END"), help="window of steady switching (s)")
-    parser.add_argument("--disable", type=float, help="time EN falls (s)")
+    parser.add_argument("--times", required=True, help="event times written by the deck, one 'name seconds' a line")
     parser.add_argument("--excursions", action="store_true", help="also VOUT's minimum and VX's excursions after EN falls")
     args = parser.parse_args(argv)
     try:
-        times = read_times(args.times) if args.times else {}
-        given = {"enable": args.enable, "disable": args.disable}
-        if args.steady:
-            given["steady_start"], given["steady_end"] = args.steady
-        for name, value in given.items():
-            if value is None:
-                continue
-            if name in times:
-                raise MeasurementError(f"{name} is given both in {args.times} and on the command line")
-            times[name] = value
-        if not times:
-            raise MeasurementError("no event time given")
-
+        times = read_times(args.times)
         columns = read_table(args.data, ["v(vout)"] if args.excursions else [])
         figures = {}
         for phase, (start, stop) in windows(times, float(columns["time"][-1])).items():

@@ -44,6 +44,5 @@ if startup_only = 0
   echo "steady_end $&t_steady_end" >> times.txt
   echo "disable $&t_disable" >> times.txt
 end
-rusage time
 .endc
 .end

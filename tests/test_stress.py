@@ -15,7 +15,7 @@ PS = 1e-12
 REST = {"v(vb)": 2.4, "v(vssp)": 1.3, "v(vddn)": 1.1, "v(pdr)": 1.3, "v(xdut.pfb)": 2.4, "v(vx)": 2.4,
         "v(xdut.nfb)": 1.0, "v(ndr)": 0.0, "v(vddd)": 1.2, "v(xdio.sense_source)": 1.1, "v(vout)": 1.2}
 WITH_VOUT = COLUMNS + ["v(vout)"]
-ARGS = ["--enable", "1e-9", "--steady", "10e-9", "20e-9", "--disable", "22e-9"]
+TIMES = "enable 1e-9\nsteady_start 10e-9\nsteady_end 20e-9\ndisable 22e-9\n"
 END = 30e-9
 
 
@@ -46,7 +46,9 @@ def write_times(folder, text):
     return path
 
 
-def run(path, args=ARGS):
+def run(path, args=None):
+    if args is None:
+        args = ["--times", str(write_times(path.parent, TIMES))]
     done = subprocess.run([sys.executable, str(SCRIPT), str(path), *args], capture_output=True, text=True)
     figures = {}
     for line in done.stdout.splitlines():
@@ -110,8 +112,8 @@ def test_garbled_number_fails(tmp_path):
 
 
 def test_window_outside_run_fails(tmp_path):
-    args = ["--enable", "1e-9", "--steady", "10e-9", "40e-9", "--disable", "42e-9"]
-    code, figures, error = run(write(tmp_path, []), args)
+    times = write_times(tmp_path, "enable 1e-9\nsteady_start 10e-9\nsteady_end 40e-9\ndisable 42e-9\n")
+    code, figures, error = run(write(tmp_path, []), ["--times", str(times)])
     assert code != 0 and not figures and "not inside the run" in error
 
 
@@ -210,12 +212,6 @@ def test_bad_times_fail(tmp_path, text, message):
     assert code != 0 and not figures and message in error
 
 
-def test_time_given_twice_fails(tmp_path):
-    times = write_times(tmp_path, "disable 22e-9\n")
-    code, figures, error = run(write(tmp_path, []), ["--times", str(times), "--disable", "22e-9"])
-    assert code != 0 and not figures and "both" in error
-
-
-def test_no_time_fails(tmp_path):
+def test_no_times_file_fails(tmp_path):
     code, figures, error = run(write(tmp_path, []), [])
-    assert code != 0 and not figures and "no event" in error
+    assert code != 0 and not figures and "--times" in error
