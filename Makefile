@@ -21,7 +21,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := ls_driver hs_startup hs_driver
 FIGURES := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all netlists gds gds-own-tmp pex figures cosim logic run test lvs-hs-driver crossings zvs enfall datasheet-plots flow flow-picture model-params clean
+.PHONY: all netlists gds gds-own-tmp pex figures cosim logic run test lvs-hs-driver crossings zvs enfall thresholds datasheet-plots flow flow-picture model-params clean
 
 all: netlists gds pex cosim
 
@@ -175,6 +175,24 @@ enfall: all
 	  < build/enfall/worst.txt | xargs -P $(ENFALL_JOBS) -n 4 sh -c '$(ENFALL_RUN)'
 	$(PYTHON) benches/enfall_table.py build/enfall > build/enfall/table.md
 	cat build/enfall/table.md
+
+# the shortest event that each detector flags, for each way of forming it, at every corner and
+# crossing, outside CI; a run folder a case (CORNER-WAY), THRESHOLD_JOBS at once. A run whose train
+# gives no clean threshold prints an Error line and signoff sim exits non-zero, so a run's status is
+# only reported, and the table script fails on any run it cannot read.
+THRESHOLD_CORNERS := tt ss_cold ff_hot sf_hot fs_hot $(CROSS_CORNERS)
+THRESHOLD_WAYS := 1 2 3
+THRESHOLD_JOBS ?= 3
+THRESHOLD_RUN = signoff sim benches/thresholds.toml thresholds --corner $$0 --at way=$$1 --samples 0 -j 1 \
+  --out build/thresholds/$$0-$$1 > build/thresholds/$$0-$$1.log 2>&1 || echo "$$0-$$1: signoff sim exited non-zero"
+
+thresholds: all
+	rm -rf build/thresholds
+	mkdir -p build/thresholds
+	for corner in $(THRESHOLD_CORNERS); do for way in $(THRESHOLD_WAYS); do echo $$corner $$way; done; done | \
+	  xargs -P $(THRESHOLD_JOBS) -n 2 sh -c '$(THRESHOLD_RUN)'
+	$(PYTHON) benches/thresholds_table.py build/thresholds > build/thresholds/table.md
+	cat build/thresholds/table.md
 
 # datasheet curves at tt: the model bench, start-up and steady runs over load, each in its own
 # folder of build/datasheet, DATASHEET_JOBS at once; the PNGs in doc/ are committed with this target.
