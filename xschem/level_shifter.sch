@@ -267,7 +267,7 @@ C {lab_pin.sym} 2520 230 0 1 {name=l79 lab=vssp}
 C {lab_pin.sym} 2520 200 0 1 {name=l80 lab=vss}
 T {long L} 2610 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 340 0 0 {name=M19
-l=0.8u
+l=2u
 w=0.3u
 ng=1
 m=1
@@ -278,7 +278,7 @@ C {lab_pin.sym} 2520 310 0 1 {name=l81 lab=vb}
 C {lab_pin.sym} 2480 340 0 0 {name=l82 lab=an}
 C {lab_pin.sym} 2520 370 0 1 {name=l83 lab=ad}
 C {lab_pin.sym} 2520 340 0 1 {name=l84 lab=vb}
-T {long L} 2610 320 0 0 0.2 0.2 {}
+T {long L keeps M14 armed until A reaches VB (0.8 um left A 70 mV short at ss, 2.6 V, -20 C)} 2610 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 480 0 0 {name=M20
 l=0.8u
 w=0.3u
@@ -319,7 +319,7 @@ C {lab_pin.sym} 2520 790 0 1 {name=l95 lab=vssp}
 C {lab_pin.sym} 2520 760 0 1 {name=l96 lab=vss}
 T {long L} 2610 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 900 0 0 {name=M23
-l=0.8u
+l=2u
 w=0.3u
 ng=1
 m=1
@@ -330,7 +330,7 @@ C {lab_pin.sym} 2520 870 0 1 {name=l97 lab=vb}
 C {lab_pin.sym} 2480 900 0 0 {name=l98 lab=bn}
 C {lab_pin.sym} 2520 930 0 1 {name=l99 lab=bd}
 C {lab_pin.sym} 2520 900 0 1 {name=l100 lab=vb}
-T {long L} 2610 880 0 0 0.2 0.2 {}
+T {as M19, for M10 and B} 2610 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1040 0 0 {name=M24
 l=0.8u
 w=0.3u
