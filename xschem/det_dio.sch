@@ -102,7 +102,7 @@ C {lab_pin.sym} 1280 550 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 1240 520 0 0 {name=l55 lab=en_n}
 C {lab_pin.sym} 1280 520 0 1 {name=l56 lab=vss}
 T {NOR} 1390 500 0 0 0.15 0.15 {}
-T {event stretch: the timer keeps running for ten gate delays after the event} 0 660 0 0 0.4 0.4 {}
+T {event stretch: the timer keeps running for two gate delays after the event} 0 660 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M100 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l501 lab=vddd}
 C {lab_pin.sym} 20 810 0 1 {name=l502 lab=stretch1}
@@ -117,112 +117,65 @@ C {lab_pin.sym} 440 780 0 1 {name=l508 lab=vss}
 T {stretch stage: its delay tracks the trip} 550 760 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 780 0 0 {name=M102 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 750 0 1 {name=l509 lab=vddd}
-C {lab_pin.sym} 860 810 0 1 {name=l510 lab=stretch2}
+C {lab_pin.sym} 860 810 0 1 {name=l510 lab=event_late}
 C {lab_pin.sym} 820 780 0 0 {name=l511 lab=stretch1}
 C {lab_pin.sym} 860 780 0 1 {name=l512 lab=vddd}
 T {stretch stage, minimum size} 970 760 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 780 0 0 {name=M103 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 750 0 1 {name=l513 lab=stretch2}
+C {lab_pin.sym} 1280 750 0 1 {name=l513 lab=event_late}
 C {lab_pin.sym} 1280 810 0 1 {name=l514 lab=vss}
 C {lab_pin.sym} 1240 780 0 0 {name=l515 lab=stretch1}
 C {lab_pin.sym} 1280 780 0 1 {name=l516 lab=vss}
 T {stretch stage: its delay tracks the trip} 1390 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 780 0 0 {name=M104 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 750 0 1 {name=l517 lab=vddd}
-C {lab_pin.sym} 1700 810 0 1 {name=l518 lab=stretch3}
-C {lab_pin.sym} 1660 780 0 0 {name=l519 lab=stretch2}
-C {lab_pin.sym} 1700 780 0 1 {name=l520 lab=vddd}
-T {stretch stage, minimum size} 1810 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=M105 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 750 0 1 {name=l521 lab=stretch3}
-C {lab_pin.sym} 2120 810 0 1 {name=l522 lab=vss}
-C {lab_pin.sym} 2080 780 0 0 {name=l523 lab=stretch2}
-C {lab_pin.sym} 2120 780 0 1 {name=l524 lab=vss}
-T {stretch stage: its delay tracks the trip} 2230 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 780 0 0 {name=M106 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 750 0 1 {name=l525 lab=vddd}
-C {lab_pin.sym} 2540 810 0 1 {name=l526 lab=stretch4}
-C {lab_pin.sym} 2500 780 0 0 {name=l527 lab=stretch3}
-C {lab_pin.sym} 2540 780 0 1 {name=l528 lab=vddd}
-T {stretch stage, minimum size} 2650 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 780 0 0 {name=M107 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2960 750 0 1 {name=l529 lab=stretch4}
-C {lab_pin.sym} 2960 810 0 1 {name=l530 lab=vss}
-C {lab_pin.sym} 2920 780 0 0 {name=l531 lab=stretch3}
-C {lab_pin.sym} 2960 780 0 1 {name=l532 lab=vss}
-T {stretch stage: its delay tracks the trip} 3070 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3360 780 0 0 {name=M108 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3380 750 0 1 {name=l533 lab=vddd}
-C {lab_pin.sym} 3380 810 0 1 {name=l534 lab=stretch5}
-C {lab_pin.sym} 3340 780 0 0 {name=l535 lab=stretch4}
-C {lab_pin.sym} 3380 780 0 1 {name=l536 lab=vddd}
-T {stretch stage, minimum size} 3490 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3780 780 0 0 {name=M109 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3800 750 0 1 {name=l537 lab=stretch5}
-C {lab_pin.sym} 3800 810 0 1 {name=l538 lab=vss}
-C {lab_pin.sym} 3760 780 0 0 {name=l539 lab=stretch4}
-C {lab_pin.sym} 3800 780 0 1 {name=l540 lab=vss}
-T {stretch stage: its delay tracks the trip} 3910 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 780 0 0 {name=M110 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 750 0 1 {name=l541 lab=vddd}
-C {lab_pin.sym} 4220 810 0 1 {name=l542 lab=stretch6}
-C {lab_pin.sym} 4180 780 0 0 {name=l543 lab=stretch5}
-C {lab_pin.sym} 4220 780 0 1 {name=l544 lab=vddd}
-T {stretch stage, minimum size} 4330 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M111 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l545 lab=stretch6}
-C {lab_pin.sym} 20 1070 0 1 {name=l546 lab=vss}
-C {lab_pin.sym} -20 1040 0 0 {name=l547 lab=stretch5}
-C {lab_pin.sym} 20 1040 0 1 {name=l548 lab=vss}
-T {stretch stage: its delay tracks the trip} 130 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1040 0 0 {name=M112 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1010 0 1 {name=l549 lab=vddd}
-C {lab_pin.sym} 440 1070 0 1 {name=l550 lab=stretch7}
-C {lab_pin.sym} 400 1040 0 0 {name=l551 lab=stretch6}
-C {lab_pin.sym} 440 1040 0 1 {name=l552 lab=vddd}
-T {stretch stage, minimum size} 550 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1040 0 0 {name=M113 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1010 0 1 {name=l553 lab=stretch7}
-C {lab_pin.sym} 860 1070 0 1 {name=l554 lab=vss}
-C {lab_pin.sym} 820 1040 0 0 {name=l555 lab=stretch6}
-C {lab_pin.sym} 860 1040 0 1 {name=l556 lab=vss}
-T {stretch stage: its delay tracks the trip} 970 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1040 0 0 {name=M114 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1010 0 1 {name=l557 lab=vddd}
-C {lab_pin.sym} 1280 1070 0 1 {name=l558 lab=stretch8}
-C {lab_pin.sym} 1240 1040 0 0 {name=l559 lab=stretch7}
-C {lab_pin.sym} 1280 1040 0 1 {name=l560 lab=vddd}
-T {stretch stage, minimum size} 1390 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1040 0 0 {name=M115 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1010 0 1 {name=l561 lab=stretch8}
-C {lab_pin.sym} 1700 1070 0 1 {name=l562 lab=vss}
-C {lab_pin.sym} 1660 1040 0 0 {name=l563 lab=stretch7}
-C {lab_pin.sym} 1700 1040 0 1 {name=l564 lab=vss}
-T {stretch stage: its delay tracks the trip} 1810 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1040 0 0 {name=M116 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1010 0 1 {name=l565 lab=vddd}
-C {lab_pin.sym} 2120 1070 0 1 {name=l566 lab=stretch9}
-C {lab_pin.sym} 2080 1040 0 0 {name=l567 lab=stretch8}
-C {lab_pin.sym} 2120 1040 0 1 {name=l568 lab=vddd}
-T {stretch stage, minimum size} 2230 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1040 0 0 {name=M117 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 1010 0 1 {name=l569 lab=stretch9}
-C {lab_pin.sym} 2540 1070 0 1 {name=l570 lab=vss}
-C {lab_pin.sym} 2500 1040 0 0 {name=l571 lab=stretch8}
-C {lab_pin.sym} 2540 1040 0 1 {name=l572 lab=vss}
-T {stretch stage: its delay tracks the trip} 2650 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 1040 0 0 {name=M118 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2960 1010 0 1 {name=l573 lab=vddd}
-C {lab_pin.sym} 2960 1070 0 1 {name=l574 lab=event_late}
-C {lab_pin.sym} 2920 1040 0 0 {name=l575 lab=stretch9}
-C {lab_pin.sym} 2960 1040 0 1 {name=l576 lab=vddd}
-T {stretch stage, minimum size} 3070 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 1040 0 0 {name=M119 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3380 1010 0 1 {name=l577 lab=event_late}
-C {lab_pin.sym} 3380 1070 0 1 {name=l578 lab=vss}
-C {lab_pin.sym} 3340 1040 0 0 {name=l579 lab=stretch9}
-C {lab_pin.sym} 3380 1040 0 1 {name=l580 lab=vss}
-T {stretch stage: its delay tracks the trip} 3490 1020 0 0 0.15 0.15 {}
+T {timer delay: t2 starts four gate delays after t1 trips} 0 920 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M104 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l517 lab=vddd}
+C {lab_pin.sym} 20 1070 0 1 {name=l518 lab=t1_delay1}
+C {lab_pin.sym} -20 1040 0 0 {name=l519 lab=t1_done}
+C {lab_pin.sym} 20 1040 0 1 {name=l520 lab=vddd}
+T {delay stage, minimum size} 130 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1040 0 0 {name=M105 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1010 0 1 {name=l521 lab=t1_delay1}
+C {lab_pin.sym} 440 1070 0 1 {name=l522 lab=vss}
+C {lab_pin.sym} 400 1040 0 0 {name=l523 lab=t1_done}
+C {lab_pin.sym} 440 1040 0 1 {name=l524 lab=vss}
+T {delay stage: grows at the slow corners, as the front end lengthens the event} 550 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1040 0 0 {name=M106 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 1010 0 1 {name=l525 lab=vddd}
+C {lab_pin.sym} 860 1070 0 1 {name=l526 lab=t1_delay2}
+C {lab_pin.sym} 820 1040 0 0 {name=l527 lab=t1_delay1}
+C {lab_pin.sym} 860 1040 0 1 {name=l528 lab=vddd}
+T {delay stage, minimum size} 970 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1040 0 0 {name=M107 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1010 0 1 {name=l529 lab=t1_delay2}
+C {lab_pin.sym} 1280 1070 0 1 {name=l530 lab=vss}
+C {lab_pin.sym} 1240 1040 0 0 {name=l531 lab=t1_delay1}
+C {lab_pin.sym} 1280 1040 0 1 {name=l532 lab=vss}
+T {delay stage: grows at the slow corners, as the front end lengthens the event} 1390 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1040 0 0 {name=M108 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1010 0 1 {name=l533 lab=vddd}
+C {lab_pin.sym} 1700 1070 0 1 {name=l534 lab=t1_delay3}
+C {lab_pin.sym} 1660 1040 0 0 {name=l535 lab=t1_delay2}
+C {lab_pin.sym} 1700 1040 0 1 {name=l536 lab=vddd}
+T {delay stage, minimum size} 1810 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1040 0 0 {name=M109 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1010 0 1 {name=l537 lab=t1_delay3}
+C {lab_pin.sym} 2120 1070 0 1 {name=l538 lab=vss}
+C {lab_pin.sym} 2080 1040 0 0 {name=l539 lab=t1_delay2}
+C {lab_pin.sym} 2120 1040 0 1 {name=l540 lab=vss}
+T {delay stage: grows at the slow corners, as the front end lengthens the event} 2230 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1040 0 0 {name=M110 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 1010 0 1 {name=l541 lab=vddd}
+C {lab_pin.sym} 2540 1070 0 1 {name=l542 lab=t1_late}
+C {lab_pin.sym} 2500 1040 0 0 {name=l543 lab=t1_delay3}
+C {lab_pin.sym} 2540 1040 0 1 {name=l544 lab=vddd}
+T {delay stage, minimum size} 2650 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1040 0 0 {name=M111 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 1010 0 1 {name=l545 lab=t1_late}
+C {lab_pin.sym} 2960 1070 0 1 {name=l546 lab=vss}
+C {lab_pin.sym} 2920 1040 0 0 {name=l547 lab=t1_delay3}
+C {lab_pin.sym} 2960 1040 0 1 {name=l548 lab=vss}
+T {delay stage: grows at the slow corners, as the front end lengthens the event} 3070 1020 0 0 0.15 0.15 {}
 T {run: event or its stretched copy} 0 1460 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1580 0 0 {name=M130 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1550 0 1 {name=l581 lab=vddd}
@@ -267,14 +220,16 @@ C {lab_pin.sym} 20 2010 0 1 {name=l606 lab=t1_top}
 C {lab_pin.sym} -20 1980 0 0 {name=l607 lab=run_n}
 C {lab_pin.sym} 20 1980 0 1 {name=l608 lab=vddd}
 T {switch far below R10} 130 1960 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 420 1980 0 0 {name=R10 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 1980 0 0 {name=R10 w=0.5u l=15.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1950 0 1 {name=l609 lab=t1_top}
 C {lab_pin.sym} 420 2010 0 1 {name=l610 lab=t1}
-T {about 15 kohm: with C10 and the equal R11 it puts the threshold at 300 to 330 ps} 550 1960 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1980 0 0 {name=C10 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 840 1950 0 1 {name=l611 lab=t1}
-C {lab_pin.sym} 840 2010 0 1 {name=l612 lab=vss}
-T {13.5 fF sets the slope} 970 1960 0 0 0.15 0.15 {}
+T {about 8 kohm: with M153 and the equal R11 it puts the threshold at 265 to 335 ps over the nine corners} 550 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1980 0 0 {name=M153 l=1u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 1950 0 1 {name=l611 lab=vddd}
+C {lab_pin.sym} 860 2010 0 1 {name=l612 lab=vddd}
+C {lab_pin.sym} 820 1980 0 0 {name=l739 lab=t1}
+C {lab_pin.sym} 860 1980 0 1 {name=l740 lab=vddd}
+T {gate capacitor of about 13 fF in place of a MIM: its oxide moves 4 % over the corners, a MIM 10 %} 970 1960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1980 0 0 {name=M141 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1950 0 1 {name=l613 lab=t1}
 C {lab_pin.sym} 1280 2010 0 1 {name=l614 lab=vss}
@@ -322,18 +277,20 @@ C {lab_pin.sym} 20 2530 0 1 {name=l640 lab=t2}
 C {lab_pin.sym} -20 2500 0 0 {name=l641 lab=run}
 C {lab_pin.sym} 20 2500 0 1 {name=l642 lab=vddd}
 T {precharge between runs} 130 2480 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 420 2500 0 0 {name=R11 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 2500 0 0 {name=R11 w=0.5u l=15.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 2470 0 1 {name=l643 lab=t2}
 C {lab_pin.sym} 420 2530 0 1 {name=l644 lab=t2_bottom}
 T {equal to R10} 550 2480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 840 2500 0 0 {name=C12 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 840 2470 0 1 {name=l645 lab=t2}
-C {lab_pin.sym} 840 2530 0 1 {name=l646 lab=vss}
-T {equal to C10} 970 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2500 0 0 {name=M154 l=1u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2470 0 1 {name=l645 lab=vss}
+C {lab_pin.sym} 860 2530 0 1 {name=l646 lab=vss}
+C {lab_pin.sym} 820 2500 0 0 {name=l741 lab=t2}
+C {lab_pin.sym} 860 2500 0 1 {name=l742 lab=vss}
+T {as M153, to ground, so that t2 keeps it inverted} 970 2480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2500 0 0 {name=M148 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2470 0 1 {name=l647 lab=t2_bottom}
 C {lab_pin.sym} 1280 2530 0 1 {name=l648 lab=t2_stack}
-C {lab_pin.sym} 1240 2500 0 0 {name=l649 lab=t1_done}
+C {lab_pin.sym} 1240 2500 0 0 {name=l649 lab=t1_late}
 C {lab_pin.sym} 1280 2500 0 1 {name=l650 lab=vss}
 T {starts once t1 has tripped} 1390 2480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2500 0 0 {name=M149 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
