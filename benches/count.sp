@@ -50,11 +50,15 @@ atest_out [sdo_d frame_d] [sdo frame] logic_out
 csdo sdo 0 5f
 cframe frame 0 5f
 
-.save v(sdo) v(frame) v(xc_flag) v(dio_flag) v(vx) v(pdr) v(ndr) v(pwm)
-.save i(vdet_d) i(vdet_n) i(vdet_b)
-.tran 50p 952n uic
+.save v(sdo) v(frame) i(vdet_d) i(vdet_n) i(vdet_b)
+
+* the frame's last bit ends at 902 ns, one cycle before the stop
+.tran 50p 912n uic
 
 .control
+* ngspice drops trtol from 7 to 1 in any deck with an XSPICE device, which nearly doubles the
+* time points here. xtrtol gives back the default of 7, as in the steady and stress benches.
+set xtrtol=7
 run
 
 * detector supply current with TEST_EN high, from VDDD, VDDN and VB
