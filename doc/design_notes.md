@@ -283,6 +283,25 @@ The clean-clone CI run on the design with all three drivers extracted this way (
 
 That is 209 min in all (287 min before). A second clean-clone run of the same design with the machine to itself (commit 3bf330e) took 29 min 36 s for the whole of CI and 186 min of ngspice runs (count 122 min, steady 24, startup 21, stress 12), so about 95 to 105 min on 2 cores, under CI's 120 min with little to spare. Two later clean-clone runs of the same design took 27 min 42 s and 32 min 54 s, so the 30 min aim is met in some runs and not in others, and it stays in the pending list. The count bench now takes two thirds of it. A 200 ns cut of its tt deck took 117 s, 89 s without the test logic's co-simulation and 61 s without the two detectors, where the steady bench simulates 400 ns of the stage alone in about 80 s. The last two count runs started 16 to 17 min into the run and ended at 31 min. Listing count first among the benches did not move them: a second clean-clone run started the runs in the same order, which follows the rows of the locked limits (steady's first), so the benches are listed as before.
 
+### Count bench time step
+
+ngspice sets trtol to 1 for the whole circuit as soon as a deck holds an XSPICE device, and the count bench has three (the two bridges and d_cosim). We ran copies of the tt deck with five forced overlaps through ngspice alone. As it stood it took 79,362 time points (20,324 of them rejected), and with `set xtrtol=7` ahead of `run`, the default that the steady and stress benches run with, it took 43,231. With the three XSPICE devices taken out and the flags left on a 1 fF load, the deck took 43,210 time points, and 79,303 with `.option trtol=1`. So the time that the 200 ns cut above put down to the co-simulation was the lower trtol, and Icarus itself costs next to nothing. Slower bridges (10 ps, 1 ns and 200 ps in place of 1 ps, 100 ps and 50 ps) moved the count by 13 time points, and saving one vector in place of eleven moved it by none.
+
+The two detectors do not change the number of time points much, but they add 117 transistors to the stage's 130 at every iteration. On the new deck at tt with five forced overlaps, ngspice alone took 301 s, 230 s without det_xc, 217 s without det_dio and 135 s without both (the flags tied low), so det_xc is about a quarter of a count run.
+
+The deck now sets xtrtol to 7, saves only SDO, FRAME and the three detector supply currents, and stops at 912 ns (91 cycles, was 95), one cycle after the frame's last bit. A 100 ps maximum step and reltol = 2e-3 each took a further 12 and 20 % of the time points off at tt with the same counts and idet_ua within 0.05 uA, but they loosen the sign-off's accuracy, so they are not used. CPU time of `signoff sim signoff/iwads.toml count --corner CORNER --at forced=F`, with other simulations sharing the machine (two runs of one deck through ngspice alone differed by 11 %):
+
+| Corner | forced | CPU before (s) | s a cycle | CPU after (s) | s a cycle | flags | idet_ua before (uA) | idet_ua after (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 491 | 5.15 | 296 | 3.24 | 0 | 19.958 | 20.076 |
+| tt | 5 | 496 | 5.21 | 318 | 3.49 | 5 | 20.646 | 20.766 |
+| ss_cold | 0 | 501 | 5.27 | 334 | 3.66 | 0 | 14.734 | 14.718 |
+| ss_cold | 5 | 471 | 4.95 | 297 | 3.26 | 5 | 15.544 | 15.534 |
+| ff_hot | 0 | 510 | 5.35 | 284 | 3.12 | 0 | 36.623 | 36.528 |
+| ff_hot | 5 | 475 | 4.99 | 327 | 3.58 | 5 | 37.379 | 37.289 |
+
+The six runs took 2944 s before and 1857 s after, 37 % less. The counts xc_count and dio_count are the same before and after in each of them (5 and 0 with forced = 5, 0 and 0 without).
+
 ### hs_driver's block row on the extracted cell
 
 On its first extraction hs_driver missed its own block row at ss_cold: 153.7 ps against at most 150 ps (`signoff run signoff/hs_driver.toml`), with the first form of the extraction (fingers as ng, no pre_layout). The delay runs from NDR through C3 to K, through the trip inverter (M23) to lsoff, and through MF to PDR. Sizes tried in that extracted deck at ss_cold (hs_driver_delay bench):
