@@ -302,6 +302,8 @@ The deck now sets xtrtol to 7, saves only SDO, FRAME and the three detector supp
 
 The six runs took 2944 s before and 1857 s after, 37 % less. The counts xc_count and dio_count are the same before and after in each of them (5 and 0 with forced = 5, 0 and 0 without).
 
+At fs_hot, where det_xc's margin is thinnest, the new deck through signoff reads the same counts as the old one through ngspice alone, and idet_ua goes from 26.481 to 26.391 uA without forced overlaps and from 27.246 to 27.166 uA with them (461 and 447 s before, 277 and 274 s after).
+
 ### hs_driver's block row on the extracted cell
 
 On its first extraction hs_driver missed its own block row at ss_cold: 153.7 ps against at most 150 ps (`signoff run signoff/hs_driver.toml`), with the first form of the extraction (fingers as ng, no pre_layout). The delay runs from NDR through C3 to K, through the trip inverter (M23) to lsoff, and through MF to PDR. Sizes tried in that extracted deck at ss_cold (hs_driver_delay bench):
