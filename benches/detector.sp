@@ -117,6 +117,16 @@ Bdio_high dio_high 0 V = v(dio_flag) > vddd/2 ? 1 : 0
 .meas tran idet_ua param='(vb_en+vddn_en+vddd_en)*1e6'
 .meas tran idet_off_ua param='(vb_off+vddn_off+vddd_off)*1e6'
 
+* det_xc alone: its overlap node stays low through the normal edges, and its VSSP..VB enable
+* has settled 1 ns after TEST_EN rises
+Bxc_overlap xc_overlap 0 V = v(xxc.hit) > vddd/2 ? 1 : 0
+.meas tran xc_edges_s integ v(xc_overlap) from=2n to=23n
+.meas tran xc_edges_ps param='xc_edges_s*1e12'
+.meas tran xc_hv_on_v find par('v(vb)-v(xxc.hv_on)') at=2n
+.meas tran xc_en_hv_v find par('v(xxc.en_hv)-v(vssp)') at=2n
+.meas tran xc_hv_on_mv param='xc_hv_on_v*1e3'
+.meas tran xc_en_hv_mv param='xc_en_hv_v*1e3'
+
 * drain-source voltage of det_dio's sense cascode M3 (drain on VX, source sense_source)
 .meas tran dio_sense_vds_v max par('v(vx)-v(xdio.sense_source)')
 
