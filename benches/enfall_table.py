@@ -2,10 +2,11 @@
 """Markdown table of the EN-fall sweep (make enfall), or each corner's worst case with --worst."""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
+
+from sweep_table import FIGURE_LINE, TableError, number
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot")
 PHASES = {1: "0.3 ns after PWM rises", 2: "0.5 ns before PWM falls", 3: "0.3 ns after PWM falls",
@@ -15,22 +16,7 @@ RESTART = ("ox_restart_v", "vds_restart_v")
 OXIDE_LIMIT = 1.65
 DRAIN_SOURCE_LIMIT = 2.0
 
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)")
-
-
-class TableError(Exception):
-    pass
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise TableError(f"{where}: {text} is not a number") from None
-    if not math.isfinite(value):
-        raise TableError(f"{where}: {text} is not a number")
-    return value
 
 
 def read_case(folder):

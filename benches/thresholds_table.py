@@ -2,31 +2,15 @@
 """Markdown table of the detector thresholds (make thresholds): the shortest event flagged, in ps."""
 
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
+
+from sweep_table import FIGURE_LINE, TableError, number
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot", "ss_2v6_cold", "ff_2v2_hot", "ff_wcs", "ss_bcs")
 WAYS = {1: ("det_dio", "VX to -0.6 V"), 2: ("det_xc", "NDR rising under a low PDR"),
         3: ("det_xc", "PDR falling under a high NDR")}
 FIGURES = ("shortest_flagged_ps", "longest_ignored_ps")
-
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-
-
-class TableError(Exception):
-    pass
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise TableError(f"{where}: {text} is not a number") from None
-    if not math.isfinite(value):
-        raise TableError(f"{where}: {text} is not a number")
-    return value
 
 
 def read_case(folder):

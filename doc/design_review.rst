@@ -166,7 +166,7 @@ To hold VX inside the rails after EN falls (R17), holding the low side on while 
 Review of the finished stage
 ----------------------------
 
-The stage with every part of the specification built was read again after a clean-clone sign-off run that failed, its netlists, curves and pending list were read, and stand-ins were run on copies of the stress bench at sf_hot. One reviewer who had no part in it then worked the amendment to the plan (enable and disable, the cross-conduction detector, the CPU budget) by reading and arithmetic. R27 and R28 belong to the cross-conduction detector and the CPU budget and stay open until that work is done.
+The stage with every part of the specification built was read again after a clean-clone sign-off run that failed, its netlists, curves and pending list were read, and stand-ins were run on copies of the stress bench at sf_hot. One reviewer who had no part in it then worked the amendment to the plan (enable and disable, the cross-conduction detector, the CPU budget) by reading and arithmetic. R27 and R28 belong to the cross-conduction detector and the CPU budget.
 
 .. list-table::
    :header-rows: 1
@@ -190,13 +190,13 @@ The stage with every part of the specification built was read again after a clea
    * - R27
      - det_xc's two overlap paths reach its timer with delays up to 65 ps apart, so it misses 350 ps overlaps at ss_cold and sf_hot, and its chain draws 5.5 to 7.2 uA with TEST_EN low.
      - serious
-     - Open: det_xc on a replica of the stack, with the cross-conduction detector's work.
-     - Rows ``detector_xc_long``, ``detector_xc_hold``, ``detector_xc_long_mismatch`` and ``detector_off_current``, pending.
+     - The replica of the stack was built in three ways and none of its comparators near ground held the window at ss_cold (design notes, Cross-conduction detector rebuilt). det_xc now compares PDR and NDR with the middles of their own swings by differential pairs, mirrors the steered currents into rail-to-rail nodes and feeds their NOR into det_dio's two-phase timer; TEST_EN low turns its tails, dividers and mirrors off. Thresholds 270 to 350 ps at the five corners, both detectors 0.33 to 0.68 uA with TEST_EN low. Two of five mismatch samples at tt miss the NDR-formed 350 ps overlap.
+     - ``detector`` bench at every corner: rows ``detector_xc_long``, ``detector_xc_short``, ``detector_xc_hold``, ``detector_xc_quiet``, ``detector_xc_edges``, ``detector_xc_enable_start``, ``detector_xc_enable_low``, ``detector_off_current``; ``detector_events``: ``detector_xc_short_mismatch``, and ``detector_xc_long_mismatch`` pending; ``make thresholds``.
    * - R28
      - A CI run takes 200 to 245 CPU-min, 100 to 125 min on two cores against CI's 120 min stop; the count bench is two thirds of it.
      - serious
-     - Open: budget of 185 CPU-min, no run over 10 min, count runs at most 5.3 s a cycle, with the cross-conduction detector's work.
-     - ``ci_time`` in signoff/pending; CPU per bench in the closing figures of each CI run.
+     - ngspice lowers trtol to 1 for the whole circuit once a deck has an XSPICE device; the count bench sets xtrtol back to 7, saves only what its figures need and runs 91 cycles. Count runs now take 3.1 to 3.7 s a cycle (tt, ss_cold, ff_hot) with the same counts.
+     - CPU per bench in the closing figures of the CI run; ``ci_time`` in signoff/pending until a clean-clone run shows the budget.
    * - R29
      - The steady device limits at 2.2 V hold only while a second high-side trigger works: without MF the rising edges spend 0.23 to 1.39 ns a cycle on the diode.
      - serious
@@ -267,3 +267,73 @@ The sequenced disable was proposed with its stand-in figures and worked through 
      - minor
      - CI runs the worst point at each load and corner (two runs a corner) and one re-enable; the whole set is ``make enfall``.
      - CPU per bench in the closing figures of the CI run.
+
+Review of the half-swing det_xc
+-------------------------------
+
+The replica of the stack did not give a comparator near ground that held its window at ss_cold, so det_xc was redrawn the plan's other way, with half-swing gates in front of steering pairs. That first cut and its widths at the five corners went to one reviewer who had no part in it, with the specification and the plan, who worked the cases by reading and arithmetic. The built design answers the findings as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R40
+     - The two paths were not matched: the first cut's widths left 16 ps between the lowest 350 ps reading (308 ps) and the highest 250 ps one (292 ps), less than the replica's 40 ps.
+     - serious
+     - The gates are gone: each path is a differential pair against the middle of its own swing, so both switch at half swing whatever the N/P skew. Widths of hit 361 to 400 ps for 350 ps overlaps and 201 to 294 ps for 250 ps ones; thresholds 270 to 350 ps.
+     - ``detector`` rows at every corner; ``make thresholds``.
+   * - R41
+     - The tails had no headroom at VB = 2.2 V, so the way-to-way difference grew from 8 ps at 2.6 V to 93 ps at 2.2 V and current-starved nodes acted as pulse filters.
+     - serious
+     - The PDR pair is an NMOS pair with its tail to ground, and the NDR pair takes its tail from VB, so both tails keep more than 0.4 V at 2.2 V and -20 C.
+     - ``detector`` rows at ss_cold and fs_hot; ``make thresholds`` at the four crossings.
+   * - R42
+     - en_hv's low level (VDDN + abs(VTP)) sits on the first inverter's threshold at ss_cold, so hv_on and dis_hv are undefined.
+     - serious
+     - The clamp's gate is a PMOS diode below VDDN, so en_hv stops near VDDN (28 to 98 mV below VSSP). The first proposed row (en_hv at most VSSP + 0.5 V) would have passed the fault: the bench read hv_on 566 mV below VB at ss_cold before the change.
+     - Rows ``detector_xc_enable_start`` (hv_on within 0.1 V of VB) and ``detector_xc_enable_low``, every corner.
+   * - R43
+     - The outputs float with TEST_EN low, and the two paths switch off at different times, so a disable can leave the overlap node high.
+     - serious
+     - PMOS pull-ups on both outputs, pull-downs on the receivers' diodes, TEST_EN_n as a third input of the NOR, all switched by TEST_EN itself.
+     - Row ``detector_off_current`` (average from 2 ns after TEST_EN falls); ``count`` rows.
+   * - R44
+     - det_dio's timer spreads 300 to 330 ps, so a fixed node target cannot be met at every corner.
+     - serious
+     - det_xc has its own copy of the timer, with gate capacitors and a ten-stage stretch, 320 to 340 ps alone at every corner.
+     - ``detector`` rows; ``make thresholds``.
+   * - R45
+     - The proposal gave no CPU figure for the count bench.
+     - serious
+     - Count runs measured with the new det_xc; the CPU per bench of the CI run is in the closing figures.
+     - ``ci_time``.
+   * - R46
+     - The first gates of the two paths were a NAND and a NOR, whose trip points move in opposite directions with N/P skew.
+     - minor
+     - No gates in the paths (R40).
+     - ``detector`` rows at sf_hot and fs_hot.
+   * - R47
+     - Mismatch only at tt, no row for the normal rising edge, no stress row for the enable's clamp.
+     - minor
+     - Rising and falling normal edges are in ``detector_xc_edges``. Mismatch stays at tt, where two samples miss the NDR-formed 350 ps overlap. The clamp sees at most VB - VDDN + abs(VTP) while en_hv falls, under 2.0 V; no stress row.
+     - ``detector_xc_edges``; ``detector_xc_long_mismatch`` pending.
+   * - R48
+     - Isolated p-wells in the VSSP..VB domain without a reason, while Magic's tech has none.
+     - minor
+     - Every NMOS of det_xc sits in the substrate; the VSSP..VB inverters are sized for the body effect.
+     - ``detector_xc_enable_start``.
+   * - R49
+     - About 125 to 245 uA enabled, tight against 300 uA for both detectors.
+     - minor
+     - Tails of about 20 and 30 uA; the stretch row reads both detectors at 60 mA.
+     - Row ``detector_current`` (count bench).
+   * - R50
+     - The replica attempts used a sense at 60 to 120 mV, above the plan's 0.1 V.
+     - minor
+     - The sense reads about 0.1 V only at the trip; a lower sense halves a signal that was already too small for a comparator at 1.08 V.
+     - Design notes, Cross-conduction detector rebuilt.

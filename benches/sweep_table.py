@@ -1,0 +1,20 @@
+"""Reading the figures of a sweep's run folders, shared by the sweep table scripts."""
+
+import math
+import re
+
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class TableError(Exception):
+    pass
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TableError(f"{where}: {text} is not a number") from None
+    if not math.isfinite(value):
+        raise TableError(f"{where}: {text} is not a number")
+    return value

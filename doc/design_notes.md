@@ -146,6 +146,8 @@ hs_driver and hs_startup have NMOS devices in the substrate (and M6's isolation)
 
 PMOS clamps gated at VSSP only brought a node down to VSSP + |VTP|, at the latch's trip point in a 1.0 V domain. The clamps are now gated at VDDN with their n-wells on VB, and the full latch was replaced by keepers and strong pull-ups armed by a delayed copy of their own node. Flips then took nanoseconds, because the rising node charged the idle chain's cascode from 0 V, so the chains were shrunk to hold state only and the edges arrive through 54 fF MIM capacitors. An arming delay that was too short left a node 70 mV from the rail, creeping through the keeper for 5 ns (0.8 uA apparent static current); L = 0.8 um fixed it.
 
+At ss with VB at 2.6 V and -20 C the shifters bench read 1.42 uA late in the low half period, with no DC path. B falls slowly through the narrow M12 against the body effect of a 1.4 V VSSP, so ad disarms M14 while A is still 73 mV below VB, and the keeper M15 then lifts A over several nanoseconds; the charge it moves into C1 leaves through M1 into VDDD (0.79 uA through M15, 0.63 uA into VDDD, from a copy of the shifters deck with the shifter's nodes saved). B is left 26 mV short in the other half period the same way. M19 and M23 went from 0.8 to 2 um, so that each pull-up stays armed until its node reaches VB. The current is now 0.22 to 0.33 uA at the five corners and the four crossings (shifters bench), the leads are unchanged and the falling-edge lead grew by 1 to 23 ps.
+
 ## Rising-edge lead too long
 
 The rising-edge lead, from the high side's arm to the low side's release, is the down shifter, the AOI gate of the input stage and ls_driver's three-stage taper in series: 399 ps at tt and 653 ps at ss_cold (shifters bench), against 300 ps. The down shifter was cut from 376 to 204 ps at ss_cold (a 4 um input NMOS against the body effect, and a 120 fF coupling capacitor). A taper of larger stages for ls_driver (24/12 and 120/50 um) measured 407 ps at tt, no better, and was dropped. Widening M8 for the stress rows (below) loads the taper more, and the whole run now gives 425 ps at tt and 684 ps at ss_cold. The row is listed as pending.
@@ -185,6 +187,19 @@ Rows of the detector bench (signoff sim signoff/iwads.toml detector --corner COR
 | detector_reference_start (mV) | 117 | 93 | 160 | 131 | 122 |
 
 Under mismatch (signoff sim signoff/iwads.toml detector_events --corner tt --samples 5) all five samples flag the 350 ps event and ignore the 250 ps one. In the whole stage (signoff sim signoff/iwads.toml count, at tt and fs_hot) the count is 0 in a window of normal switching and 5 with five forced overlaps, and both detectors draw 20.1 uA (tt) and 31.0 uA (fs_hot) when enabled. At fs_hot det_dio still counts the five diode events that follow the forced overlaps, as the first cut did.
+
+### det_dio: gate capacitors (fourth cut)
+
+The third cut's MIM timer moved with the passive corner and its ten-stage stretch with the gates. At the five corners the two moved together and cancelled, but with the passives skewed against the transistors they moved apart: at ff with wcs passives the timer took 707 ps against a 193 ps stretch (threshold 440 ps), and at ss with bcs 770 ps against 432 ps, so every event from 180 ps was flagged. ss_cold and ss with bcs share their transistors, so with MIMs the threshold's RC part alone moves by the whole passive spread between them.
+
+The timer capacitors are now gate capacitors, a PMOS on t1 and an NMOS on t2, each 1.1 by 1 um. In inversion 1 um2 gives 12.1, 12.3 and 12.5 fF at ss with bcs, tt and ff with wcs, where a 3 by 3 um MIM gives 12.6, 14.0 and 15.3 fF (ramp runs on the capacitors alone). With the RC part that flat, ten stretch stages over-corrected, so the stretch is two stages, four minimum stages sit between the halves (t1_done to t1_late, which starts t2), and R10 and R11 are 15.5 um. Shortest flagged VX event in 5 ps steps (`signoff sim benches/crossings.toml dio_threshold --corner C`):
+
+| Corner | tt | ss_cold | ff_hot | sf_hot | fs_hot | ss, 2.6 V, -20 C | ff, 2.2 V, 100 C | ff with wcs | ss with bcs |
+|---|---|---|---|---|---|---|---|---|---|
+| third cut | 290 | 285 | 265 | 275 | 260 | 285 | 265 | 440 | 180 or less |
+| fourth cut | 300 | 335 | 265 | 285 | 285 | 335 | 265 | 325 | 275 |
+
+Under mismatch at tt the fourth cut's threshold spans 285 to 330 ps over five samples, against 275 to 305 ps for the third cut, and all five flag the 350 ps event of detector_events and ignore the 250 ps one. The flag is held 720 to 1309 ps at the nine corners.
 
 ### det_xc: attempts on the same timer
 
@@ -230,6 +245,56 @@ The row detector_off_current stays missed with the first cut.
 ### Drain-source voltage of det_dio's sense cascode
 
 M3 of det_dio (drain on VX, gate on VDDD, source on sense_source, body on ground) holds the switch node off the sense pair. In the detector bench, where VX overshoots to VB + 0.5 V, its worst drain-source voltage (dio_sense_vds_v) is 2.077 V at tt, 2.079 V at ss_cold, 2.056 V at ff_hot, 2.246 V at sf_hot and 1.799 V at fs_hot. In the IP it is xdio.xm3 under iwads, and the stress bench can hold it to 2.0 V there.
+
+## Cross-conduction detector rebuilt
+
+det_xc now compares each main gate with the middle of its own swing. PDR goes into an NMOS pair against p_mid, which an rhigh divider holds at (VB + VSSP)/2, and NDR into a PMOS pair against n_mid at VDDN/2. Each pair steers its tail current between an idle and an event branch, and each branch is mirrored into a receiver on VDDD, where the event current pulls an output low and the idle current, mirrored once more, pulls it high. The two outputs and TEST_EN_n meet in a NOR (hit), and hit goes into det_dio's two-phase timer and flag latch. A pair switches exactly where its gate crosses the middle of the swing, and a steered current moves the receiver's output as fast in one direction as in the other, so the width of hit follows the overlap in the detector bench's own terms (between the gates' half-swing points) whichever gate forms it.
+
+The PDR pair's loads are PMOS diodes on VB, mirrored down through PMOS cascodes on VDDN, so no device sees more than VB - VDDN. The NDR pair's tail comes from VB, because VDDN is only 1.0 V at 2.2 V and leaves no room for a PMOS pair whose inputs sit at VDDN/2. TEST_EN reaches the VSSP..VB domain through a cascoded pull-down against a 110 kohm rhigh: a clamp gated a threshold below VDDN (a PMOS diode on VDDN) stops en_hv near VDDN, and two inverters make hv_on and dis_hv. With TEST_EN low the tails, both dividers, the PDR mirrors and the receivers' diodes are off, both outputs are held high and hit low, and nothing toggles.
+
+### The replica first
+
+The plan's replica of the stack (PMOS on PDR from VB, PMOS cascode on VDDN, NMOS cascode on VSSP, NMOS on NDR) was built first, with four units of 0.5 um PMOS and 0.3 um NMOS as the replica and one unit held on as the reference. The replica's bottom went into a triode NMOS gated by TEST_EN, and the reference's into one half as wide, so that a comparison of the two voltages trips at half the replica's on current. The sense node reached 60 to 120 mV at the trip and the replica peaked at 96 to 245 uA. Three comparators near ground were run on the detector bench's events at the five corners (ngspice with the kit's corner models, det_xc alone). Widths of the comparator's output in ps, for 350 ps overlaps formed by NDR rising and by PDR falling and the two 250 ps ones:
+
+| Attempt | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| 1: common-gate pair, the sense side a 2x copy of the reference side | 260/320/81/179 | 302/501/0/210 | 241/290/121/179 | 252/327/92/220 | 241/250/0/0 |
+| 2: PMOS source followers into a resistor-loaded NMOS pair and a mirrored pair | 249/307/78/177 | 0/180/0/0 | 290/339/181/239 | 260/339/123/228 | 290/319/153/164 |
+| 3: PMOS pair into NMOS diodes, mirrored to a rail-to-rail node | 209/310/0/158 | 0/0/0/0 | 328/399/198/299 | 264/400/0/281 | 220/299/0/90 |
+
+The signal is a few tens of mV near ground, and at ss_cold VDDD is 1.08 V with thresholds near 0.51 and 0.53 V (measured at 1 uA/um), so a PMOS input pair over diode loads has about 0.1 V of drain-source left, and every comparator we tried was too slow there: 250 ps overlaps were swallowed or 350 ps ones read anywhere from 180 to 500 ps. Even a perfect comparator would leave the replica only the 40 ps between its 275 and 235 ps widths (the plan's own table). We therefore went the plan's other way.
+
+### Half-swing paths
+
+A first cut of the other way used NOR and NAND gates at half swing in front of the steering pairs. It was given to a reviewer with the specification and the plan (design review, R40 to R50). Its widths of hit were 381/346/281/235 ps at tt and 398/330/292/199 ps at ss_cold (the same four events), 0 to 93 ps apart between the ways: the gates' trip points move with the N/P skew, in opposite directions for a falling PDR and a rising NDR, and their series devices make rise and fall unequal. The pairs against a divider's middle removed the gates altogether. Widths of hit in the second cut, same runs:
+
+| Event | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| 350 ps, NDR rising | 380 | 400 | 369 | 388 | 367 |
+| 350 ps, PDR falling | 373 | 387 | 361 | 378 | 362 |
+| 250 ps, NDR rising | 269 | 259 | 269 | 294 | 201 |
+| 250 ps, PDR falling | 262 | 251 | 261 | 248 | 240 |
+
+### Timer
+
+det_dio's third-cut timer alone (hit pulses of growing width into the timer, 10 ps steps) tripped at 350, 430, 290, 320 and 340 ps at tt, ss_cold, ff_hot, sf_hot and fs_hot: its gates, and not its RC, set that spread. det_xc keeps det_dio's structure with the gate capacitors of det_dio's fourth cut, drops the four delay stages between the halves, and stretches the run by ten stages, which cancel the gates that the timer passes through. With R10 and R11 at 28 um the timer alone trips at 320 to 340 ps at every corner in the same sweep. The flag latch's pull-up on flag_n is 0.3/0.3 um in place of det_dio's 0.15/0.5 um: the weaker one kept the flag high for 1.2 ns at ss_cold, into the detector bench's next event 3 ns later.
+
+### Figures
+
+Shortest flagged overlap in 10 ps steps, on a train of events 8 ns apart (the `thresholds` deck with det_xc alone):
+
+| Way | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| NDR rising under a low PDR | 320 | 330 | 290 | 270 | 340 |
+| PDR falling under a high NDR | 330 | 350 | 310 | 310 | 330 |
+
+The detector bench (`signoff sim signoff/iwads.toml detector`, commit of this change) meets every det_xc row at the five corners: both 350 ps overlaps flagged, both 250 ps ones ignored, no flag in normal dead times, the flag held 409 to 911 ps, hit low through two normal falling and two rising edges, hv_on within 0.01 mV of VB and en_hv 28 to 98 mV below VSSP 1 ns after TEST_EN rises. With TEST_EN low both detectors draw:
+
+| Corner | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| idet_off_ua | 0.334 | 0.683 | 0.548 | 0.397 | 0.359 |
+
+The average includes the dividers and the receivers recharging in the first nanoseconds after TEST_EN falls; the static part alone is under 0.1 uA. Under mismatch at tt (detector_events, five samples) every sample flags the PDR-formed 350 ps overlap and ignores both 250 ps ones, but two samples miss the NDR-formed 350 ps overlap, whose nominal threshold at tt is 320 ps. With the receivers' mirrors at 0.5/0.13 um one sample also flagged the PDR-formed 250 ps overlap; at 0.7/0.18 um none does, at the cost of 10 to 20 ps more threshold at ss_cold, and the NDR-formed 350 ps overlap is still missed in two samples. That row stays pending.
 
 ## Sign-off too slow for CI
 
@@ -640,5 +705,7 @@ The table below is from the run on the design with MF and det_dio's third cut (h
 | detector_off_current (at most 1 uA) | 7.73 uA, missed | 5.42 uA, missed | 7.71 uA, missed | 5.04 uA, missed |
 
 The rows that also miss at the locked corners (ls_latch_trip, shifter_lead_rise, det_xc and the off current) miss here for the same reasons. Three cases are new, and their causes were not analysed further. The level shifter draws 1.42 uA late in each half period at ss with 2.6 V, the only corner where VDDD (1.08 V) sits below VDDN (1.20 V). det_xc at ff with 2.2 V and 100 C flags the 250 ps overlap and the normal dead time of its bench, which fits a single-phase timer whose gates are fastest there. det_dio's two halves cancel the trip level but not the ratio of RC to its gate-built stretch, which fits its misses with the passives slow against fast gates (ff with wcs: the 350 ps event is missed) and fast against slow gates (ss with bcs: the 250 ps event is flagged). None of these was mended, and each is listed in signoff/pending with its figure.
+
+det_dio's fourth cut (above) and the longer arming delay of the level shifter mended two of those cases, and both are kept as rows in signoff/crossings.toml: level_shifter_static reads 0.33, 0.22, 0.27 and 0.31 uA at the four crossings, and det_dio flags the 350 ps event and ignores the 250 ps one at all four.
 
 A second run of `make -j4 crossings`, on the drivers extracted by layout/extract.py with C3 at 26 um and M23 at 120 um, repeats the misses above with the same figures within a few ps or mV (ls_latch_trip 0.313 V with bcs passives; shifter_lead_rise 399, 377 and 656 ps; level_shifter_static 1.42 uA; det_xc and det_dio as above; the off current 5.0 to 7.7 uA). It found two benches that stopped: mf_race at ss with bcs passives stopped at its first time step (timestep too small), and hs_latch at ss with 2.6 V and -20 C and at ff with 2.2 V and 100 C tripped while VX was still at 0 V (margins of -0.17 and -0.19 V). hs_latch starts with the driver armed, so MR does not hold K, and the nodeset that had replaced its .ic let the solver start K low, with MF on; it has its .ic back. mf_race starts disarmed with MS left out, so pds floats until M7 arms it; nodesets for K and for pds let every run start. Rerun one bench at a time at each corner (signoff sim benches/crossings.toml and signoff/iwads.toml), the MF race reads 55.2, 65.3, 36.6 and 117.0 ps at the four crossings, and 63.1, 111.6, 37.8, 46.0 and 84.9 ps at tt, ss_cold, ff_hot, sf_hot and fs_hot, the values of the runs that had not stopped; hs_latch reads margins of 0.28, 0.34, 0.36 and 0.27 V at the crossings and 0.27 to 0.40 V at the five corners, and 0.265 to 0.270 V over the five mismatch samples at fs_hot. startup_device reads 1.52, 2.47, 1.67 and 3.04 ns at the crossings.
