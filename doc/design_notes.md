@@ -296,6 +296,20 @@ The detector bench (`signoff sim signoff/iwads.toml detector`, commit of this ch
 
 The average includes the dividers and the receivers recharging in the first nanoseconds after TEST_EN falls; the static part alone is under 0.1 uA. Under mismatch at tt (detector_events, five samples) every sample flags the PDR-formed 350 ps overlap and ignores both 250 ps ones, but two samples miss the NDR-formed 350 ps overlap, whose nominal threshold at tt is 320 ps. With the receivers' mirrors at 0.5/0.13 um one sample also flagged the PDR-formed 250 ps overlap; at 0.7/0.18 um none does, at the cost of 10 to 20 ps more threshold at ss_cold, and the NDR-formed 350 ps overlap is still missed in two samples. That row stays pending.
 
+`make thresholds` (commit dbd876f, four runs at once, 27 runs) gives the shortest flagged event of both detectors in 10 ps steps on trains of events 8 ns apart:
+
+| Detector | Event | tt | ss_cold | ff_hot | sf_hot | fs_hot | ss, 2.6 V, -20 C | ff, 2.2 V, 100 C | ff with wcs | ss with bcs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| det_dio | VX to -0.6 V | 300 | 340 | 270 | 290 | 290 | 340 | 270 | 330 | 280 |
+| det_xc | NDR rising under a low PDR | 320 | 330 | 290 | 270 | 340 | 320 | 310 | 400 | 300 |
+| det_xc | PDR falling under a high NDR | 330 | 350 | 310 | 310 | 330 | 340 | 310 | 410 | 330 |
+
+det_xc misses the 350 ps overlaps at ff with wcs passives: its timer resistors are slow there and its ten-stage stretch is fast, the case that det_dio's fourth cut answered with a two-stage stretch. It is listed in signoff/pending and not mended.
+
+### Current when enabled
+
+The steered tails and mirrors of det_xc draw from VB and VDDD whenever TEST_EN is high, so both detectors draw 236 uA at tt (count bench, five forced overlaps) and 325 uA at ff_hot (count bench, none forced), against the specification's 300 uA. Two attempts to cut it, each run with the thresholds deck on det_xc alone at the five corners, moved a threshold out of the window: the PDR mirrors at half width with dividers of twice the resistance left the PDR-formed overlap unflagged at ss_cold (over 440 ps) and at 370 to 400 ps elsewhere, and tails with 15 % less current (the PDR tail at L = 1.2 um, the NDR tail at 0.7 um) with R10 and R11 at 27 um gave 370 ps at ss_cold for PDR falling and 250 ps at sf_hot for NDR rising. The row is listed in signoff/pending.
+
 ## Sign-off too slow for CI
 
 The first whole run, with reltol = 1e-4, 5 to 20 ps steps and the detectors in every deck, was on course for about 380 CPU-min (a count run took 16 min, a start-up run 11 min). Steady at tt with reltol = 1e-3 gave the same figures (VOUT within 0.1 mV, dead times within 1 ps) in half the time, so the project runs at reltol = 1e-3 with gear integration. The detectors are off in steady and start-up runs, so those decks simulate output_stage alone and only the count bench carries them.
