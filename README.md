@@ -23,7 +23,7 @@ The IWADS output stage datasheet, in `doc/`, gives the results at every corner, 
 
 At tt and 60 mA the stage converts at 71.4 % to 1.223 V with no cross-conduction, 32 ps of diode conduction a cycle and dead times of 78 ps (high to low) and 94 ps (low to high, timed by MF). Over the five corners VOUT stays between 1.153 V (fs_hot) and 1.257 V (sf_hot) and diode conduction under 44 ps. The stage settles from rest in at most 52 ns, and the test logic reads five of five forced overlaps and nothing in normal switching. When EN falls at any point of the period every device stays inside 1.65 V of oxide and 2.0 V of drain-source held 50 ps (1.645 V and 1.859 V at worst); start-up from rest and a re-enable still exceed both in the first periods. The real-number model puts its dead times within 14.5 % of the transistors' at 60 and 20 mA and its ripple at 3.62 %. The logic bench around the model and the reset test find no failure and no unknown output, and the routed logic has 7.19 ns of setup slack at the slow corner, 0.12 ns of hold slack at the fast corner and no router violation. All three planted faults of the stage's configuration (M9's gate on VDDN, a weakened M9 and a 63-cycle window) are caught, and so is the layout fault of ls_driver.
 
-The three drawn cells have their own configurations: `signoff/ls_driver.toml` and `signoff/hs_startup.toml` pass DRC, LVS, extraction and their block rows at tt, ss_cold and ff_hot; `signoff/hs_driver.toml` passes DRC, extraction and its block row (129.6 ps at ss_cold against at most 150 ps), while its LVS stands open with a reason that starts with 'tool:' and the kit's KLayout LVS (`make lvs-hs-driver`, part of `make test`) matches it. `signoff/crossings.toml` keeps the crossing case that was mended.
+The three drawn cells have their own configurations: `signoff/ls_driver.toml` and `signoff/hs_startup.toml` pass DRC, LVS, extraction and their block rows at tt, ss_cold and ff_hot; `signoff/hs_driver.toml` passes DRC, extraction and its block row (129.6 ps at ss_cold against at most 150 ps), while its LVS stands open with a reason that starts with 'tool:' and the kit's KLayout LVS (`make lvs-hs-driver`, part of `make test`) matches it. `signoff/crossings.toml` keeps the crossing cases that were mended.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -109,7 +109,7 @@ make test
 
 `make` netlists the schematics into `build/`, draws the three driver cells into `build/gds/`, extracts them into `build/pex/` (Magic's devices with their fingers merged, and Magic's wiring capacitance) and compiles the test logic for ngspice's d_cosim. `make test` adds the unit tests, the logic smoke deck, the kit's KLayout LVS of hs_driver and a drawing of the cells with the kit's fixed temporary file name blocked (`make gds-own-tmp`: every KLayout run gets a temporary folder of its own, because signoff builds planted faults side by side). `make run` simulates steady switching at tt and 60 mA and writes `build/steady_tt.png` (VX, PDR and NDR over two cycles), and `make figures` redraws the layout pictures in `doc/`. `make logic` runs the test logic's self-checking bench and its reset test in Icarus and prints their figures. `make model-params` writes the model's tt parameters for the logic bench (`model/params_tt.txt`), and `make datasheet-plots` runs the datasheet's simulations at tt into `build/datasheet/` and draws its curves into `doc/`. `make flow` takes the test logic through OpenROAD-flow-scripts (from `$FLOW_HOME`, platform ihp-sg13g2) into `build/flow/` and prints its worst setup slack at the slow corner, its worst hold slack at the fast corner and the router's remaining violations, and `make flow-picture` then draws the routed block into `doc/logic_flow.png`. `signoff run signoff/iwads.toml` runs every bench at every corner and judges the figures, and `.ci/run` runs every configuration in `signoff/`.
 
-Three sweeps run outside CI and their tables are in the design notes: `make zvs` runs the steady bench at 2.2 V and 60 mA over duty at ss_cold, fs_hot and tt, and `make -j4 crossings` runs the block benches at the crossings of the ranges (ss at 2.6 V and -20 C, ff at 2.2 V and 100 C, and ff and ss with the passives skewed against them). `make enfall` drops EN at four points of the period at 20 and 60 mA at every corner, raises it again 20, 50 and 100 ns later at each corner's worst case, and writes the figures of every run to `build/enfall/table.md` (`ENFALL_JOBS` runs at once, 3 by default). `make thresholds` sends a train of events of 150 to 600 ps, in 10 ps steps and 8 ns apart, into each detector (det_dio's VX event, and det_xc's overlap formed by NDR rising or by PDR falling) at every corner and crossing, through `benches/thresholds.toml`, which CI does not run. It writes the shortest event flagged at each to `build/thresholds/table.md` (`THRESHOLD_JOBS` runs at once, 3 by default).
+Four sweeps run outside CI and their tables are in the design notes: `make zvs` runs the steady bench at 2.2 V and 60 mA over duty at ss_cold, fs_hot and tt, and `make -j4 crossings` runs the block benches at the crossings of the ranges (ss at 2.6 V and -20 C, ff at 2.2 V and 100 C, and ff and ss with the passives skewed against them). `make enfall` drops EN at four points of the period at 20 and 60 mA at every corner, raises it again 20, 50 and 100 ns later at each corner's worst case, and writes the figures of every run to `build/enfall/table.md` (`ENFALL_JOBS` runs at once, 3 by default). `make thresholds` sends a train of events of 150 to 600 ps, in 10 ps steps and 8 ns apart, into each detector (det_dio's VX event, and det_xc's overlap formed by NDR rising or by PDR falling) at every corner and crossing, through `benches/thresholds.toml`, which CI does not run. It writes the shortest event flagged at each to `build/thresholds/table.md` (`THRESHOLD_JOBS` runs at once, 3 by default).
 
 ## Tools
 

@@ -308,7 +308,7 @@ det_xc misses the 350 ps overlaps at ff with wcs passives: its timer resistors a
 
 ### Current when enabled
 
-The steered tails and mirrors of det_xc draw from VB and VDDD whenever TEST_EN is high, so both detectors draw 236 uA at tt (count bench, five forced overlaps) and 325 uA at ff_hot (count bench, none forced), against the specification's 300 uA. Two attempts to cut it, each run with the thresholds deck on det_xc alone at the five corners, moved a threshold out of the window: the PDR mirrors at half width with dividers of twice the resistance left the PDR-formed overlap unflagged at ss_cold (over 440 ps) and at 370 to 400 ps elsewhere, and tails with 15 % less current (the PDR tail at L = 1.2 um, the NDR tail at 0.7 um) with R10 and R11 at 27 um gave 370 ps at ss_cold for PDR falling and 250 ps at sf_hot for NDR rising. The row is listed in signoff/pending.
+The steered tails and mirrors of det_xc draw from VB and VDDD whenever TEST_EN is high, so both detectors draw 236 uA at tt (count bench, five forced overlaps) and 325 uA at ff_hot (count bench, none forced), against the specification's 300 uA. Two attempts to cut it, each run with the thresholds deck on det_xc alone at the five corners, moved a threshold out of the window: the PDR mirrors at half width with dividers of twice the resistance left the PDR-formed overlap unflagged at ss_cold (over 440 ps) and at 350 to 400 ps elsewhere, and tails with 15 % less current (the PDR tail at L = 1.2 um, the NDR tail at 0.7 um) with R10 and R11 at 27 um gave 370 ps at ss_cold for PDR falling and 250 ps at sf_hot for NDR rising. The row is listed in signoff/pending.
 
 ## Sign-off too slow for CI
 
