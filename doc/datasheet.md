@@ -162,6 +162,18 @@ The real-number model (model/iwads_model.sv) carries the records that transistor
 
 ![Model: load step and ripple at tt](datasheet_long.png)
 
+## Detectors
+
+det_xc compares PDR and NDR each with the middle of its own swing and times their overlap; det_dio times VX below -0.3 V. Each raises its flag for an event longer than its threshold and holds it at least 300 ps. Shortest flagged event in 10 ps steps (`make thresholds`, commit dbd876f, trains of events 8 ns apart, detectors on their schematics):
+
+| Event | tt | ss_cold | ff_hot | sf_hot | fs_hot | ss, 2.6 V, -20 C | ff, 2.2 V, 100 C | ff, wcs passives | ss, bcs passives |
+|---|---|---|---|---|---|---|---|---|---|
+| VX to -0.6 V (det_dio, ps) | 300 | 340 | 270 | 290 | 290 | 340 | 270 | 330 | 280 |
+| NDR rising under a low PDR (det_xc, ps) | 320 | 330 | 290 | 270 | 340 | 320 | 310 | 400 | 300 |
+| PDR falling under a high NDR (det_xc, ps) | 330 | 350 | 310 | 310 | 330 | 340 | 310 | 410 | 330 |
+
+With TEST_EN low neither detector toggles or biases anything, and both draw under 0.7 uA, most of it the recharge of det_xc's dividers in the first nanoseconds. With TEST_EN high det_xc's tails and mirrors draw from VB and VDDD (Results at every corner).
+
 ## Test logic
 
 test_logic counts each detector's flags over 64-cycle windows (clocked by PWM) and shifts the frame out in the next window. Its self-checking bench runs in Icarus around the model. It went through the kit's stock OpenROAD flow at a 10 ns clock with the slow and fast corners and a 5 % derate.

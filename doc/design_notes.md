@@ -383,6 +383,8 @@ The six runs took 2944 s before and 1857 s after, 37 % less. The counts xc_count
 
 At fs_hot, where det_xc's margin is thinnest, the new deck through signoff reads the same counts as the old one through ngspice alone, and idet_ua goes from 26.481 to 26.391 uA without forced overlaps and from 27.246 to 27.166 uA with them (461 and 447 s before, 277 and 274 s after).
 
+The clean-clone CI run on 9fdc359 (8 cores, the machine to itself) took 22 min 49 s and 150 CPU-min in all, against the budget of 185. Simulation time per bench, from each run's deck to its log: count 4099 s in ten runs (395 to 423 s each, 4.34 to 4.65 s a simulated cycle), steady 1325 s in 15, startup 999 s in 5, stress 662 s in 10, enfall 440 s in 10, power_up 172 s in 15, shifters 171 s, enable 168 s, detector 139 s and detector_events 53 s in 5 each, and the short block benches (ls_latch, hs_latch, mf_race, startup_device) 50 s in 35. The longest run was a count run of 7.1 min.
+
 ### hs_driver's block row on the extracted cell
 
 On its first extraction hs_driver missed its own block row at ss_cold: 153.7 ps against at most 150 ps (`signoff run signoff/hs_driver.toml`), with the first form of the extraction (fingers as ng, no pre_layout). The delay runs from NDR through C3 to K, through the trip inverter (M23) to lsoff, and through MF to PDR. Sizes tried in that extracted deck at ss_cold (hs_driver_delay bench):
