@@ -347,37 +347,37 @@ C {lab_pin.sym} 20 5170 0 1 {name=l207 lab=vddd}
 C {lab_pin.sym} 20 5230 0 1 {name=l208 lab=hit_a}
 C {lab_pin.sym} -20 5200 0 0 {name=l209 lab=p_low}
 C {lab_pin.sym} 20 5200 0 1 {name=l210 lab=vddd}
-T {NOR of both outputs and the disable} 130 5180 0 0 0.15 0.15 {}
+T {NOR of both outputs and the disable: three PMOS in series, each 6x the NMOS} 130 5180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 5200 0 0 {name=M48 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 5170 0 1 {name=l211 lab=hit_a}
 C {lab_pin.sym} 440 5230 0 1 {name=l212 lab=hit_b}
 C {lab_pin.sym} 400 5200 0 0 {name=l213 lab=n_low}
 C {lab_pin.sym} 440 5200 0 1 {name=l214 lab=vddd}
-T {NOR} 550 5180 0 0 0.15 0.15 {}
+T {NOR, series PMOS} 550 5180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 5200 0 0 {name=M49 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 5170 0 1 {name=l215 lab=hit_b}
 C {lab_pin.sym} 860 5230 0 1 {name=l216 lab=hit}
 C {lab_pin.sym} 820 5200 0 0 {name=l217 lab=en_n}
 C {lab_pin.sym} 860 5200 0 1 {name=l218 lab=vddd}
-T {NOR} 970 5180 0 0 0.15 0.15 {}
+T {NOR, series PMOS} 970 5180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 5200 0 0 {name=M50 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 5170 0 1 {name=l219 lab=hit}
 C {lab_pin.sym} 1280 5230 0 1 {name=l220 lab=vss}
 C {lab_pin.sym} 1240 5200 0 0 {name=l221 lab=p_low}
 C {lab_pin.sym} 1280 5200 0 1 {name=l222 lab=vss}
-T {NOR} 1390 5180 0 0 0.15 0.15 {}
+T {NOR, minimum NMOS} 1390 5180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 5200 0 0 {name=M51 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 5170 0 1 {name=l223 lab=hit}
 C {lab_pin.sym} 1700 5230 0 1 {name=l224 lab=vss}
 C {lab_pin.sym} 1660 5200 0 0 {name=l225 lab=n_low}
 C {lab_pin.sym} 1700 5200 0 1 {name=l226 lab=vss}
-T {NOR} 1810 5180 0 0 0.15 0.15 {}
+T {NOR, minimum NMOS} 1810 5180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 5200 0 0 {name=M52 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 5170 0 1 {name=l227 lab=hit}
 C {lab_pin.sym} 2120 5230 0 1 {name=l228 lab=vss}
 C {lab_pin.sym} 2080 5200 0 0 {name=l229 lab=en_n}
 C {lab_pin.sym} 2120 5200 0 1 {name=l230 lab=vss}
-T {NOR} 2230 5180 0 0 0.15 0.15 {}
+T {NOR, minimum NMOS} 2230 5180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 5200 0 0 {name=M53 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 5170 0 1 {name=l231 lab=vddd}
 C {lab_pin.sym} 2540 5230 0 1 {name=l232 lab=hit_n}
@@ -400,7 +400,7 @@ C {lab_pin.sym} 20 5690 0 1 {name=l241 lab=vddd}
 C {lab_pin.sym} 20 5750 0 1 {name=l242 lab=event_stack}
 C {lab_pin.sym} -20 5720 0 0 {name=l243 lab=hit_n}
 C {lab_pin.sym} 20 5720 0 1 {name=l244 lab=vddd}
-T {event NOR} 130 5700 0 0 0.15 0.15 {}
+T {event NOR, two PMOS in series} 130 5700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 5720 0 0 {name=M56 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 5690 0 1 {name=l245 lab=event_stack}
 C {lab_pin.sym} 440 5750 0 1 {name=l246 lab=event}
@@ -412,7 +412,7 @@ C {lab_pin.sym} 860 5690 0 1 {name=l249 lab=event}
 C {lab_pin.sym} 860 5750 0 1 {name=l250 lab=vss}
 C {lab_pin.sym} 820 5720 0 0 {name=l251 lab=hit_n}
 C {lab_pin.sym} 860 5720 0 1 {name=l252 lab=vss}
-T {event NOR} 970 5700 0 0 0.15 0.15 {}
+T {event NOR, drives the stretch and the run gate} 970 5700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 5720 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 5690 0 1 {name=l253 lab=event}
 C {lab_pin.sym} 1280 5750 0 1 {name=l254 lab=vss}
@@ -430,115 +430,115 @@ C {lab_pin.sym} 2120 5690 0 1 {name=l261 lab=stretch1}
 C {lab_pin.sym} 2120 5750 0 1 {name=l262 lab=vss}
 C {lab_pin.sym} 2080 5720 0 0 {name=l263 lab=event}
 C {lab_pin.sym} 2120 5720 0 1 {name=l264 lab=vss}
-T {stretch} 2230 5700 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 2230 5700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 5720 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 5690 0 1 {name=l265 lab=vddd}
 C {lab_pin.sym} 2540 5750 0 1 {name=l266 lab=stretch2}
 C {lab_pin.sym} 2500 5720 0 0 {name=l267 lab=stretch1}
 C {lab_pin.sym} 2540 5720 0 1 {name=l268 lab=vddd}
-T {stretch} 2650 5700 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 2650 5700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 5720 0 0 {name=M62 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2960 5690 0 1 {name=l269 lab=stretch2}
 C {lab_pin.sym} 2960 5750 0 1 {name=l270 lab=vss}
 C {lab_pin.sym} 2920 5720 0 0 {name=l271 lab=stretch1}
 C {lab_pin.sym} 2960 5720 0 1 {name=l272 lab=vss}
-T {stretch} 3070 5700 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 3070 5700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3360 5720 0 0 {name=M63 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 5690 0 1 {name=l273 lab=vddd}
 C {lab_pin.sym} 3380 5750 0 1 {name=l274 lab=stretch3}
 C {lab_pin.sym} 3340 5720 0 0 {name=l275 lab=stretch2}
 C {lab_pin.sym} 3380 5720 0 1 {name=l276 lab=vddd}
-T {stretch} 3490 5700 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 3490 5700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3780 5720 0 0 {name=M64 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3800 5690 0 1 {name=l277 lab=stretch3}
 C {lab_pin.sym} 3800 5750 0 1 {name=l278 lab=vss}
 C {lab_pin.sym} 3760 5720 0 0 {name=l279 lab=stretch2}
 C {lab_pin.sym} 3800 5720 0 1 {name=l280 lab=vss}
-T {stretch} 3910 5700 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 3910 5700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5980 0 0 {name=M65 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5950 0 1 {name=l281 lab=vddd}
 C {lab_pin.sym} 20 6010 0 1 {name=l282 lab=stretch4}
 C {lab_pin.sym} -20 5980 0 0 {name=l283 lab=stretch3}
 C {lab_pin.sym} 20 5980 0 1 {name=l284 lab=vddd}
-T {stretch} 130 5960 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 130 5960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 5980 0 0 {name=M66 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 5950 0 1 {name=l285 lab=stretch4}
 C {lab_pin.sym} 440 6010 0 1 {name=l286 lab=vss}
 C {lab_pin.sym} 400 5980 0 0 {name=l287 lab=stretch3}
 C {lab_pin.sym} 440 5980 0 1 {name=l288 lab=vss}
-T {stretch} 550 5960 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 550 5960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 5980 0 0 {name=M67 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 5950 0 1 {name=l289 lab=vddd}
 C {lab_pin.sym} 860 6010 0 1 {name=l290 lab=stretch5}
 C {lab_pin.sym} 820 5980 0 0 {name=l291 lab=stretch4}
 C {lab_pin.sym} 860 5980 0 1 {name=l292 lab=vddd}
-T {stretch} 970 5960 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 970 5960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 5980 0 0 {name=M68 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 5950 0 1 {name=l293 lab=stretch5}
 C {lab_pin.sym} 1280 6010 0 1 {name=l294 lab=vss}
 C {lab_pin.sym} 1240 5980 0 0 {name=l295 lab=stretch4}
 C {lab_pin.sym} 1280 5980 0 1 {name=l296 lab=vss}
-T {stretch} 1390 5960 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 1390 5960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 5980 0 0 {name=M69 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 5950 0 1 {name=l297 lab=vddd}
 C {lab_pin.sym} 1700 6010 0 1 {name=l298 lab=stretch6}
 C {lab_pin.sym} 1660 5980 0 0 {name=l299 lab=stretch5}
 C {lab_pin.sym} 1700 5980 0 1 {name=l300 lab=vddd}
-T {stretch} 1810 5960 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 1810 5960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 5980 0 0 {name=M70 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 5950 0 1 {name=l301 lab=stretch6}
 C {lab_pin.sym} 2120 6010 0 1 {name=l302 lab=vss}
 C {lab_pin.sym} 2080 5980 0 0 {name=l303 lab=stretch5}
 C {lab_pin.sym} 2120 5980 0 1 {name=l304 lab=vss}
-T {stretch} 2230 5960 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 2230 5960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 5980 0 0 {name=M71 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 5950 0 1 {name=l305 lab=vddd}
 C {lab_pin.sym} 2540 6010 0 1 {name=l306 lab=stretch7}
 C {lab_pin.sym} 2500 5980 0 0 {name=l307 lab=stretch6}
 C {lab_pin.sym} 2540 5980 0 1 {name=l308 lab=vddd}
-T {stretch} 2650 5960 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 2650 5960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 5980 0 0 {name=M72 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2960 5950 0 1 {name=l309 lab=stretch7}
 C {lab_pin.sym} 2960 6010 0 1 {name=l310 lab=vss}
 C {lab_pin.sym} 2920 5980 0 0 {name=l311 lab=stretch6}
 C {lab_pin.sym} 2960 5980 0 1 {name=l312 lab=vss}
-T {stretch} 3070 5960 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 3070 5960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3360 5980 0 0 {name=M73 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 5950 0 1 {name=l313 lab=vddd}
 C {lab_pin.sym} 3380 6010 0 1 {name=l314 lab=stretch8}
 C {lab_pin.sym} 3340 5980 0 0 {name=l315 lab=stretch7}
 C {lab_pin.sym} 3380 5980 0 1 {name=l316 lab=vddd}
-T {stretch} 3490 5960 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 3490 5960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3780 5980 0 0 {name=M74 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3800 5950 0 1 {name=l317 lab=stretch8}
 C {lab_pin.sym} 3800 6010 0 1 {name=l318 lab=vss}
 C {lab_pin.sym} 3760 5980 0 0 {name=l319 lab=stretch7}
 C {lab_pin.sym} 3800 5980 0 1 {name=l320 lab=vss}
-T {stretch} 3910 5960 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 3910 5960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 6240 0 0 {name=M75 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 6210 0 1 {name=l321 lab=vddd}
 C {lab_pin.sym} 20 6270 0 1 {name=l322 lab=stretch9}
 C {lab_pin.sym} -20 6240 0 0 {name=l323 lab=stretch8}
 C {lab_pin.sym} 20 6240 0 1 {name=l324 lab=vddd}
-T {stretch} 130 6220 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 130 6220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 6240 0 0 {name=M76 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 6210 0 1 {name=l325 lab=stretch9}
 C {lab_pin.sym} 440 6270 0 1 {name=l326 lab=vss}
 C {lab_pin.sym} 400 6240 0 0 {name=l327 lab=stretch8}
 C {lab_pin.sym} 440 6240 0 1 {name=l328 lab=vss}
-T {stretch} 550 6220 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 550 6220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 6240 0 0 {name=M77 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 6210 0 1 {name=l329 lab=vddd}
 C {lab_pin.sym} 860 6270 0 1 {name=l330 lab=event_late}
 C {lab_pin.sym} 820 6240 0 0 {name=l331 lab=stretch9}
 C {lab_pin.sym} 860 6240 0 1 {name=l332 lab=vddd}
-T {stretch} 970 6220 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 970 6220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 6240 0 0 {name=M78 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 6210 0 1 {name=l333 lab=event_late}
 C {lab_pin.sym} 1280 6270 0 1 {name=l334 lab=vss}
 C {lab_pin.sym} 1240 6240 0 0 {name=l335 lab=stretch9}
 C {lab_pin.sym} 1280 6240 0 1 {name=l336 lab=vss}
-T {stretch} 1390 6220 0 0 0.15 0.15 {}
+T {stretch, minimum inverter} 1390 6220 0 0 0.15 0.15 {}
 T {run} 0 6640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 6760 0 0 {name=M79 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 6730 0 1 {name=l337 lab=vddd}
@@ -551,13 +551,13 @@ C {lab_pin.sym} 440 6730 0 1 {name=l341 lab=run_stack}
 C {lab_pin.sym} 440 6790 0 1 {name=l342 lab=run_n}
 C {lab_pin.sym} 400 6760 0 0 {name=l343 lab=event_late}
 C {lab_pin.sym} 440 6760 0 1 {name=l344 lab=vddd}
-T {run NOR} 550 6740 0 0 0.15 0.15 {}
+T {run NOR, series PMOS wide enough for the timer switches} 550 6740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 6760 0 0 {name=M81 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 6730 0 1 {name=l345 lab=run_n}
 C {lab_pin.sym} 860 6790 0 1 {name=l346 lab=vss}
 C {lab_pin.sym} 820 6760 0 0 {name=l347 lab=event}
 C {lab_pin.sym} 860 6760 0 1 {name=l348 lab=vss}
-T {run NOR} 970 6740 0 0 0.15 0.15 {}
+T {starts the run within one gate of the event} 970 6740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 6760 0 0 {name=M82 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 6730 0 1 {name=l349 lab=run_n}
 C {lab_pin.sym} 1280 6790 0 1 {name=l350 lab=vss}
@@ -604,7 +604,7 @@ C {lab_pin.sym} 1700 7250 0 1 {name=l375 lab=vddd}
 C {lab_pin.sym} 1700 7310 0 1 {name=l376 lab=t1_n}
 C {lab_pin.sym} 1660 7280 0 0 {name=l377 lab=t1}
 C {lab_pin.sym} 1700 7280 0 1 {name=l378 lab=vddd}
-T {trip} 1810 7260 0 0 0.15 0.15 {}
+T {strong trip inverter, so the slow ramp is read quickly} 1810 7260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 7280 0 0 {name=M89 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 7250 0 1 {name=l379 lab=t1_n}
 C {lab_pin.sym} 2120 7310 0 1 {name=l380 lab=vss}
@@ -667,7 +667,7 @@ C {lab_pin.sym} 2120 8030 0 1 {name=l415 lab=vddd}
 C {lab_pin.sym} 2120 8090 0 1 {name=l416 lab=trip}
 C {lab_pin.sym} 2080 8060 0 0 {name=l417 lab=t2}
 C {lab_pin.sym} 2120 8060 0 1 {name=l418 lab=vddd}
-T {trip} 2230 8040 0 0 0.15 0.15 {}
+T {the same trip inverter as on t1, so the trip levels cancel} 2230 8040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 8060 0 0 {name=M98 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 8030 0 1 {name=l419 lab=trip}
 C {lab_pin.sym} 2540 8090 0 1 {name=l420 lab=vss}
@@ -690,7 +690,7 @@ C {lab_pin.sym} 20 8550 0 1 {name=l429 lab=flag_n}
 C {lab_pin.sym} 20 8610 0 1 {name=l430 lab=vss}
 C {lab_pin.sym} -20 8580 0 0 {name=l431 lab=trip}
 C {lab_pin.sym} 20 8580 0 1 {name=l432 lab=vss}
-T {set} 130 8560 0 0 0.15 0.15 {}
+T {set, stronger than the latch pull-up} 130 8560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 8580 0 0 {name=M101 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 8550 0 1 {name=l433 lab=vddd}
 C {lab_pin.sym} 440 8610 0 1 {name=l434 lab=flag_q}
@@ -782,7 +782,7 @@ C {lab_pin.sym} 2540 8810 0 1 {name=l489 lab=vddd}
 C {lab_pin.sym} 2540 8870 0 1 {name=l490 lab=flag}
 C {lab_pin.sym} 2500 8840 0 0 {name=l491 lab=flag_n}
 C {lab_pin.sym} 2540 8840 0 1 {name=l492 lab=vddd}
-T {output to the test logic} 2650 8820 0 0 0.15 0.15 {}
+T {drives the test logic input and its wire} 2650 8820 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 8840 0 0 {name=M115 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2960 8810 0 1 {name=l493 lab=flag}
 C {lab_pin.sym} 2960 8870 0 1 {name=l494 lab=vss}
