@@ -19,9 +19,9 @@ EN acts only between high phases. A disable lets the high phase under way finish
 
 ## Results
 
-The IWADS output stage datasheet, in `doc/`, gives the results at every corner, the curves and the unmet rows. The table below is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit 2828988 (22 min 1 s for the whole of CI on 8 cores, with the machine to itself). The run on commit 9b52761, which differed only in how one figure of the enable bench is read and in the schematic's comments, gave the same figures row for row in 19 min 14 s. The three drawn drivers (hs_driver, ls_driver, hs_startup) are simulated from their layouts, extracted by `make pex` (Magic's devices with the fingers of each transistor merged, and Magic's wiring capacitance), and the other leaf cells from their schematics, which is why signoff writes 'met on the schematic' (it does so when any cell of a bench comes from a schematic). Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`.
+The IWADS output stage datasheet, in `doc/`, gives the results at every corner, the curves and the unmet rows. The table below is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit f6b17cc (20 min 2 s and 132 CPU-min for the whole of CI on 8 cores, with the machine to itself). The later commits change only the comments of det_xc's schematic and the documents. The three drawn drivers (hs_driver, ls_driver, hs_startup) are simulated from their layouts, extracted by `make pex` (Magic's devices with the fingers of each transistor merged, and Magic's wiring capacitance), and the other leaf cells from their schematics, which is why signoff writes 'met on the schematic' (it does so when any cell of a bench comes from a schematic). Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`.
 
-At tt and 60 mA the stage converts at 71.4 % to 1.223 V with no cross-conduction, 32 ps of diode conduction a cycle and dead times of 78 ps (high to low) and 94 ps (low to high, timed by MF). Over the five corners VOUT stays between 1.153 V (fs_hot) and 1.257 V (sf_hot) and diode conduction under 44 ps. The stage settles from rest in at most 52 ns, and the test logic reads five of five forced overlaps and nothing in normal switching. When EN falls at any point of the period every device stays inside 1.65 V of oxide and 2.0 V of drain-source held 50 ps (1.645 V and 1.859 V at worst); start-up from rest and a re-enable still exceed both in the first periods. The real-number model puts its dead times within 14.5 % of the transistors' at 60 and 20 mA and its ripple at 3.62 %. The logic bench around the model and the reset test find no failure and no unknown output, and the routed logic has 7.19 ns of setup slack at the slow corner, 0.12 ns of hold slack at the fast corner and no router violation. All three planted faults of the stage's configuration (M9's gate on VDDN, a weakened M9 and a 63-cycle window) are caught, and so is the layout fault of ls_driver.
+At tt and 60 mA the stage converts at 71.4 % to 1.223 V with no cross-conduction, 32 ps of diode conduction a cycle and dead times of 78 ps (high to low) and 94 ps (low to high, timed by MF). Over the five corners VOUT stays between 1.153 V (fs_hot) and 1.257 V (sf_hot) and diode conduction under 44 ps. The stage settles from rest in at most 52 ns, and the test logic reads five of five forced overlaps and nothing in normal switching. When EN falls at any point of the period every device stays inside 1.65 V of oxide and 2.0 V of drain-source held 50 ps (1.645 V and 1.859 V at worst); start-up from rest and a re-enable still exceed both in the first periods. Both detectors flag their 350 ps events and ignore their 250 ps ones at every corner, and draw under 0.7 uA with TEST_EN low; enabled they draw 153 to 325 uA, over the 300 uA stretch limit at ff_hot. The real-number model puts its dead times within 13.5 % of the transistors' at 60 and 20 mA and its ripple at 3.60 %. The logic bench around the model and the reset test find no failure and no unknown output, and the routed logic has 7.19 ns of setup slack at the slow corner, 0.12 ns of hold slack at the fast corner and no router violation. All three planted faults of the stage's configuration (M9's gate on VDDN, a weakened M9 and a 63-cycle window) are caught, and so is the layout fault of ls_driver.
 
 The three drawn cells have their own configurations: `signoff/ls_driver.toml` and `signoff/hs_startup.toml` pass DRC, LVS, extraction and their block rows at tt, ss_cold and ff_hot; `signoff/hs_driver.toml` passes DRC, extraction and its block row (129.6 ps at ss_cold against at most 150 ps), while its LVS stands open with a reason that starts with 'tool:' and the kit's KLayout LVS (`make lvs-hs-driver`, part of `make test`) matches it. `signoff/crossings.toml` keeps the crossing cases that were mended.
 
@@ -29,17 +29,17 @@ The three drawn cells have their own configurations: `signoff/ls_driver.toml` an
 |---|---|---|---|---|---|---|---|
 | cross-conduction per edge, worst edge | at most 20 | 0 | ps | tt iload=0.06 | 0 | 0 | met on the schematic |
 | cross-conduction per edge under mismatch, 60 mA | at most 20 | 0 | ps | tt iload=0.06 sample 1 | 0 | 0 | met on the schematic |
-| body-diode conduction per cycle, worst cycle | at most 100 | 43.62 | ps | fs_hot iload=0.06 | 14.72 | 43.62 | met on the schematic |
-| efficiency at 60 mA, typical | at least 65 | 71.373 | % | tt iload=0.06 | 71.373 | 71.373 | met on the schematic |
-| efficiency at 60 mA | at least 55 | 69.255 | % | fs_hot iload=0.06 | 69.255 | 71.373 | met on the schematic |
-| output voltage at 60 mA with the nominal duty, typical | at least 1.164, at most 1.236 | 1.2229 | V | tt iload=0.06 | 1.2229 | 1.2229 | met on the schematic |
-| output voltage at 60 mA with the nominal duty | at least 1.14, at most 1.26 | 1.2566 | V | sf_hot iload=0.06 | 1.1527 | 1.2566 | met on the schematic |
-| enable to VOUT within 5 percent of its final value | at most 1000 | 51.465 | ns | tt | 36.869 | 51.465 | met on the schematic |
+| body-diode conduction per cycle, worst cycle | at most 100 | 43.74 | ps | fs_hot iload=0.06 | 14.85 | 43.74 | met on the schematic |
+| efficiency at 60 mA, typical | at least 65 | 71.376 | % | tt iload=0.06 | 71.376 | 71.376 | met on the schematic |
+| efficiency at 60 mA | at least 55 | 69.26 | % | fs_hot iload=0.06 | 69.26 | 71.376 | met on the schematic |
+| output voltage at 60 mA with the nominal duty, typical | at least 1.164, at most 1.236 | 1.2233 | V | tt iload=0.06 | 1.2233 | 1.2233 | met on the schematic |
+| output voltage at 60 mA with the nominal duty | at least 1.14, at most 1.26 | 1.2568 | V | sf_hot iload=0.06 | 1.153 | 1.2568 | met on the schematic |
+| enable to VOUT within 5 percent of its final value | at most 1000 | 51.476 | ns | tt | 36.877 | 51.476 | met on the schematic |
 | flags counted in a 64-cycle window of normal switching at 60 mA | at most 0 | 0 |  | tt forced=0 | 0 | 0 | met on the schematic |
 | cross-conduction count of a window with five forced 1 ns overlaps | at least 5, at most 5 | 5 |  | tt forced=5 | 5 | 5 | met on the schematic |
-| worst dead-time error of the model against transistors | at most 25 | 14.47 | % | tt | 14.47 | 14.47 | met on the schematic |
-| output ripple at 60 mA on the model, half peak-to-peak over VOUT | at most 5 | 3.615 | % | tt | 3.615 | 3.615 | met on the schematic (stretch) |
-| supply current of both detectors when enabled, normal switching at 60 mA | at most 300 | 36.623 | uA | ff_hot forced=0 | 14.735 | 36.623 | met on the schematic (stretch) |
+| worst dead-time error of the model against transistors | at most 25 | 13.5 | % | tt | 13.5 | 13.5 | met on the schematic |
+| output ripple at 60 mA on the model, half peak-to-peak over VOUT | at most 5 | 3.6 | % | tt | 3.6 | 3.6 | met on the schematic (stretch) |
+| supply current of both detectors when enabled, normal switching at 60 mA | at most 300 | 325.11 | uA | ff_hot forced=0 | 152.73 | 325.11 | missed on the schematic (stretch) |
 | failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs still unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow corner, 5 percent derate | at least 0 | 7.1944 | ns | tt | 7.1944 | 7.1944 | met |
@@ -56,48 +56,51 @@ The three drawn cells have their own configurations: `signoff/ls_driver.toml` an
 | NDR falling through 0.25 V to PDR falling through VB - 0.3 V by MF | at least 30 | 37.798 | ps | ff_hot | 37.798 | 111.64 | met on the schematic |
 | MF brings the high side on soon after M4 is off | at most 150 | 111.64 | ps | ss_cold | 111.64 | 111.64 | met on the schematic |
 | NDR falling through 0.25 V to PDR falling through VB - 0.3 V by MF, under mismatch | at least 30 | 36.448 | ps | ff_hot sample 1 | 36.448 | 38.135 | met on the schematic |
-| high side armed before the low side is released, rising PWM edge | at least 50, at most 300 | 648.77 | ps | ss_cold | 272.06 | 648.77 | missed on the schematic |
-| low side armed before the high side is released, falling PWM edge | at least 50 | 627.41 | ps | ff_hot | 627.41 | 1442.2 | met on the schematic |
+| high side armed before the low side is released, rising PWM edge | at least 50, at most 300 | 648.47 | ps | ss_cold | 272.06 | 648.47 | missed on the schematic |
+| low side armed before the high side is released, falling PWM edge | at least 50 | 628.69 | ps | ff_hot | 628.69 | 1456.7 | met on the schematic |
 | down_shifter current from VB and VDDN at 100 MHz | at most 50 | 14.535 | uA | ff_hot | 11.292 | 14.535 | met on the schematic |
-| level_shifter current from VB and VDDD late in each half period | at most 1 | 0.49833 | uA | ss_cold | 0.15412 | 0.49833 | met on the schematic |
-| det_xc flags 350 ps overlaps formed by either gate | at least 1 | 0 |  | ss_cold | 0 | 1 | missed on the schematic |
+| level_shifter current from VB and VDDD late in each half period | at most 1 | 0.311 | uA | ss_cold | 0.23611 | 0.311 | met on the schematic |
+| det_xc flags 350 ps overlaps formed by either gate | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | det_xc ignores 250 ps overlaps | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | det_dio flags 350 ps with VX below -0.3 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | det_dio ignores 250 ps with VX below -0.3 V | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| det_xc flag high time after a long overlap | at least 300 | 0 | ps | ss_cold | 0 | 881.25 | missed on the schematic |
-| det_dio flag high time after a long event | at least 300 | 712.5 | ps | ff_hot | 712.5 | 1301.2 | met on the schematic |
+| det_xc flag high time after a long overlap | at least 300 | 420 | ps | ff_hot | 420 | 911.25 | met on the schematic |
+| det_dio flag high time after a long event | at least 300 | 714.05 | ps | ff_hot | 714.05 | 1308.8 | met on the schematic |
 | no det_xc flag in normal dead times | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | no det_dio flag on an 80 ps dip to -0.45 V | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| supply current of both detectors with TEST_EN low, normal switching | at most 1 | 7.2141 | uA | sf_hot | 5.4903 | 7.2141 | missed on the schematic |
-| det_xc flags 350 ps overlaps formed by either gate, under mismatch | at least 1 | 0 |  | tt sample 1 | 0 | 0 | missed on the schematic |
+| supply current of both detectors with TEST_EN low, normal switching | at most 1 | 0.6829 | uA | ss_cold | 0.33129 | 0.6829 | met on the schematic |
+| det_xc overlap node high through two normal falling and two rising edges | at most 10 | 0 | ps | tt | 0 | 0 | met on the schematic |
+| det_xc VSSP..VB enable within 0.1 V of VB 1 ns after TEST_EN rises | at most 100 | -0.0042779 | mV | ff_hot | -0.0093108 | -0.0042779 | met on the schematic |
+| det_xc en_hv at most 0.5 V above VSSP 1 ns after TEST_EN rises | at most 500 | -28.179 | mV | ff_hot | -97.545 | -28.179 | met on the schematic |
+| det_xc flags 350 ps overlaps formed by either gate, under mismatch | at least 1 | 0 |  | tt sample 3 | 0 | 1 | missed on the schematic |
 | det_xc ignores 250 ps overlaps, under mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | det_dio flags 350 ps with VX below -0.3 V, under mismatch | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | det_dio ignores 250 ps with VX below -0.3 V, under mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| det_dio sense reference 1 ns after TEST_EN rises | at least 50, at most 250 | 92.935 | mV | ss_cold | 92.935 | 160.46 | met on the schematic |
-| worst gate-oxide voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 1.65 | 1.646 | V | ff_hot | 1.4621 | 1.646 | met on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 2 | 1.8222 | V | ss_cold | 1.7423 | 1.8222 | met on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more from EN rising to steady switching, 60 mA | at most 2 | 2.317 | V | sf_hot | 2.1011 | 2.317 | missed on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more after EN falls at 60 mA | at most 2 | 1.8219 | V | ss_cold | 1.7404 | 1.8219 | met on the schematic |
-| cmd_hs high time in the cycle where EN falls 0.3 ns after PWM rises, against a normal cycle | at most 20 | 0.34 | ps | ss_cold | 0.09 | 0.34 | met on the schematic |
+| det_dio sense reference 1 ns after TEST_EN rises | at least 50, at most 250 | 92.864 | mV | ss_cold | 92.864 | 160.38 | met on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 1.65 | 1.6462 | V | ff_hot | 1.4676 | 1.6462 | met on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more in steady switching, 60 mA | at most 2 | 1.8203 | V | ss_cold | 1.744 | 1.8203 | met on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more from EN rising to steady switching, 60 mA | at most 2 | 2.3156 | V | sf_hot | 2.1009 | 2.3156 | missed on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more after EN falls at 60 mA | at most 2 | 1.8233 | V | ss_cold | 1.7415 | 1.8233 | met on the schematic |
+| cmd_hs high time in the cycle where EN falls 0.3 ns after PWM rises, against a normal cycle | at most 20 | 0.53 | ps | tt | 0.04 | 0.53 | met on the schematic |
 | cmd_ls below VDDN over the two PWM rising edges after a disable: the low side stays armed | at most 100 | 36.146 | mV | ss_cold | 1.923 | 36.146 | met on the schematic |
-| highest cmd_hs while disabled, after EN rises inside a high phase, and after EN rises while pwd is high | at most 100 | 4.5818 | mV | ff_hot | 2.8103 | 4.5818 | met on the schematic |
-| cmd_hs high time of the first cycle after an enable, against a normal cycle | at most 20 | 1.3 | ps | tt | 0.69 | 1.3 | met on the schematic |
-| arm above VSSP after EN falls 40, 20 and 0 ps before PWM rises: the high side is never left armed | at most 100 | 0.095 | mV | ss_cold | 0.013 | 0.095 | met on the schematic |
+| highest cmd_hs while disabled, after EN rises inside a high phase, and after EN rises while pwd is high | at most 100 | 4.5818 | mV | ff_hot | 2.8104 | 4.5818 | met on the schematic |
+| cmd_hs high time of the first cycle after an enable, against a normal cycle | at most 20 | 1.15 | ps | ff_hot | 0.7 | 1.15 | met on the schematic |
+| arm above VSSP after EN falls 40, 20 and 0 ps before PWM rises: the high side is never left armed | at most 100 | 0.094 | mV | ss_cold | 0.013 | 0.094 | met on the schematic |
 | with PWM held high, EN low turns the high side off only after the longest high phase with its extension | at least 7.5 | 9.8609 | ns | ff_hot | 9.8609 | 36.44 | met on the schematic |
 | with PWM held high, EN low turns the high side off by itself | at most 50 | 36.44 | ns | ss_cold | 9.8609 | 36.44 | met on the schematic |
-| worst gate-oxide voltage of a device on VX held 50 ps or more from EN rising to steady switching, 60 mA | at most 1.65 | 2.124 | V | sf_hot | 1.817 | 2.124 | missed on the schematic |
-| worst gate-oxide voltage of a device on VX held 50 ps or more after EN falls at 60 mA | at most 1.65 | 1.6461 | V | ff_hot | 1.4381 | 1.6461 | met on the schematic |
-| worst gate-oxide voltage of a device on VX held 50 ps or more in the first five periods after EN rises, 20 mA | at most 1.65 | 2.0755 | V | sf_hot iload=0.02 startup_only=1 | 1.7806 | 2.0755 | missed on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more in the first five periods after EN rises, 20 mA | at most 2 | 2.238 | V | ss_cold iload=0.02 startup_only=1 | 2.0387 | 2.238 | missed on the schematic |
-| worst gate-oxide voltage of a device on VX held 50 ps or more after EN falls 0.3 ns into the high phase, 60 mA | at most 1.65 | 1.6451 | V | ff_hot iload=0.06 phase=1 reenable_ns=100 | 1.4658 | 1.6451 | met on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more after EN falls 0.3 ns into the high phase, 60 mA | at most 2 | 1.8245 | V | ss_cold iload=0.06 phase=1 reenable_ns=100 | 1.7438 | 1.8245 | met on the schematic |
-| worst gate-oxide voltage of a device on VX held 50 ps or more after EN falls 0.3 ns into the high phase, 20 mA | at most 1.65 | 1.5791 | V | ff_hot iload=0.02 phase=1 | 1.4135 | 1.5791 | met on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more after EN falls 0.3 ns into the high phase, 20 mA | at most 2 | 1.8586 | V | sf_hot iload=0.02 phase=1 | 1.6479 | 1.8586 | met on the schematic |
-| worst gate-oxide voltage of a device on VX held 50 ps or more after EN rises again 100 ns after it fell, 60 mA | at most 1.65 | 2.1387 | V | sf_hot iload=0.06 phase=1 reenable_ns=100 | 1.8258 | 2.1387 | missed on the schematic |
-| worst drain-source voltage of a device on VX held 50 ps or more after EN rises again 100 ns after it fell, 60 mA | at most 2 | 2.3434 | V | sf_hot iload=0.06 phase=1 reenable_ns=100 | 2.1151 | 2.3434 | missed on the schematic |
-| highest VOUT while the rails ramp from 0 in 100 ns with EN low, 60 mA load: the high side stays off | at most 50 | 1.335 | mV | ff_hot | 1.0915 | 1.335 | met on the schematic |
-| highest VOUT while the rails ramp from 0 in 100 ns with EN low and PWM running, 60 mA load: the high side stays off | at most 50 | 1.4021 | mV | ff_hot pwm_running=1 | 1.1126 | 1.4021 | met on the schematic |
-| highest VOUT while the rails ramp from 0 in 100 ns with EN low, under mismatch | at most 50 | 1.6098 | mV | tt sample 3 | 1.2085 | 1.6098 | met on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more from EN rising to steady switching, 60 mA | at most 1.65 | 2.1238 | V | sf_hot | 1.8169 | 2.1238 | missed on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more after EN falls at 60 mA | at most 1.65 | 1.6461 | V | ff_hot | 1.4425 | 1.6461 | met on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more in the first five periods after EN rises, 20 mA | at most 1.65 | 2.0749 | V | sf_hot iload=0.02 startup_only=1 | 1.7806 | 2.0749 | missed on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more in the first five periods after EN rises, 20 mA | at most 2 | 2.2392 | V | ss_cold iload=0.02 startup_only=1 | 2.0366 | 2.2392 | missed on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more after EN falls 0.3 ns into the high phase, 60 mA | at most 1.65 | 1.645 | V | ff_hot iload=0.06 phase=1 reenable_ns=100 | 1.4648 | 1.645 | met on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more after EN falls 0.3 ns into the high phase, 60 mA | at most 2 | 1.827 | V | ss_cold iload=0.06 phase=1 reenable_ns=100 | 1.7435 | 1.827 | met on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more after EN falls 0.3 ns into the high phase, 20 mA | at most 1.65 | 1.5792 | V | ff_hot iload=0.02 phase=1 | 1.4139 | 1.5792 | met on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more after EN falls 0.3 ns into the high phase, 20 mA | at most 2 | 1.8587 | V | sf_hot iload=0.02 phase=1 | 1.6472 | 1.8587 | met on the schematic |
+| worst gate-oxide voltage of a device on VX held 50 ps or more after EN rises again 100 ns after it fell, 60 mA | at most 1.65 | 2.1417 | V | sf_hot iload=0.06 phase=1 reenable_ns=100 | 1.8261 | 2.1417 | missed on the schematic |
+| worst drain-source voltage of a device on VX held 50 ps or more after EN rises again 100 ns after it fell, 60 mA | at most 2 | 2.3394 | V | sf_hot iload=0.06 phase=1 reenable_ns=100 | 2.1154 | 2.3394 | missed on the schematic |
+| highest VOUT while the rails ramp from 0 in 100 ns with EN low, 60 mA load: the high side stays off | at most 50 | 1.3347 | mV | ff_hot | 1.1047 | 1.3347 | met on the schematic |
+| highest VOUT while the rails ramp from 0 in 100 ns with EN low and PWM running, 60 mA load: the high side stays off | at most 50 | 1.4006 | mV | ff_hot pwm_running=1 | 1.1127 | 1.4006 | met on the schematic |
+| highest VOUT while the rails ramp from 0 in 100 ns with EN low, under mismatch | at most 50 | 1.6087 | mV | tt sample 3 | 1.2083 | 1.6087 | met on the schematic |
 | model's DTHL at 60 mA from this corner's block decks: PDR rising through its midpoint to NDR rising through its own | at most 150 | 87.29 | ps | tt | 87.29 | 87.29 | met on the schematic |
 
 ## Set-up

@@ -39,35 +39,35 @@ The corners are tt (2.4 V, 27 C), ss_cold (2.2 V, -20 C, wcs passives, VDDD 1.08
 
 ## Results at every corner
 
-The figures below are from `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit 9b52761 (19 min 14 s for the whole of CI). Where the table says transistors, hs_driver, ls_driver and hs_startup are simulated from their extracted layouts and the other cells (switches, shifters, input stage, detectors) from their schematics with estimated wire loads. Limits are the specification's, or the project's own where marked.
+The figures below are from `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit f6b17cc (20 min 2 s for the whole of CI). Where the table says transistors, hs_driver, ls_driver and hs_startup are simulated from their extracted layouts and the other cells (switches, shifters, input stage, detectors) from their schematics with estimated wire loads. Limits are the specification's, or the project's own where marked.
 
 | Row | tt | ss_cold | ff_hot | sf_hot | fs_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | cross-conduction per edge, 60 mA (ps) | 0 | 0 | 0 | 0 | 0 | at most 20 | transistors |
 | cross-conduction per edge, 20 mA (ps) | 0 | 0 | 0 | 0 | 0 | at most 20 | transistors |
-| diode conduction per cycle, 60 mA (ps) | 32.4 | 41.0 | 27.7 | 31.6 | 43.6 | at most 100 | transistors |
-| diode conduction per cycle, 20 mA (ps) | 25.1 | 36.1 | 14.7 | 20.9 | 35.6 | at most 100 | transistors |
-| efficiency at 60 mA (%) | 71.4 | 69.6 | 70.7 | 70.7 | 69.3 | at least 65 at tt, 55 elsewhere | transistors |
-| VOUT at 60 mA, nominal duty (V) | 1.223 | 1.168 | 1.246 | 1.257 | 1.153 | 1.164 to 1.236 at tt, 1.14 to 1.26 elsewhere | transistors |
+| diode conduction per cycle, 60 mA (ps) | 32.3 | 41.1 | 27.7 | 31.8 | 43.7 | at most 100 | transistors |
+| diode conduction per cycle, 20 mA (ps) | 25.1 | 36.0 | 14.9 | 20.9 | 35.5 | at most 100 | transistors |
+| efficiency at 60 mA (%) | 71.4 | 69.7 | 70.7 | 70.7 | 69.3 | at least 65 at tt, 55 elsewhere | transistors |
+| VOUT at 60 mA, nominal duty (V) | 1.223 | 1.169 | 1.246 | 1.257 | 1.153 | 1.164 to 1.236 at tt, 1.14 to 1.26 elsewhere | transistors |
 | enable to VOUT within 5 % (ns) | 51.5 | 39.6 | 50.6 | 51.1 | 36.9 | at most 1000 | transistors |
 | count in a window of normal switching | 0 | 0 | 0 | 0 | 0 | 0 | transistors with the logic |
 | count with five forced 1 ns overlaps | 5 | 5 | 5 | 5 | 5 | 5 | transistors with the logic |
-| both detectors enabled, 60 mA (uA) | 20.0 | 14.7 | 36.6 | 21.6 | 26.5 | at most 300 (stretch) | transistors |
-| both detectors with TEST_EN low (uA) | 6.07 | 5.64 | 6.82 | 7.21 | 5.49 | at most 1 (project) | transistors, missed |
-| oxide voltage, steady switching (V) | 1.513 | 1.462 | 1.646 | 1.645 | 1.467 | at most 1.65 (project) | transistors |
-| drain-source voltage, steady switching (V) | 1.765 | 1.822 | 1.768 | 1.803 | 1.742 | at most 2.0 (project) | transistors |
-| oxide voltage after EN falls, stress bench (V) | 1.513 | 1.438 | 1.646 | 1.644 | 1.466 | at most 1.65 (project) | transistors |
-| drain-source voltage after EN falls, stress bench (V) | 1.765 | 1.822 | 1.768 | 1.801 | 1.740 | at most 2.0 (project) | transistors |
-| oxide voltage, start-up at 60 mA (V) | 2.012 | 1.909 | 2.040 | 2.124 | 1.817 | at most 1.65 (project) | transistors, missed |
-| drain-source voltage, start-up at 60 mA (V) | 2.302 | 2.282 | 2.143 | 2.317 | 2.101 | at most 2.0 (project) | transistors, missed |
-| oxide voltage, start-up at 20 mA (V) | 1.973 | 1.883 | 1.983 | 2.076 | 1.781 | at most 1.65 (project) | transistors, missed |
-| drain-source voltage, start-up at 20 mA (V) | 2.229 | 2.238 | 2.039 | 2.222 | 2.045 | at most 2.0 (project) | transistors, missed |
-| oxide voltage, re-enable after 100 ns (V) | 2.022 | 1.911 | 2.058 | 2.139 | 1.826 | at most 1.65 (project) | transistors, missed |
-| drain-source voltage, re-enable after 100 ns (V) | 2.319 | 2.283 | 2.176 | 2.343 | 2.115 | at most 2.0 (project) | transistors, missed |
-| highest VOUT at power-up with EN low (mV) | 1.09 | 1.32 | 1.34 | 1.19 | 1.23 | at most 50 (project) | transistors |
+| both detectors enabled, 60 mA (uA) | 234 | 153 | 325 | 238 | 196 | at most 300 (stretch) | transistors, missed at ff_hot |
+| both detectors with TEST_EN low (uA) | 0.33 | 0.68 | 0.54 | 0.39 | 0.35 | at most 1 (project) | transistors |
+| oxide voltage, steady switching (V) | 1.513 | 1.469 | 1.646 | 1.645 | 1.468 | at most 1.65 (project) | transistors |
+| drain-source voltage, steady switching (V) | 1.764 | 1.820 | 1.769 | 1.803 | 1.744 | at most 2.0 (project) | transistors |
+| oxide voltage after EN falls, stress bench (V) | 1.512 | 1.442 | 1.646 | 1.644 | 1.467 | at most 1.65 (project) | transistors |
+| drain-source voltage after EN falls, stress bench (V) | 1.764 | 1.823 | 1.768 | 1.801 | 1.742 | at most 2.0 (project) | transistors |
+| oxide voltage, start-up at 60 mA (V) | 2.012 | 1.909 | 2.039 | 2.124 | 1.817 | at most 1.65 (project) | transistors, missed |
+| drain-source voltage, start-up at 60 mA (V) | 2.300 | 2.281 | 2.143 | 2.316 | 2.101 | at most 2.0 (project) | transistors, missed |
+| oxide voltage, start-up at 20 mA (V) | 1.973 | 1.883 | 1.982 | 2.075 | 1.781 | at most 1.65 (project) | transistors, missed |
+| drain-source voltage, start-up at 20 mA (V) | 2.229 | 2.239 | 2.037 | 2.220 | 2.044 | at most 2.0 (project) | transistors, missed |
+| oxide voltage, re-enable after 100 ns (V) | 2.023 | 1.911 | 2.056 | 2.142 | 1.826 | at most 1.65 (project) | transistors, missed |
+| drain-source voltage, re-enable after 100 ns (V) | 2.319 | 2.286 | 2.174 | 2.339 | 2.115 | at most 2.0 (project) | transistors, missed |
+| highest VOUT at power-up with EN low (mV) | 1.10 | 1.32 | 1.34 | 1.19 | 1.23 | at most 50 (project) | transistors |
 | the same with PWM running (mV) | 1.11 | 1.17 | 1.40 | 1.15 | 1.22 | at most 50 (project) | transistors |
 | low-side trip point (V) | 0.485 | 0.312 | 0.660 | 0.643 | 0.399 | at least 0.4 (project) | ls_driver extracted, missed |
-| rising-edge lead, arm before release (ps) | 397 | 649 | 272 | 324 | 505 | 50 to 300 (project) | transistors, missed |
+| rising-edge lead, arm before release (ps) | 397 | 648 | 272 | 324 | 505 | 50 to 300 (project) | transistors, missed |
 
 The EN-fall rows of the short bench (EN falling 0.3 ns into the high phase at 20 and 60 mA) are in the section on enable and disable.
 
@@ -75,8 +75,8 @@ At tt alone:
 
 | Row | Value | Limit | Source |
 |---|---|---|---|
-| dead-time error of the model against transistors, 60 and 20 mA | 14.5 % | at most 25 % | model and transistors |
-| output ripple at 60 mA, 1000 cycles | 3.62 % | at most 5 % (stretch) | model |
+| dead-time error of the model against transistors, 60 and 20 mA | 13.5 % | at most 25 % | model and transistors |
+| output ripple at 60 mA, 1000 cycles | 3.60 % | at most 5 % (stretch) | model |
 | model's DTHL at 60 mA | 87.3 ps | at most 150 ps (project) | model |
 | failed checks of the logic bench around the model | 0 | 0 | Icarus |
 | outputs unknown after reset | 0 | 0 | Icarus |
@@ -88,26 +88,25 @@ The model's dead times against the transistors' in that run:
 
 | Load | DTHL, model | DTHL, transistors | DTLH, model | DTLH, transistors |
 |---|---|---|---|---|
-| 60 mA | 87.3 ps | 78.0 ps | 90.0 ps | 94.2 ps |
-| 20 mA | 104.3 ps | 118.8 ps | 129.3 ps | 151.2 ps |
+| 60 mA | 87.3 ps | 78.0 ps | 91.1 ps | 94.2 ps |
+| 20 mA | 104.3 ps | 118.8 ps | 130.5 ps | 150.9 ps |
 
 The full table of every row, with its worst corner, is in the README, and every block row is in `signoff/iwads.toml`.
 
 ## Unmet rows
 
-Each of these is listed in `signoff/pending` and was attempted at least three times (the attempts are in the design notes). The best figures are from the run above.
+Each of these is listed in `signoff/pending` and was attempted at least three times, except the enabled current of the detectors (two attempts); the attempts are in the design notes. The best figures are from the run above.
 
 | Row | Best figure | Why |
 |---|---|---|
 | low-side trip point, at least 0.4 V | 0.312 V at ss_cold, 0.399 V at fs_hot | M9 conducts only well below VDDN - VTP9, and NFB follows VX through M3; M9's well on its source and a wider M9 (400 um) raised the first cut's 0.21 V to 0.35 and 0.37 V, and MF did not move it |
 | rising-edge lead, 50 to 300 ps | 272 ps at ff_hot, 647 ps at ss_cold | the down shifter, the input gate and ls_driver's taper in series are too slow at 1.0 V of high-side drive |
-| det_xc flags every 350 ps overlap | missed at ss_cold and sf_hot, and at tt under mismatch (threshold 340 to 360 ps) | its high-side chain sits in the substrate and its single-phase timer follows the gates |
-| det_xc flag held 300 ps | no flag at ss_cold and sf_hot | follows from the row above |
-| detectors off with TEST_EN low, at most 1 uA | 5.5 to 7.2 uA | det_xc's high-side chain follows PDR; gating it either stopped its flags or still drew 2.3 to 5.3 uA |
+| det_xc flags every 350 ps overlap under mismatch | two of five samples at tt miss the overlap formed by NDR rising | the NDR-formed threshold sits at 320 ps at tt, 30 ps under the event; the replica of the stack and a gate-based first cut were tried before the half-swing pairs (design notes) |
+| both detectors enabled, at most 300 uA (stretch) | 325 uA at ff_hot, 153 to 238 uA elsewhere | det_xc's steered tails and mirrors grow at the fast corner; both attempts to cut them moved a threshold out of the window |
 | oxide and drain-source voltage at start-up, at most 1.65 and 2.0 V | 1.78 to 2.12 V and 2.04 to 2.32 V (60 and 20 mA) | in the first periods the valley current is positive, so every rising edge is hard and VX waits on the low side's diode for MF and M1; at 2.6 V M3's oxide also needs VX above -0.25 V, which the low side's own drop passes above about 150 mA. A stand-in soft start of the on-time met drain-source but not oxide |
 | the same after a re-enable 100 ns after a disable | 1.83 to 2.14 V and 2.12 to 2.34 V | the stage starts nearly from rest, as above |
 
-Three cases at the crossings of the ranges are listed and not mended: the level shifter's static current at ss with 2.6 V and -20 C (1.42 uA), det_xc at four crossings and det_dio with the passives skewed (design notes, Crossings of the ranges). hs_driver's LVS through signoff stands open with a reason that starts with 'tool:', because signoff refuses the kit's isolbox. The kit's KLayout LVS matches the cell in `make test`.
+At the crossings of the ranges the level shifter and det_dio are mended and kept as rows of signoff/crossings.toml. det_xc misses the 350 ps overlaps at ff with wcs passives (thresholds 400 and 410 ps), where its timer resistors are slow and its stretch fast, and is listed (design notes, Crossings of the ranges). hs_driver's LVS through signoff stands open with a reason that starts with 'tool:', because signoff refuses the kit's isolbox. The kit's KLayout LVS matches the cell in `make test`.
 
 ## Normal operation
 
@@ -134,7 +133,7 @@ These curves and the table come from `make datasheet-plots` on commit 1609773 (t
 
 ## Start-up
 
-From rest (no coil current, VOUT at 0) the stage starts on the enable alone. The low side, held on while EN was low, lets go at the first PWM rising edge, and MF turns the high side on after it, while no reverse current exists. VOUT enters the 5 % band in 51.6 ns on transistors and 43.4 ns in the model, against 1 us allowed.
+From rest (no coil current, VOUT at 0) the stage starts on the enable alone. The low side, held on while EN was low, lets go at the first PWM rising edge, and MF turns the high side on after it, while no reverse current exists. VOUT enters the 5 % band in 51.5 ns on transistors and 43.4 ns in the model, against 1 us allowed.
 
 ![Start-up at tt, 60 mA](datasheet_startup.png)
 
@@ -156,7 +155,7 @@ The limits are 1.65 V and 2.0 V held 50 ps. Start-up from rest, and a re-enable 
 
 ## Model
 
-The real-number model (model/iwads_model.sv) carries the records that transistors cannot afford in CI. Its parameters come from block decks run at the same corner. At tt the model puts its dead times within 14.5 % of transistors at 60 and 20 mA. It gives 3.62 % ripple at 60 mA over 1000 cycles in the CI run on commit 9b52761, against 3.60 % on transistors over ten cycles. The load step from 20 to 60 mA is run with the duty of 20 mA held, since the stage has no loop. VOUT falls from 1.30 V to 1.13 V with the resistive drop of the coil and the switches.
+The real-number model (model/iwads_model.sv) carries the records that transistors cannot afford in CI. Its parameters come from block decks run at the same corner. At tt the model puts its dead times within 13.5 % of transistors at 60 and 20 mA. It gives 3.60 % ripple at 60 mA over 1000 cycles in the CI run on commit f6b17cc, against 3.60 % on transistors over ten cycles. The load step from 20 to 60 mA is run with the duty of 20 mA held, since the stage has no loop. VOUT falls from 1.30 V to 1.13 V with the resistive drop of the coil and the switches.
 
 ![Model against transistors at tt](datasheet_model.png)
 

@@ -288,11 +288,11 @@ Shortest flagged overlap in 10 ps steps, on a train of events 8 ns apart (the `t
 | NDR rising under a low PDR | 320 | 330 | 290 | 270 | 340 |
 | PDR falling under a high NDR | 330 | 350 | 310 | 310 | 330 |
 
-The detector bench (`signoff sim signoff/iwads.toml detector`, commit of this change) meets every det_xc row at the five corners: both 350 ps overlaps flagged, both 250 ps ones ignored, no flag in normal dead times, the flag held 409 to 911 ps, hit low through two normal falling and two rising edges, hv_on within 0.01 mV of VB and en_hv 28 to 98 mV below VSSP 1 ns after TEST_EN rises. With TEST_EN low both detectors draw:
+In the clean-clone CI run on f6b17cc the detector bench meets every det_xc row at the five corners: both 350 ps overlaps flagged, both 250 ps ones ignored, no flag in normal dead times, the flag held 420 to 911 ps, hit low through two normal falling and two rising edges, hv_on within 0.01 mV of VB and en_hv 28 to 98 mV below VSSP 1 ns after TEST_EN rises. With TEST_EN low both detectors draw:
 
 | Corner | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| idet_off_ua | 0.334 | 0.683 | 0.548 | 0.397 | 0.359 |
+| idet_off_ua | 0.331 | 0.683 | 0.538 | 0.392 | 0.351 |
 
 The average includes the dividers and the receivers recharging in the first nanoseconds after TEST_EN falls; the static part alone is under 0.1 uA. Under mismatch at tt (detector_events, five samples) every sample flags the PDR-formed 350 ps overlap and ignores both 250 ps ones, but two samples miss the NDR-formed 350 ps overlap, whose nominal threshold at tt is 320 ps. With the receivers' mirrors at 0.5/0.13 um one sample also flagged the PDR-formed 250 ps overlap; at 0.7/0.18 um none does, at the cost of 10 to 20 ps more threshold at ss_cold, and the NDR-formed 350 ps overlap is still missed in two samples. That row stays pending.
 
@@ -308,7 +308,7 @@ det_xc misses the 350 ps overlaps at ff with wcs passives: its timer resistors a
 
 ### Current when enabled
 
-The steered tails and mirrors of det_xc draw from VB and VDDD whenever TEST_EN is high, so both detectors draw 236 uA at tt (count bench, five forced overlaps) and 325 uA at ff_hot (count bench, none forced), against the specification's 300 uA. Two attempts to cut it, each run with the thresholds deck on det_xc alone at the five corners, moved a threshold out of the window: the PDR mirrors at half width with dividers of twice the resistance left the PDR-formed overlap unflagged at ss_cold (over 440 ps) and at 350 to 400 ps elsewhere, and tails with 15 % less current (the PDR tail at L = 1.2 um, the NDR tail at 0.7 um) with R10 and R11 at 27 um gave 370 ps at ss_cold for PDR falling and 250 ps at sf_hot for NDR rising. The row is listed in signoff/pending.
+The steered tails and mirrors of det_xc draw from VB and VDDD whenever TEST_EN is high, so both detectors draw 234, 153, 325, 238 and 196 uA at tt, ss_cold, ff_hot, sf_hot and fs_hot (count bench without forced overlaps, CI run on f6b17cc), against the specification's 300 uA. Two attempts to cut it, each run with the thresholds deck on det_xc alone at the five corners, moved a threshold out of the window: the PDR mirrors at half width with dividers of twice the resistance left the PDR-formed overlap unflagged at ss_cold (over 440 ps) and at 350 to 400 ps elsewhere, and tails with 15 % less current (the PDR tail at L = 1.2 um, the NDR tail at 0.7 um) with R10 and R11 at 27 um gave 370 ps at ss_cold for PDR falling and 250 ps at sf_hot for NDR rising. The row is listed in signoff/pending.
 
 ## Sign-off too slow for CI
 
@@ -383,7 +383,7 @@ The six runs took 2944 s before and 1857 s after, 37 % less. The counts xc_count
 
 At fs_hot, where det_xc's margin is thinnest, the new deck through signoff reads the same counts as the old one through ngspice alone, and idet_ua goes from 26.481 to 26.391 uA without forced overlaps and from 27.246 to 27.166 uA with them (461 and 447 s before, 277 and 274 s after).
 
-The clean-clone CI run on 9fdc359 (8 cores, the machine to itself) took 22 min 49 s and 150 CPU-min in all, against the budget of 185. Simulation time per bench, from each run's deck to its log: count 4099 s in ten runs (395 to 423 s each, 4.34 to 4.65 s a simulated cycle), steady 1325 s in 15, startup 999 s in 5, stress 662 s in 10, enfall 440 s in 10, power_up 172 s in 15, shifters 171 s, enable 168 s, detector 139 s and detector_events 53 s in 5 each, and the short block benches (ls_latch, hs_latch, mf_race, startup_device) 50 s in 35. The longest run was a count run of 7.1 min.
+The clean-clone CI run on f6b17cc (8 cores, the machine to itself) took 20 min 2 s and 132 CPU-min in all, against the budget of 185. Simulation time per bench, from each run's deck to its log: count 3810 s in ten runs (322 to 422 s each, 3.5 to 4.6 s a simulated cycle), steady 1054 s in 15, startup 685 s in 5, stress 587 s in 10, enfall 370 s in 10, shifters 145 s and enable 145 s in 5 each, power_up 125 s in 15, detector 111 s and detector_events 41 s in 5 each, and the short block benches (ls_latch, hs_latch, mf_race, startup_device) 48 s in 35. The longest run was a count run of 7.0 min. An earlier run on 9fdc359 took 22 min 49 s and 150 CPU-min with the count runs at 4.3 to 4.7 s a cycle.
 
 ### hs_driver's block row on the extracted cell
 
