@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from sweep_table import FIGURE_LINE, TableError, number
+from sweep_table import FIGURE_LINE, TableError, number, report
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot")
 PHASES = {1: "0.3 ns after PWM rises", 2: "0.5 ns before PWM falls", 3: "0.3 ns after PWM falls",
@@ -106,17 +106,16 @@ def main(argv=None):
     parser.add_argument("folder", help="make enfall's folder, one subfolder a run")
     parser.add_argument("--worst", action="store_true", help="print 'corner load phase' of each corner's worst case")
     args = parser.parse_args(argv)
-    try:
+
+    def body():
         cases = read_cases(args.folder)
         if args.worst:
             for case in worst(cases):
                 print(case["corner"], f"{case['load']:g}", case["phase"])
         else:
             print(table(cases))
-    except TableError as error:
-        print(f"enfall_table.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return report("enfall_table.py", body)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -18,3 +19,13 @@ def number(text, where):
     if not math.isfinite(value):
         raise TableError(f"{where}: {text} is not a number")
     return value
+
+
+def report(script, body):
+    """Runs body, which prints the table; a TableError becomes one line on stderr and status 1."""
+    try:
+        body()
+    except TableError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    return 0

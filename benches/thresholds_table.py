@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from sweep_table import FIGURE_LINE, TableError, number
+from sweep_table import FIGURE_LINE, TableError, number, report
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot", "ss_2v6_cold", "ff_2v2_hot", "ff_wcs", "ss_bcs")
 WAYS = {1: ("det_dio", "VX to -0.6 V"), 2: ("det_xc", "NDR rising under a low PDR"),
@@ -68,12 +68,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="make thresholds' folder, one subfolder a run")
     args = parser.parse_args(argv)
-    try:
-        print(table(read_cases(args.folder)))
-    except TableError as error:
-        print(f"thresholds_table.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report("thresholds_table.py", lambda: print(table(read_cases(args.folder))))
 
 
 if __name__ == "__main__":

@@ -72,7 +72,7 @@ C {lab_pin.sym} 2960 490 0 1 {name=l35 lab=vb}
 C {lab_pin.sym} 2960 550 0 1 {name=l36 lab=hv_on}
 C {lab_pin.sym} 2920 520 0 0 {name=l37 lab=en_hv}
 C {lab_pin.sym} 2960 520 0 1 {name=l38 lab=vb}
-T {wide: en_hv low is only VSSP + 0.35 V at ss_cold} 3070 500 0 0 0.15 0.15 {}
+T {wide against M8, so hv_on reaches VB within 1 ns at ss_cold} 3070 500 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3360 520 0 0 {name=M10 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3380 490 0 1 {name=l39 lab=hv_on}
 C {lab_pin.sym} 3380 550 0 1 {name=l40 lab=vssp}
@@ -126,37 +126,37 @@ C {lab_pin.sym} 440 1790 0 1 {name=l67 lab=p_idle}
 C {lab_pin.sym} 440 1850 0 1 {name=l68 lab=p_tail}
 C {lab_pin.sym} 400 1820 0 0 {name=l69 lab=pdr}
 C {lab_pin.sym} 440 1820 0 1 {name=l70 lab=vss}
-T {pair: PDR above p_mid} 550 1800 0 0 0.15 0.15 {}
+T {pair, PDR above p_mid: 1 um steers the whole tail within 0.2 V of p_mid} 550 1800 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1820 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1790 0 1 {name=l71 lab=p_event}
 C {lab_pin.sym} 860 1850 0 1 {name=l72 lab=p_tail}
 C {lab_pin.sym} 820 1820 0 0 {name=l73 lab=p_mid}
 C {lab_pin.sym} 860 1820 0 1 {name=l74 lab=vss}
-T {pair: PDR below p_mid} 970 1800 0 0 0.15 0.15 {}
+T {pair, PDR below p_mid} 970 1800 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1820 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1790 0 1 {name=l75 lab=vb}
 C {lab_pin.sym} 1280 1850 0 1 {name=l76 lab=p_idle}
 C {lab_pin.sym} 1240 1820 0 0 {name=l77 lab=p_idle}
 C {lab_pin.sym} 1280 1820 0 1 {name=l78 lab=vb}
-T {load} 1390 1800 0 0 0.15 0.15 {}
+T {diode load, the size of its mirror} 1390 1800 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1820 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1790 0 1 {name=l79 lab=vb}
 C {lab_pin.sym} 1700 1850 0 1 {name=l80 lab=p_event}
 C {lab_pin.sym} 1660 1820 0 0 {name=l81 lab=p_event}
 C {lab_pin.sym} 1700 1820 0 1 {name=l82 lab=vb}
-T {load} 1810 1800 0 0 0.15 0.15 {}
+T {diode load} 1810 1800 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1820 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1790 0 1 {name=l83 lab=vb}
 C {lab_pin.sym} 2120 1850 0 1 {name=l84 lab=p_idle_k}
 C {lab_pin.sym} 2080 1820 0 0 {name=l85 lab=p_idle}
 C {lab_pin.sym} 2120 1820 0 1 {name=l86 lab=vb}
-T {mirror down to the receiver} 2230 1800 0 0 0.15 0.15 {}
+T {1:1 down to the receiver: half width left the PDR path too slow at ss_cold} 2230 1800 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1820 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 1790 0 1 {name=l87 lab=vb}
 C {lab_pin.sym} 2540 1850 0 1 {name=l88 lab=p_event_k}
 C {lab_pin.sym} 2500 1820 0 0 {name=l89 lab=p_event}
 C {lab_pin.sym} 2540 1820 0 1 {name=l90 lab=vb}
-T {mirror down to the receiver} 2650 1800 0 0 0.15 0.15 {}
+T {1:1 down to the receiver} 2650 1800 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2940 1820 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2960 1790 0 1 {name=l91 lab=vb}
 C {lab_pin.sym} 2960 1850 0 1 {name=l92 lab=p_idle}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 3800 1790 0 1 {name=l99 lab=p_idle_k}
 C {lab_pin.sym} 3800 1850 0 1 {name=l100 lab=p_idle_d}
 C {lab_pin.sym} 3760 1820 0 0 {name=l101 lab=vddn}
 C {lab_pin.sym} 3800 1820 0 1 {name=l102 lab=vb}
-T {cascode: the mirror sees at most VB - VDDN} 3910 1800 0 0 0.15 0.15 {}
+T {cascode, the size of the mirror: the mirror sees at most VB - VDDN} 3910 1800 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2050 0 1 {name=l103 lab=p_event_k}
 C {lab_pin.sym} 20 2110 0 1 {name=l104 lab=p_event_d}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 440 2570 0 1 {name=l111 lab=p_idle_d}
 C {lab_pin.sym} 440 2630 0 1 {name=l112 lab=vss}
 C {lab_pin.sym} 400 2600 0 0 {name=l113 lab=p_idle_d}
 C {lab_pin.sym} 440 2600 0 1 {name=l114 lab=vss}
-T {diode} 550 2580 0 0 0.15 0.15 {}
+T {diode, as the event diode} 550 2580 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 2600 0 0 {name=M27 l=0.18u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2570 0 1 {name=l115 lab=p_low}
 C {lab_pin.sym} 860 2630 0 1 {name=l116 lab=vss}
@@ -205,13 +205,13 @@ C {lab_pin.sym} 1280 2570 0 1 {name=l119 lab=p_c}
 C {lab_pin.sym} 1280 2630 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 1240 2600 0 0 {name=l121 lab=p_idle_d}
 C {lab_pin.sym} 1280 2600 0 1 {name=l122 lab=vss}
-T {idle current} 1390 2580 0 0 0.15 0.15 {}
+T {idle current, matched to the event mirror} 1390 2580 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2600 0 0 {name=M29 l=0.18u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 2570 0 1 {name=l123 lab=vddd}
 C {lab_pin.sym} 1700 2630 0 1 {name=l124 lab=p_c}
 C {lab_pin.sym} 1660 2600 0 0 {name=l125 lab=p_c}
 C {lab_pin.sym} 1700 2600 0 1 {name=l126 lab=vddd}
-T {turned up} 1810 2580 0 0 0.15 0.15 {}
+T {PMOS diode, long as the NMOS for matching} 1810 2580 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2600 0 0 {name=M30 l=0.18u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 2570 0 1 {name=l127 lab=vddd}
 C {lab_pin.sym} 2120 2630 0 1 {name=l128 lab=p_low}
@@ -275,13 +275,13 @@ C {lab_pin.sym} 440 3870 0 1 {name=l161 lab=n_tail}
 C {lab_pin.sym} 440 3930 0 1 {name=l162 lab=n_idle_d}
 C {lab_pin.sym} 400 3900 0 0 {name=l163 lab=ndr}
 C {lab_pin.sym} 440 3900 0 1 {name=l164 lab=n_tail}
-T {pair: NDR below n_mid} 550 3880 0 0 0.15 0.15 {}
+T {pair, NDR below n_mid: the same size as the PDR pair} 550 3880 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 3900 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 3870 0 1 {name=l165 lab=n_tail}
 C {lab_pin.sym} 860 3930 0 1 {name=l166 lab=n_event_d}
 C {lab_pin.sym} 820 3900 0 0 {name=l167 lab=n_mid}
 C {lab_pin.sym} 860 3900 0 1 {name=l168 lab=n_tail}
-T {pair: NDR above n_mid} 970 3880 0 0 0.15 0.15 {}
+T {pair, NDR above n_mid} 970 3880 0 0 0.15 0.15 {}
 T {receiver, n} 0 4300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4420 0 0 {name=M38 l=0.18u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4390 0 1 {name=l169 lab=n_event_d}
@@ -294,7 +294,7 @@ C {lab_pin.sym} 440 4390 0 1 {name=l173 lab=n_idle_d}
 C {lab_pin.sym} 440 4450 0 1 {name=l174 lab=vss}
 C {lab_pin.sym} 400 4420 0 0 {name=l175 lab=n_idle_d}
 C {lab_pin.sym} 440 4420 0 1 {name=l176 lab=vss}
-T {diode} 550 4400 0 0 0.15 0.15 {}
+T {diode, as the event diode} 550 4400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 4420 0 0 {name=M40 l=0.18u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 4390 0 1 {name=l177 lab=n_low}
 C {lab_pin.sym} 860 4450 0 1 {name=l178 lab=vss}
@@ -306,13 +306,13 @@ C {lab_pin.sym} 1280 4390 0 1 {name=l181 lab=n_c}
 C {lab_pin.sym} 1280 4450 0 1 {name=l182 lab=vss}
 C {lab_pin.sym} 1240 4420 0 0 {name=l183 lab=n_idle_d}
 C {lab_pin.sym} 1280 4420 0 1 {name=l184 lab=vss}
-T {idle current} 1390 4400 0 0 0.15 0.15 {}
+T {idle current, matched to the event mirror} 1390 4400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 4420 0 0 {name=M42 l=0.18u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 4390 0 1 {name=l185 lab=vddd}
 C {lab_pin.sym} 1700 4450 0 1 {name=l186 lab=n_c}
 C {lab_pin.sym} 1660 4420 0 0 {name=l187 lab=n_c}
 C {lab_pin.sym} 1700 4420 0 1 {name=l188 lab=vddd}
-T {turned up} 1810 4400 0 0 0.15 0.15 {}
+T {PMOS diode, long as the NMOS for matching} 1810 4400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 4420 0 0 {name=M43 l=0.18u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 4390 0 1 {name=l189 lab=vddd}
 C {lab_pin.sym} 2120 4450 0 1 {name=l190 lab=n_low}
@@ -383,7 +383,7 @@ C {lab_pin.sym} 2540 5170 0 1 {name=l231 lab=vddd}
 C {lab_pin.sym} 2540 5230 0 1 {name=l232 lab=hit_n}
 C {lab_pin.sym} 2500 5200 0 0 {name=l233 lab=hit}
 C {lab_pin.sym} 2540 5200 0 1 {name=l234 lab=vddd}
-T {into the timer} 2650 5180 0 0 0.15 0.15 {}
+T {into the timer, minimum inverter} 2650 5180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 5200 0 0 {name=M54 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2960 5170 0 1 {name=l235 lab=hit_n}
 C {lab_pin.sym} 2960 5230 0 1 {name=l236 lab=vss}
@@ -661,7 +661,7 @@ C {lab_pin.sym} 1700 8030 0 1 {name=l411 lab=t2_stack}
 C {lab_pin.sym} 1700 8090 0 1 {name=l412 lab=vss}
 C {lab_pin.sym} 1660 8060 0 0 {name=l413 lab=run}
 C {lab_pin.sym} 1700 8060 0 1 {name=l414 lab=vss}
-T {wide} 1810 8040 0 0 0.15 0.15 {}
+T {wide, in series with the one above} 1810 8040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 8060 0 0 {name=M97 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 8030 0 1 {name=l415 lab=vddd}
 C {lab_pin.sym} 2120 8090 0 1 {name=l416 lab=trip}

@@ -192,14 +192,14 @@ Under mismatch (signoff sim signoff/iwads.toml detector_events --corner tt --sam
 
 The third cut's MIM timer moved with the passive corner and its ten-stage stretch with the gates. At the five corners the two moved together and cancelled, but with the passives skewed against the transistors they moved apart: at ff with wcs passives the timer took 707 ps against a 193 ps stretch (threshold 440 ps), and at ss with bcs 770 ps against 432 ps, so every event from 180 ps was flagged. ss_cold and ss with bcs share their transistors, so with MIMs the threshold's RC part alone moves by the whole passive spread between them.
 
-The timer capacitors are now gate capacitors, a PMOS on t1 and an NMOS on t2, each 1.1 by 1 um. In inversion 1 um2 gives 12.1, 12.3 and 12.5 fF at ss with bcs, tt and ff with wcs, where a 3 by 3 um MIM gives 12.6, 14.0 and 15.3 fF (ramp runs on the capacitors alone). With the RC part that flat, ten stretch stages over-corrected, so the stretch is two stages, four minimum stages sit between the halves (t1_done to t1_late, which starts t2), and R10 and R11 are 15.5 um. Shortest flagged VX event in 5 ps steps (`signoff sim benches/crossings.toml dio_threshold --corner C`):
+The timer capacitors are now gate capacitors, a PMOS on t1 and an NMOS on t2, each 1.1 by 1 um. In inversion 1 um2 gives 12.1, 12.3 and 12.5 fF at ss with bcs, tt and ff with wcs, where a 3 by 3 um MIM gives 12.6, 14.0 and 15.3 fF (ramp runs on the capacitors alone). With the RC part that flat, ten stretch stages over-corrected, so the stretch is two stages, four minimum stages sit between the halves (t1_done to t1_late, which starts t2), and R10 and R11 are 15.5 um. Shortest flagged VX event, from a width sweep in 5 ps steps on commit 2a9c0b0 (events 3 ns apart; the sweep was then folded into `make thresholds`, whose 10 ps table below gives the fourth cut within 5 ps of these at every corner):
 
 | Corner | tt | ss_cold | ff_hot | sf_hot | fs_hot | ss, 2.6 V, -20 C | ff, 2.2 V, 100 C | ff with wcs | ss with bcs |
 |---|---|---|---|---|---|---|---|---|---|
 | third cut | 290 | 285 | 265 | 275 | 260 | 285 | 265 | 440 | 180 or less |
 | fourth cut | 300 | 335 | 265 | 285 | 285 | 335 | 265 | 325 | 275 |
 
-Under mismatch at tt the fourth cut's threshold spans 285 to 330 ps over five samples, against 275 to 305 ps for the third cut, and all five flag the 350 ps event of detector_events and ignore the 250 ps one. The flag is held 720 to 1309 ps at the nine corners.
+Under mismatch at tt the same sweep with five samples spans 285 to 330 ps for the fourth cut, against 275 to 305 ps for the third cut, and all five flag the 350 ps event of detector_events and ignore the 250 ps one. The flag is held 720 to 1309 ps at the nine corners.
 
 ### det_xc: attempts on the same timer
 
