@@ -190,7 +190,7 @@ The stage with every part of the specification built was read again after a clea
    * - R27
      - det_xc's two overlap paths reach its timer with delays up to 65 ps apart, so it misses 350 ps overlaps at ss_cold and sf_hot, and its chain draws 5.5 to 7.2 uA with TEST_EN low.
      - serious
-     - The replica of the stack was built in three ways and none of its comparators near ground held the window at ss_cold (design notes, Cross-conduction detector rebuilt). det_xc now compares PDR and NDR with the middles of their own swings by differential pairs, mirrors the steered currents into rail-to-rail nodes and feeds their NOR into det_dio's two-phase timer; TEST_EN low turns its tails, dividers and mirrors off. Thresholds 270 to 350 ps at the five corners, both detectors 0.33 to 0.68 uA with TEST_EN low. Two of five mismatch samples at tt miss the NDR-formed 350 ps overlap.
+     - The replica of the stack was built in three ways and none of its comparators near ground held the window at ss_cold (design notes, Cross-conduction detector rebuilt). det_xc now compares PDR and NDR with the middles of their own swings by differential pairs, mirrors the steered currents into rail-to-rail nodes and feeds their NOR into det_dio's two-phase timer; TEST_EN low turns its tails, dividers and mirrors off. Thresholds 270 to 350 ps at the five corners, both detectors 0.33 to 0.68 uA with TEST_EN low. Two of five mismatch samples at tt miss the NDR-formed 350 ps overlap, and at ff with wcs passives both 350 ps overlaps are missed; both stay pending after three recorded attempts each (design notes, Cross-conduction detector rebuilt).
      - ``detector`` bench at every corner: rows ``detector_xc_long``, ``detector_xc_short``, ``detector_xc_hold``, ``detector_xc_quiet``, ``detector_xc_edges``, ``detector_xc_enable_start``, ``detector_xc_enable_low``, ``detector_off_current``; ``detector_events``: ``detector_xc_short_mismatch``, and ``detector_xc_long_mismatch`` pending; ``make thresholds``.
    * - R28
      - A CI run takes 200 to 245 CPU-min, 100 to 125 min on two cores against CI's 120 min stop; the count bench is two thirds of it.

@@ -95,18 +95,18 @@ The full table of every row, with its worst corner, is in the README, and every 
 
 ## Unmet rows
 
-Each of these is listed in `signoff/pending` and was attempted at least three times, except the enabled current of the detectors (two attempts); the attempts are in the design notes. The best figures are from the run above.
+Each of these is listed in `signoff/pending` and was attempted at least three times; the attempts are in the design notes. The best figures are from the run above.
 
 | Row | Best figure | Why |
 |---|---|---|
 | low-side trip point, at least 0.4 V | 0.312 V at ss_cold, 0.399 V at fs_hot | M9 conducts only well below VDDN - VTP9, and NFB follows VX through M3; M9's well on its source and a wider M9 (400 um) raised the first cut's 0.21 V to 0.35 and 0.37 V, and MF did not move it |
 | rising-edge lead, 50 to 300 ps | 272 ps at ff_hot, 647 ps at ss_cold | the down shifter, the input gate and ls_driver's taper in series are too slow at 1.0 V of high-side drive |
-| det_xc flags every 350 ps overlap under mismatch | two of five samples at tt miss the overlap formed by NDR rising | the NDR-formed threshold sits at 320 ps at tt, 30 ps under the event; the replica of the stack and a gate-based first cut were tried before the half-swing pairs (design notes) |
-| both detectors enabled, at most 300 uA (stretch) | 325 uA at ff_hot, 153 to 238 uA elsewhere | det_xc's steered tails and mirrors grow at the fast corner; both attempts to cut them moved a threshold out of the window |
+| det_xc flags every 350 ps overlap under mismatch | two of five samples at tt miss the overlap formed by NDR rising | the NDR-formed threshold sits at 320 ps at tt, 30 ps under the event; the replica of the stack and a gate-based first cut were tried before the half-swing pairs, and larger receivers, pairs, mirrors or NOR did not narrow the samples' spread (design notes) |
+| both detectors enabled, at most 300 uA (stretch) | 325 uA at ff_hot, 153 to 238 uA elsewhere | det_xc's steered tails and mirrors grow at the fast corner; each of three attempts to cut them moved a threshold out of the window |
 | oxide and drain-source voltage at start-up, at most 1.65 and 2.0 V | 1.78 to 2.12 V and 2.04 to 2.32 V (60 and 20 mA) | in the first periods the valley current is positive, so every rising edge is hard and VX waits on the low side's diode for MF and M1; at 2.6 V M3's oxide also needs VX above -0.25 V, which the low side's own drop passes above about 150 mA. A stand-in soft start of the on-time met drain-source but not oxide |
 | the same after a re-enable 100 ns after a disable | 1.83 to 2.14 V and 2.12 to 2.34 V | the stage starts nearly from rest, as above |
 
-At the crossings of the ranges the level shifter and det_dio are mended and kept as rows of signoff/crossings.toml. det_xc misses the 350 ps overlaps at ff with wcs passives (thresholds 400 and 410 ps), where its timer resistors are slow and its stretch fast, and is listed (design notes, Crossings of the ranges). hs_driver's LVS through signoff stands open with a reason that starts with 'tool:', because signoff refuses the kit's isolbox. The kit's KLayout LVS matches the cell in `make test`.
+At the crossings of the ranges the level shifter and det_dio are mended and kept as rows of signoff/crossings.toml. det_xc misses the 350 ps overlaps at ff with wcs passives (thresholds 400 and 410 ps), where its timer resistors are slow and its stretch fast, and is listed after three attempts (design notes, Cross-conduction detector rebuilt): the kit's resistors move 22 % between their bcs and wcs corners, and an RC timer that meets this crossing leaves another corner out of the window. hs_driver's LVS through signoff stands open with a reason that starts with 'tool:', because signoff refuses the kit's isolbox. The kit's KLayout LVS matches the cell in `make test`.
 
 ## Normal operation
 

@@ -294,7 +294,17 @@ In the clean-clone CI run on f6b17cc the detector bench meets every det_xc row a
 |---|---|---|---|---|---|
 | idet_off_ua | 0.331 | 0.683 | 0.538 | 0.392 | 0.351 |
 
-The average includes the dividers and the receivers recharging in the first nanoseconds after TEST_EN falls; the static part alone is under 0.1 uA. Under mismatch at tt (detector_events, five samples) every sample flags the PDR-formed 350 ps overlap and ignores both 250 ps ones, but two samples miss the NDR-formed 350 ps overlap, whose nominal threshold at tt is 320 ps. With the receivers' mirrors at 0.5/0.13 um one sample also flagged the PDR-formed 250 ps overlap; at 0.7/0.18 um none does, at the cost of 10 to 20 ps more threshold at ss_cold, and the NDR-formed 350 ps overlap is still missed in two samples. That row stays pending.
+The average includes the dividers and the receivers recharging in the first nanoseconds after TEST_EN falls; the static part alone is under 0.1 uA. Under mismatch at tt (detector_events, five samples) every sample flags the PDR-formed 350 ps overlap and ignores both 250 ps ones, but two samples miss the NDR-formed 350 ps overlap, whose nominal threshold at tt is 320 ps. With the receivers' mirrors at 0.5/0.13 um one sample also flagged the PDR-formed 250 ps overlap; at 0.7/0.18 um none does, at the cost of 10 to 20 ps more threshold at ss_cold, and the NDR-formed 350 ps overlap is still missed in two samples.
+
+The same five samples on copies of the thresholds deck (signoff's mismatch headers for detector_events, seeds 1 to 5, det_xc alone) give NDR-formed thresholds of 300, 320, 340, 300 and 350 ps and PDR-formed ones of 290, 320, 310, 290 and 350 ps. Samples 3 and 5 are the two that miss in detector_events. In sample 5, hit is about 35 ps shorter than at the nominal point in both ways. These were tried, each on samples 1, 3 and 5 and the nominal point:
+
+- the receivers' mirrors and diodes at four times the area (1.4/0.36 and 1.6/0.36 um): 40 to 50 ps slower at the nominal point, samples over the same spread;
+- the steering pairs at four times the area (2/0.26 um);
+- the PMOS diodes and mirrors on VB at four times the area;
+- the NOR at four times the area;
+- the PMOS cascodes and both tails at twice the area.
+
+Sample 5 stayed at 340 to 430 ps in every one of them, so the devices whose mismatch shortens its hit were not found. That row stays pending.
 
 `make thresholds` (commit dbd876f, four runs at once, 27 runs) gives the shortest flagged event of both detectors in 10 ps steps on trains of events 8 ns apart:
 
@@ -304,11 +314,35 @@ The average includes the dividers and the receivers recharging in the first nano
 | det_xc | NDR rising under a low PDR | 320 | 330 | 290 | 270 | 340 | 320 | 310 | 400 | 300 |
 | det_xc | PDR falling under a high NDR | 330 | 350 | 310 | 310 | 330 | 340 | 310 | 410 | 330 |
 
-det_xc misses the 350 ps overlaps at ff with wcs passives: its timer resistors are slow there and its ten-stage stretch is fast, the case that det_dio's fourth cut answered with a two-stage stretch. It is listed in signoff/pending and not mended.
+det_xc misses the 350 ps overlaps at ff with wcs passives: its timer resistors are slow there and its ten-stage stretch is fast, the case that det_dio's fourth cut answered with a two-stage stretch.
+
+### Crossings: three attempts
+
+The threshold is the timer's run time less the stretch and less the amount by which hit outlasts the overlap. The copies below put a probe on det_xc's hit, run and trip nodes. At tt the timer runs 651 ps, the stretch adds 299 ps and hit outlasts a long overlap by 20 to 30 ps. Of the 651 ps about 450 ps is R10 and R11 charging the gate capacitors; the rest is gates. The kit's rppd sheet resistance is 234, 260 and 286 ohm at bcs, typ and wcs, 22 % from end to end, so the RC part alone moves the threshold by about 100 ps between ff_hot (bcs) and ff with wcs passives (543 and 649 ps of timer). The five corners pair slow devices with wcs passives and fast devices with bcs, so there the stretch's device dependence cancels most of that. At the crossings the two add.
+
+Each attempt ran on copies of the `thresholds` deck with det_xc's sizes changed, at the nine corners of `make thresholds` (det_xc alone, signoff's corner headers, one run a case; the copies were not kept). Shortest flagged overlap, NDR-formed / PDR-formed, in ps:
+
+| Attempt | tt | ss_cold | ff_hot | sf_hot | fs_hot | ss, 2.6 V, -20 C | ff, 2.2 V, 100 C | ff with wcs | ss with bcs |
+|---|---|---|---|---|---|---|---|---|---|
+| design as built: R10 and R11 28 um, ten-stage stretch | 320/330 | 330/350 | 290/310 | 270/310 | 340/330 | 320/340 | 310/310 | 400/410 | 300/330 |
+| 1. R10 and R11 21 um, six-stage stretch | 280/290 | 310/340 | 240/260 | 230/290 | 320/310 | 290/320 | 270/270 | 320/330 | 280/320 |
+| 1b. the same with 19 um | 250/270 | 290/330 | 220/240 | 210/280 | 300/290 | 260/310 | 250/250 | 280/290 | 280/320 |
+| 2. attempt 1 with both tails twice as wide (M14 0.6/1 um, M35 1.6/0.5 um) | 270/260 | 290/280 | 240/240 | 220/240 | 270/260 | 270/280 | 240/240 | 320/320 | 250/250 |
+| 2b. the same with 23 um and an eight-stage stretch | 260/260 | 280/270 | 240/240 | 210/230 | 270/250 | 260/270 | 240/240 | 330/330 | 260/260 |
+| 3. det_dio's timer (15.5 um, two-stage stretch, four stages between the halves) with the tails of attempt 2 | 360/350 | over 460/460 | 280/280 | 300/320 | 370/350 | 460/460 | 280/280 | 340/340 | 410/400 |
+| 3b. the same with 17 um | 390/380 | over 460 | 310/310 | 330/350 | 390/380 | over 460 | 310/300 | 370/370 | 440/430 |
+
+1. A shorter RC with a shorter stretch halves the gates that the stretch cancels. The spread between ff_hot and ff with wcs passives falls from about 110 to 80 ps. ff with wcs is met, but ff_hot and sf_hot fall under 250 ps for the NDR-formed overlap, so the five corners' rows would fail.
+2. Twice the tail current makes the two ways agree within 10 ps at every corner but sf_hot, where the NDR-formed overlap reads 20 ps lower. The range is 220 to 320 ps, 100 ps wide, with ff_hot, sf_hot and ff at 2.2 V under 250. det_xc alone then draws 233 uA from VB and 157 uA from VDDD at tt with TEST_EN high (operating point, PDR high and NDR low), against 128 and 112 uA as built.
+3. det_dio's timer halves the RC part (ff_hot to ff with wcs: 60 ps), but its gates are no longer cancelled by the stretch, and the three ss corners read 400 to over 460 ps.
+
+Two errors stay after every attempt. First, the passive spread is about 11 % of the RC part either way of typ. With the RC part near 300 ps that is already plus or minus 33 ps of the 50 ps that the window leaves. Second, the NDR path's width follows the N/P skew. Single 300 ps overlaps, each after one overlap 8 ns before (attempt 2's tails), show where. hit outlasts the overlap by 55 ps at sf_hot and 4 ps at fs_hot for NDR rising, against 35 and 18 ps for PDR falling. In both ways the NOR's slow inputs (n_low and p_low take about 100 ps to cross) move its trip point in time, lengthening hit by about 25 ps at sf_hot and shortening it by about 18 ps at fs_hot. The PDR path's extra PMOS mirror works against that (p_low's low pulse 9 ps longer at sf_hot, 34 ps at fs_hot), and the NDR path's receiver adds to it (32 and 21 ps). The front end also has a memory of several ns: a first-level diode takes 0.3 to 2.6 ns to fall below 0.3 V after its current stops, so a single overlap 8 ns after another reads up to 100 ps differently from the same overlap in the thresholds train. Moving n_low to the top of the NOR's stack, a NOR of twice the width, receivers at twice the width and small bleed currents into the first-level diodes did not bring the NDR way's skew within 20 ps (single-overlap probes at tt, sf_hot and fs_hot).
+
+With an RC timer on this kit the nine corners leave about plus or minus 15 ps for everything but the passives. A time reference that follows neither passives nor devices, such as a delay locked to the 100 MHz period, would remove the first error. It is a new block and was not built. det_xc keeps the design as built, which meets the five corners, and the crossing stays listed in signoff/pending.
 
 ### Current when enabled
 
-The steered tails and mirrors of det_xc draw from VB and VDDD whenever TEST_EN is high, so both detectors draw 234, 153, 325, 238 and 196 uA at tt, ss_cold, ff_hot, sf_hot and fs_hot (count bench without forced overlaps, CI run on f6b17cc), against the specification's 300 uA. Two attempts to cut it, each run with the thresholds deck on det_xc alone at the five corners, moved a threshold out of the window: the PDR mirrors at half width with dividers of twice the resistance left the PDR-formed overlap unflagged at ss_cold (over 440 ps) and at 350 to 400 ps elsewhere, and tails with 15 % less current (the PDR tail at L = 1.2 um, the NDR tail at 0.7 um) with R10 and R11 at 27 um gave 370 ps at ss_cold for PDR falling and 250 ps at sf_hot for NDR rising. The row is listed in signoff/pending.
+The steered tails and mirrors of det_xc draw from VB and VDDD whenever TEST_EN is high, so both detectors draw 234, 153, 325, 238 and 196 uA at tt, ss_cold, ff_hot, sf_hot and fs_hot (count bench without forced overlaps, CI run on f6b17cc), against the specification's 300 uA. Two attempts to cut it, each run with the thresholds deck on det_xc alone at the five corners, moved a threshold out of the window: the PDR mirrors at half width with dividers of twice the resistance left the PDR-formed overlap unflagged at ss_cold (over 440 ps) and at 350 to 400 ps elsewhere, and tails with 15 % less current (the PDR tail at L = 1.2 um, the NDR tail at 0.7 um) with R10 and R11 at 27 um gave 370 ps at ss_cold for PDR falling and 250 ps at sf_hot for NDR rising. A third attempt halved the receivers' mirrors and their diodes on VDDD (M27 to M30 and M40 to M43 at 0.35/0.18 and 0.4/0.18 um). det_xc alone then draws 79 uA from VDDD at tt and 114 uA at ff_hot, against 112 and 158 uA (operating point with TEST_EN high), but the slower receivers put the thresholds at 330/350, 390/430, 290/320, 280/360 and 380/370 ps (NDR-formed / PDR-formed at tt, ss_cold, ff_hot, sf_hot and fs_hot, thresholds deck on det_xc alone). The row is listed in signoff/pending.
 
 ## Sign-off too slow for CI
 
@@ -725,3 +759,5 @@ The rows that also miss at the locked corners (ls_latch_trip, shifter_lead_rise,
 det_dio's fourth cut (above) and the longer arming delay of the level shifter mended two of those cases, and both are kept as rows in signoff/crossings.toml: level_shifter_static reads 0.33, 0.22, 0.27 and 0.31 uA at the four crossings, and det_dio flags the 350 ps event and ignores the 250 ps one at all four.
 
 A second run of `make -j4 crossings`, on the drivers extracted by layout/extract.py with C3 at 26 um and M23 at 120 um, repeats the misses above with the same figures within a few ps or mV (ls_latch_trip 0.313 V with bcs passives; shifter_lead_rise 399, 377 and 656 ps; level_shifter_static 1.42 uA; det_xc and det_dio as above; the off current 5.0 to 7.7 uA). It found two benches that stopped: mf_race at ss with bcs passives stopped at its first time step (timestep too small), and hs_latch at ss with 2.6 V and -20 C and at ff with 2.2 V and 100 C tripped while VX was still at 0 V (margins of -0.17 and -0.19 V). hs_latch starts with the driver armed, so MR does not hold K, and the nodeset that had replaced its .ic let the solver start K low, with MF on; it has its .ic back. mf_race starts disarmed with MS left out, so pds floats until M7 arms it; nodesets for K and for pds let every run start. Rerun one bench at a time at each corner (signoff sim benches/crossings.toml and signoff/iwads.toml), the MF race reads 55.2, 65.3, 36.6 and 117.0 ps at the four crossings, and 63.1, 111.6, 37.8, 46.0 and 84.9 ps at tt, ss_cold, ff_hot, sf_hot and fs_hot, the values of the runs that had not stopped; hs_latch reads margins of 0.28, 0.34, 0.36 and 0.27 V at the crossings and 0.27 to 0.40 V at the five corners, and 0.265 to 0.270 V over the five mismatch samples at fs_hot. startup_device reads 1.52, 2.47, 1.67 and 3.04 ns at the crossings.
+
+det_xc was rebuilt since; its thresholds at the crossings and three attempts at the one it still misses are under Cross-conduction detector rebuilt.
