@@ -419,7 +419,7 @@ At fs_hot, where det_xc's margin is thinnest, the new deck through signoff reads
 
 The clean-clone CI run on f6b17cc (8 cores, the machine to itself) took 20 min 2 s and 132 CPU-min in all, against the budget of 185. Simulation time per bench, from each run's deck to its log: count 3810 s in ten runs (322 to 422 s each, 3.5 to 4.6 s a simulated cycle), steady 1054 s in 15, startup 685 s in 5, stress 587 s in 10, enfall 370 s in 10, shifters 145 s and enable 145 s in 5 each, power_up 125 s in 15, detector 111 s and detector_events 41 s in 5 each, and the short block benches (ls_latch, hs_latch, mf_race, startup_device) 48 s in 35. The longest run was a count run of 7.0 min. An earlier run on 9fdc359 took 22 min 49 s and 150 CPU-min with the count runs at 4.3 to 4.7 s a cycle.
 
-The clean-clone CI run on a8649f5, the same circuits with only documents changed since 68586ee (18 min 51 s, 122 CPU-min), took 12 min 48 s and 84 CPU-min: count 2191 s in ten runs (204 to 234 s each, 2.2 to 2.6 s a simulated cycle), steady 726 s, startup 534 s, stress 420 s, enfall 210 s, the model 146 s and the routed logic 87 s on two threads. The counts and every row's figure agree with the earlier runs to the printed digits, or within 0.1 ps and 0.1 mV where the table moved. So the CPU time of the same decks moves by a third from one run to the next on this machine; the budget of 185 CPU-min was met in each run.
+The clean-clone CI run on a8649f5, the same circuits with only documents changed since 68586ee (18 min 51 s, 122 CPU-min), took 12 min 48 s and 84 CPU-min: count 2191 s in ten runs (204 to 234 s each, 2.2 to 2.6 s a simulated cycle), steady 726 s, startup 534 s, stress 420 s, enfall 210 s, the model 146 s and the routed logic 87 s on two threads. The counts and every row's figure agree with the earlier runs to the printed digits, or within 0.1 ps of diode conduction, 0.1 mV of VOUT, 7 ps of start-up time and 0.01 uA of detector current where the table moved. So the CPU time of the same decks moves by a third from one run to the next on this machine; the budget of 185 CPU-min was met in each run.
 
 ### hs_driver's block row on the extracted cell
 
