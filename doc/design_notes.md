@@ -304,7 +304,7 @@ The same five samples on copies of the thresholds deck (signoff's mismatch heade
 - the NOR at four times the area;
 - the PMOS cascodes and both tails at twice the area.
 
-Sample 5 stayed at 340 to 430 ps in every one of them, so the devices whose mismatch shortens its hit were not found. That row stays pending.
+Sample 5 stayed at 340 to 430 ps in every one of them. With the kit's mismatch switched off (mm_ok = 0) on the whole front end (M13 to M46), samples 3 and 5 read 310/310 and 320/340 ps; with it off on the NOR, stretch, timer and flag (M47 to M115) they read 330/310 and 360/360 ps. So the spread comes from the front end. Smaller groups could not be told apart this way. Switching mismatch off on M21 and M22 alone, which are off while TEST_EN is high, moved sample 5 to 310/300 ps, so mm_ok = 0 on one device changes the draws of the others. The devices whose mismatch shortens sample 5's hit were not found. That row stays pending.
 
 `make thresholds` (commit dbd876f, four runs at once, 27 runs) gives the shortest flagged event of both detectors in 10 ps steps on trains of events 8 ns apart:
 
