@@ -318,7 +318,7 @@ det_xc misses the 350 ps overlaps at ff with wcs passives: its timer resistors a
 
 ### Crossings: three attempts
 
-The threshold is the timer's run time less the stretch and less the amount by which hit outlasts the overlap. The copies below put a probe on det_xc's hit, run and trip nodes. At tt the timer runs 651 ps, the stretch adds 299 ps and hit outlasts a long overlap by 20 to 30 ps. Of the 651 ps about 450 ps is R10 and R11 charging the gate capacitors; the rest is gates. The kit's rppd sheet resistance is 234, 260 and 286 ohm at bcs, typ and wcs, 22 % from end to end, so the RC part alone moves the threshold by about 100 ps between ff_hot (bcs) and ff with wcs passives (543 and 649 ps of timer). The five corners pair slow devices with wcs passives and fast devices with bcs, so there the stretch's device dependence cancels most of that. At the crossings the two add.
+The threshold is the timer's run time less the stretch and less the amount by which hit outlasts the overlap. The copies below put a probe on det_xc's hit, run and trip nodes. At tt the timer runs 651 ps, the stretch adds 299 ps and hit outlasts a long overlap by 20 to 30 ps. Of the 651 ps about 450 ps is R10 and R11 charging the gate capacitors; the rest is gates. The kit's rppd sheet resistance is 234, 260 and 286 ohm at bcs, typ and wcs, 22 % from end to end, so the RC part alone moves the threshold by about 100 ps between ff_hot (bcs) and ff with wcs passives (543 and 649 ps of timer). The five corners pair slow devices with wcs passives and fast devices with bcs, so there the stretch's device dependence cancels most of that. At the crossings the two add. Near the threshold the front end also shortens hit: at ss_cold a 240 ps overlap gives a hit 30 to 54 ps shorter than itself, and a 200 ps one 157 to 250 ps shorter. That holds ss with bcs at 300 to 330 ps, where the timer alone would put it near 210.
 
 Each attempt ran on copies of the `thresholds` deck with det_xc's sizes changed, at the nine corners of `make thresholds` (det_xc alone, signoff's corner headers, one run a case; the copies were not kept). Shortest flagged overlap, NDR-formed / PDR-formed, in ps:
 
@@ -332,7 +332,7 @@ Each attempt ran on copies of the `thresholds` deck with det_xc's sizes changed,
 | 3. det_dio's timer (15.5 um, two-stage stretch, four stages between the halves) with the tails of attempt 2 | 360/350 | over 460/460 | 280/280 | 300/320 | 370/350 | 460/460 | 280/280 | 340/340 | 410/400 |
 | 3b. the same with 17 um | 390/380 | over 460 | 310/310 | 330/350 | 390/380 | over 460 | 310/300 | 370/370 | 440/430 |
 
-1. A shorter RC with a shorter stretch halves the gates that the stretch cancels. The spread between ff_hot and ff with wcs passives falls from about 110 to 80 ps. ff with wcs is met, but ff_hot and sf_hot fall under 250 ps for the NDR-formed overlap, so the five corners' rows would fail.
+1. A quarter less RC with four stages less stretch keeps the gates about as well cancelled. The spread between ff_hot and ff with wcs passives falls from about 110 to 80 ps. ff with wcs is met, but ff_hot and sf_hot fall under 250 ps for the NDR-formed overlap, so the five corners' rows would fail.
 2. Twice the tail current makes the two ways agree within 10 ps at every corner but sf_hot, where the NDR-formed overlap reads 20 ps lower. The range is 220 to 320 ps, 100 ps wide, with ff_hot, sf_hot and ff at 2.2 V under 250. det_xc alone then draws 233 uA from VB and 157 uA from VDDD at tt with TEST_EN high (operating point, PDR high and NDR low), against 128 and 112 uA as built.
 3. det_dio's timer halves the RC part (ff_hot to ff with wcs: 60 ps), but its gates are no longer cancelled by the stretch, and the three ss corners read 400 to over 460 ps.
 
