@@ -193,7 +193,9 @@ def write(cell, text, nodes, boxes):
         nets.update(terms)
         out.append("XD%d %s isolbox w=%.4gu l=%.4gu" % (n, " ".join(terms), outline.width(), outline.height()))
     total = 0.0
-    for n, (a, b, value) in enumerate(caps):
+    # Magic writes its coupling capacitors in an order that changes from run to run; sorted, the
+    # netlist and the simulations that read it are the same each time
+    for n, (a, b, value) in enumerate(sorted(caps, key=lambda cap: (min(cap[:2]), max(cap[:2]), si(cap[2])))):
         if si(value) <= 0:
             continue
         total += si(value)

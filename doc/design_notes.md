@@ -421,6 +421,8 @@ The clean-clone CI run on f6b17cc (8 cores, the machine to itself) took 20 min 2
 
 The clean-clone CI run on a8649f5, the same circuits with only documents changed since 68586ee (18 min 51 s, 122 CPU-min), took 12 min 48 s and 84 CPU-min: count 2191 s in ten runs (204 to 234 s each, 2.2 to 2.6 s a simulated cycle), steady 726 s, startup 534 s, stress 420 s, enfall 210 s, the model 146 s and the routed logic 87 s on two threads. The counts and every row's figure agree with the earlier runs to the printed digits, or within 0.1 ps of diode conduction, 0.1 mV of VOUT, 7 ps of start-up time and 0.01 uA of detector current where the table moved. So the CPU time of the same decks moves by a third from one run to the next on this machine; the budget of 185 CPU-min was met in each run.
 
+The figures moved between those runs because Magic writes the drawn drivers' coupling capacitors in a different order each time. The extracted netlists of two CI runs held the same lines in a different order, and ngspice sums in that order. layout/extract.py now writes the capacitors sorted by their nets and value, and two runs of `make pex` give identical netlists.
+
 ### hs_driver's block row on the extracted cell
 
 On its first extraction hs_driver missed its own block row at ss_cold: 153.7 ps against at most 150 ps (`signoff run signoff/hs_driver.toml`), with the first form of the extraction (fingers as ng, no pre_layout). The delay runs from NDR through C3 to K, through the trip inverter (M23) to lsoff, and through MF to PDR. Sizes tried in that extracted deck at ss_cold (hs_driver_delay bench):
