@@ -196,7 +196,7 @@ The stage with every part of the specification built was read again after a clea
      - A CI run takes 200 to 245 CPU-min, 100 to 125 min on two cores against CI's 120 min stop; the count bench is two thirds of it.
      - serious
      - ngspice lowers trtol to 1 for the whole circuit once a deck has an XSPICE device; the count bench sets xtrtol back to 7, saves only what its figures need and runs 91 cycles. Count runs now take 3.1 to 3.7 s a cycle (tt, ss_cold, ff_hot) with the same counts.
-     - The clean-clone CI run on f6b17cc: 132 CPU-min in all on 8 cores (20 min 2 s), count runs 322 to 422 s (3.5 to 4.6 s a simulated cycle from deck start to log end), no run over 7.1 min.
+     - The clean-clone CI run on f6b17cc: 132 CPU-min in all on 8 cores (20 min 2 s), count runs 322 to 422 s (3.5 to 4.6 s a simulated cycle from deck start to log end), no run over 7.1 min. The run on 35b7334, same circuits: 82 CPU-min (12 min 29 s), count runs 200 to 229 s (2.2 to 2.5 s a cycle), no run over 3.9 min.
    * - R29
      - The steady device limits at 2.2 V hold only while a second high-side trigger works: without MF the rising edges spend 0.23 to 1.39 ns a cycle on the diode.
      - serious

@@ -19,7 +19,7 @@ EN acts only between high phases. A disable lets the high phase under way finish
 
 ## Results
 
-The IWADS output stage datasheet, in `doc/`, gives the results at every corner, the curves and the unmet rows. The table below is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit a8649f5 (12 min 48 s and 84 CPU-min for the whole of CI on 8 cores, with the machine to itself; the same design ran in 18 min 51 s and 122 CPU-min on 68586ee). The later commits change only the documents. The three drawn drivers (hs_driver, ls_driver, hs_startup) are simulated from their layouts, extracted by `make pex` (Magic's devices with the fingers of each transistor merged, and Magic's wiring capacitance), and the other leaf cells from their schematics, which is why signoff writes 'met on the schematic' (it does so when any cell of a bench comes from a schematic). Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`.
+The IWADS output stage datasheet, in `doc/`, gives the results at every corner, the curves and the unmet rows. The table below is `spec/table.md` of `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit 35b7334 (12 min 29 s and 82 CPU-min for the whole of CI on 8 cores, with the machine to itself; the same circuits ran in 18 min 51 s and 122 CPU-min on 68586ee). The later commits change only the documents. Since 35b7334 the extracted drivers' netlists are the same in every run, so a rerun reproduces this table. The three drawn drivers (hs_driver, ls_driver, hs_startup) are simulated from their layouts, extracted by `make pex` (Magic's devices with the fingers of each transistor merged, and Magic's wiring capacitance), and the other leaf cells from their schematics, which is why signoff writes 'met on the schematic' (it does so when any cell of a bench comes from a schematic). Worst is the worst corner's figure, and the rows missed there are listed with their figures and reasons in `signoff/pending`.
 
 At tt and 60 mA the stage converts at 71.4 % to 1.223 V with no cross-conduction, 32 ps of diode conduction a cycle and dead times of 78 ps (high to low) and 94 ps (low to high, timed by MF). Over the five corners VOUT stays between 1.153 V (fs_hot) and 1.257 V (sf_hot) and diode conduction under 44 ps. The stage settles from rest in at most 52 ns, and the test logic reads five of five forced overlaps and nothing in normal switching. When EN falls at any point of the period every device stays inside 1.65 V of oxide and 2.0 V of drain-source held 50 ps (1.645 V and 1.859 V at worst); start-up from rest and a re-enable still exceed both in the first periods. Both detectors flag their 350 ps events and ignore their 250 ps ones at every corner, and draw under 0.7 uA with TEST_EN low; enabled they draw 153 to 325 uA, over the 300 uA stretch limit at ff_hot. The real-number model puts its dead times within 13.5 % of the transistors' at 60 and 20 mA and its ripple at 3.60 %. The logic bench around the model and the reset test find no failure and no unknown output, and the routed logic has 7.19 ns of setup slack at the slow corner, 0.12 ns of hold slack at the fast corner and no router violation. All three planted faults of the stage's configuration (M9's gate on VDDN, a weakened M9 and a 63-cycle window) are caught, and so is the layout fault of ls_driver.
 
@@ -29,17 +29,17 @@ The three drawn cells have their own configurations: `signoff/ls_driver.toml` an
 |---|---|---|---|---|---|---|---|
 | cross-conduction per edge, worst edge | at most 20 | 0 | ps | tt iload=0.06 | 0 | 0 | met on the schematic |
 | cross-conduction per edge under mismatch, 60 mA | at most 20 | 0 | ps | tt iload=0.06 sample 1 | 0 | 0 | met on the schematic |
-| body-diode conduction per cycle, worst cycle | at most 100 | 43.74 | ps | fs_hot iload=0.06 | 14.75 | 43.74 | met on the schematic |
+| body-diode conduction per cycle, worst cycle | at most 100 | 43.74 | ps | fs_hot iload=0.06 | 14.72 | 43.74 | met on the schematic |
 | efficiency at 60 mA, typical | at least 65 | 71.376 | % | tt iload=0.06 | 71.376 | 71.376 | met on the schematic |
 | efficiency at 60 mA | at least 55 | 69.26 | % | fs_hot iload=0.06 | 69.26 | 71.376 | met on the schematic |
 | output voltage at 60 mA with the nominal duty, typical | at least 1.164, at most 1.236 | 1.2233 | V | tt iload=0.06 | 1.2233 | 1.2233 | met on the schematic |
-| output voltage at 60 mA with the nominal duty | at least 1.14, at most 1.26 | 1.2569 | V | sf_hot iload=0.06 | 1.153 | 1.2569 | met on the schematic |
-| enable to VOUT within 5 percent of its final value | at most 1000 | 51.469 | ns | tt | 36.877 | 51.469 | met on the schematic |
+| output voltage at 60 mA with the nominal duty | at least 1.14, at most 1.26 | 1.2568 | V | sf_hot iload=0.06 | 1.153 | 1.2568 | met on the schematic |
+| enable to VOUT within 5 percent of its final value | at most 1000 | 51.465 | ns | tt | 36.877 | 51.465 | met on the schematic |
 | flags counted in a 64-cycle window of normal switching at 60 mA | at most 0 | 0 |  | tt forced=0 | 0 | 0 | met on the schematic |
 | cross-conduction count of a window with five forced 1 ns overlaps | at least 5, at most 5 | 5 |  | tt forced=5 | 5 | 5 | met on the schematic |
 | worst dead-time error of the model against transistors | at most 25 | 13.5 | % | tt | 13.5 | 13.5 | met on the schematic |
 | output ripple at 60 mA on the model, half peak-to-peak over VOUT | at most 5 | 3.6 | % | tt | 3.6 | 3.6 | met on the schematic (stretch) |
-| supply current of both detectors when enabled, normal switching at 60 mA | at most 300 | 325.11 | uA | ff_hot forced=0 | 152.74 | 325.11 | missed on the schematic (stretch) |
+| supply current of both detectors when enabled, normal switching at 60 mA | at most 300 | 325.11 | uA | ff_hot forced=0 | 152.73 | 325.11 | missed on the schematic (stretch) |
 | failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs still unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow corner, 5 percent derate | at least 0 | 7.1944 | ns | tt | 7.1944 | 7.1944 | met |
@@ -59,7 +59,7 @@ The three drawn cells have their own configurations: `signoff/ls_driver.toml` an
 | high side armed before the low side is released, rising PWM edge | at least 50, at most 300 | 648.47 | ps | ss_cold | 272.06 | 648.47 | missed on the schematic |
 | low side armed before the high side is released, falling PWM edge | at least 50 | 628.69 | ps | ff_hot | 628.69 | 1456.7 | met on the schematic |
 | down_shifter current from VB and VDDN at 100 MHz | at most 50 | 14.535 | uA | ff_hot | 11.292 | 14.535 | met on the schematic |
-| level_shifter current from VB and VDDD late in each half period | at most 1 | 0.311 | uA | ss_cold | 0.23611 | 0.311 | met on the schematic |
+| level_shifter current from VB and VDDD late in each half period | at most 1 | 0.31099 | uA | ss_cold | 0.23611 | 0.31099 | met on the schematic |
 | det_xc flags 350 ps overlaps formed by either gate | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | det_xc ignores 250 ps overlaps | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | det_dio flags 350 ps with VX below -0.3 V | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |

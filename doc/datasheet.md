@@ -39,14 +39,14 @@ The corners are tt (2.4 V, 27 C), ss_cold (2.2 V, -20 C, wcs passives, VDDD 1.08
 
 ## Results at every corner
 
-The figures below are from `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit a8649f5 (12 min 48 s for the whole of CI). Where the table says transistors, hs_driver, ls_driver and hs_startup are simulated from their extracted layouts and the other cells (switches, shifters, input stage, detectors) from their schematics with estimated wire loads. Limits are the specification's, or the project's own where marked.
+The figures below are from `signoff run signoff/iwads.toml` as `.ci/run` ran it on a clean clone of commit 35b7334 (12 min 29 s for the whole of CI). Where the table says transistors, hs_driver, ls_driver and hs_startup are simulated from their extracted layouts and the other cells (switches, shifters, input stage, detectors) from their schematics with estimated wire loads. Limits are the specification's, or the project's own where marked.
 
 | Row | tt | ss_cold | ff_hot | sf_hot | fs_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | cross-conduction per edge, 60 mA (ps) | 0 | 0 | 0 | 0 | 0 | at most 20 | transistors |
 | cross-conduction per edge, 20 mA (ps) | 0 | 0 | 0 | 0 | 0 | at most 20 | transistors |
-| diode conduction per cycle, 60 mA (ps) | 32.3 | 41.1 | 27.7 | 31.7 | 43.7 | at most 100 | transistors |
-| diode conduction per cycle, 20 mA (ps) | 25.1 | 36.0 | 14.8 | 20.9 | 35.5 | at most 100 | transistors |
+| diode conduction per cycle, 60 mA (ps) | 32.3 | 41.1 | 27.7 | 31.8 | 43.7 | at most 100 | transistors |
+| diode conduction per cycle, 20 mA (ps) | 25.1 | 36.0 | 14.7 | 20.9 | 35.5 | at most 100 | transistors |
 | efficiency at 60 mA (%) | 71.4 | 69.7 | 70.7 | 70.7 | 69.3 | at least 65 at tt, 55 elsewhere | transistors |
 | VOUT at 60 mA, nominal duty (V) | 1.223 | 1.169 | 1.246 | 1.257 | 1.153 | 1.164 to 1.236 at tt, 1.14 to 1.26 elsewhere | transistors |
 | enable to VOUT within 5 % (ns) | 51.5 | 39.6 | 50.6 | 51.1 | 36.9 | at most 1000 | transistors |
@@ -55,7 +55,7 @@ The figures below are from `signoff run signoff/iwads.toml` as `.ci/run` ran it 
 | both detectors enabled, 60 mA (uA) | 234 | 153 | 325 | 238 | 196 | at most 300 (stretch) | transistors, missed at ff_hot |
 | both detectors with TEST_EN low (uA) | 0.33 | 0.68 | 0.54 | 0.39 | 0.35 | at most 1 (project) | transistors |
 | oxide voltage, steady switching (V) | 1.513 | 1.469 | 1.646 | 1.645 | 1.468 | at most 1.65 (project) | transistors |
-| drain-source voltage, steady switching (V) | 1.764 | 1.820 | 1.769 | 1.803 | 1.744 | at most 2.0 (project) | transistors |
+| drain-source voltage, steady switching (V) | 1.764 | 1.820 | 1.769 | 1.802 | 1.744 | at most 2.0 (project) | transistors |
 | oxide voltage after EN falls, stress bench (V) | 1.512 | 1.442 | 1.646 | 1.644 | 1.467 | at most 1.65 (project) | transistors |
 | drain-source voltage after EN falls, stress bench (V) | 1.764 | 1.823 | 1.768 | 1.801 | 1.742 | at most 2.0 (project) | transistors |
 | oxide voltage, start-up at 60 mA (V) | 2.012 | 1.909 | 2.039 | 2.124 | 1.817 | at most 1.65 (project) | transistors, missed |
@@ -155,7 +155,7 @@ The limits are 1.65 V and 2.0 V held 50 ps. Start-up from rest, and a re-enable 
 
 ## Model
 
-The real-number model (model/iwads_model.sv) carries the records that transistors cannot afford in CI. Its parameters come from block decks run at the same corner. At tt the model puts its dead times within 13.5 % of transistors at 60 and 20 mA. It gives 3.60 % ripple at 60 mA over 1000 cycles in the CI run on commit a8649f5, against 3.60 % on transistors over ten cycles. The load step from 20 to 60 mA is run with the duty of 20 mA held, since the stage has no loop. VOUT falls from 1.30 V to 1.13 V with the resistive drop of the coil and the switches.
+The real-number model (model/iwads_model.sv) carries the records that transistors cannot afford in CI. Its parameters come from block decks run at the same corner. At tt the model puts its dead times within 13.5 % of transistors at 60 and 20 mA. It gives 3.60 % ripple at 60 mA over 1000 cycles in the CI run on commit 35b7334, against 3.60 % on transistors over ten cycles. The load step from 20 to 60 mA is run with the duty of 20 mA held, since the stage has no loop. VOUT falls from 1.30 V to 1.13 V with the resistive drop of the coil and the switches.
 
 ![Model against transistors at tt](datasheet_model.png)
 

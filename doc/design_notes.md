@@ -421,7 +421,7 @@ The clean-clone CI run on f6b17cc (8 cores, the machine to itself) took 20 min 2
 
 The clean-clone CI run on a8649f5, the same circuits with only documents changed since 68586ee (18 min 51 s, 122 CPU-min), took 12 min 48 s and 84 CPU-min: count 2191 s in ten runs (204 to 234 s each, 2.2 to 2.6 s a simulated cycle), steady 726 s, startup 534 s, stress 420 s, enfall 210 s, the model 146 s and the routed logic 87 s on two threads. The counts and every row's figure agree with the earlier runs to the printed digits, or within 0.1 ps of diode conduction, 0.1 mV of VOUT, 7 ps of start-up time and 0.01 uA of detector current where the table moved. So the CPU time of the same decks moves by a third from one run to the next on this machine; the budget of 185 CPU-min was met in each run.
 
-The figures moved between those runs because Magic writes the drawn drivers' coupling capacitors in a different order each time. The extracted netlists of two CI runs held the same lines in a different order, and ngspice sums in that order. layout/extract.py now writes the capacitors sorted by their nets and value, and two runs of `make pex` give identical netlists.
+The figures moved between those runs because Magic writes the drawn drivers' coupling capacitors in a different order each time. The extracted netlists of two CI runs held the same lines in a different order, and ngspice's figures follow the order of the elements in their last digits. layout/extract.py now writes the capacitors sorted by their nets and value, and two runs of `make pex` give identical netlists. The clean-clone CI run on that change, 35b7334, wrote the same netlists and took 12 min 29 s and 82 CPU-min, with count 2125 s in ten runs (200 to 229 s each, 2.2 to 2.5 s a simulated cycle) and no run over 3.9 min.
 
 ### hs_driver's block row on the extracted cell
 
