@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from sweep_table import number  # noqa: E402
 from wrdata import MeasurementError, read_columns  # noqa: E402
 
 DRIVERS = ("hs_driver", "ls_driver", "hs_startup")
@@ -39,13 +40,7 @@ def printed(text, name, source):
     matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
     if not matches:
         raise DatasheetError(f"{source}: no {name}")
-    try:
-        value = float(matches[-1])
-    except ValueError:
-        raise DatasheetError(f"{source}: {name} = {matches[-1]} is not a number") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{source}: {name} is not finite")
-    return value
+    return number(matches[-1], f"{source}: {name}", DatasheetError)
 
 
 def netlist_source(text, source):

@@ -1,4 +1,4 @@
-"""Reading the figures of a sweep's run folders, shared by the sweep table scripts."""
+"""Reading the figures of run folders, shared by the sweep table scripts and the datasheet plots."""
 
 import math
 import re
@@ -11,13 +11,14 @@ class TableError(Exception):
     pass
 
 
-def number(text, where):
+def number(text, where, error=TableError):
+    """text as a finite float; otherwise error, naming where it was read."""
     try:
         value = float(text)
     except ValueError:
-        raise TableError(f"{where}: {text} is not a number") from None
+        raise error(f"{where}: {text} is not a number") from None
     if not math.isfinite(value):
-        raise TableError(f"{where}: {text} is not a number")
+        raise error(f"{where}: {text} is not a number")
     return value
 
 
