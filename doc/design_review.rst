@@ -337,3 +337,8 @@ The replica of the stack did not give a comparator near ground that held its win
      - minor
      - The sense reads about 0.1 V only at the trip; a lower sense halves a signal that was already too small for a comparator at 1.08 V.
      - Design notes, Cross-conduction detector rebuilt.
+   * - R51
+     - The datasheet omitted supply order, pad decoupling, VSSP sinking and det_xc at -20 C with VDDD 1.32 V, overstated det_dio's level, and left the dead-time rows unmarked as steady switching.
+     - minor
+     - Stated in the datasheet.
+     - Datasheet; ``crossing_det_xc``.

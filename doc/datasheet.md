@@ -9,7 +9,7 @@ The stage has no voltage loop. PWM sets the duty, and VOUT follows the duty, the
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vb | supply | 2.2 to 2.6 V | input supply and high-side source |
-| vssp | supply | VB/2 + 0.1 V | high-side drive rail (PDR swings from VSSP to VB) |
+| vssp | supply | VB/2 + 0.1 V | high-side drive rail (PDR swings from VSSP to VB); takes in current on average, because the high-side driver returns its gate charge from VB into it, so its source must be able to sink |
 | vddn | supply | VB/2 - 0.1 V | low-side drive rail (NDR swings from 0 to VDDN) |
 | vddd | supply | 1.2 V (1.08 to 1.32 V) | logic and input rail |
 | vss | ground | 0 | |
@@ -35,7 +35,11 @@ The frame of each 64-cycle window is a start bit, the 7-bit cross-conduction cou
 | coil | | 40 nH, 2.5 ohm (Q = 10 at 100 MHz) | | |
 | output capacitor | | 2 nF, 10 mohm | | |
 
-The corners are tt (2.4 V, 27 C), ss_cold (2.2 V, -20 C, wcs passives, VDDD 1.08 V), ff_hot (2.6 V, 100 C, bcs passives, VDDD 1.32 V), sf_hot (2.6 V, 100 C) and fs_hot (2.2 V, 100 C).
+The corners are tt (2.4 V, 27 C, VDDD 1.2 V), ss_cold (2.2 V, -20 C, wcs passives, VDDD 1.08 V), ff_hot (2.6 V, 100 C, bcs passives, VDDD 1.32 V), sf_hot (2.6 V, 100 C, VDDD 1.2 V) and fs_hot (2.2 V, 100 C, VDDD 1.2 V).
+
+Supply connection. The figures assume each supply decoupled right at its pad, as in the bench rails: 10 nF with 10 mohm at each pin, fed through 0.1 ohm, with nothing between that capacitor and the chip. Bond-wire or package inductance between that decoupling and the pads is not covered, and with ordinary bond wires the stage misses its rows at tt. A VSSP source that cannot sink lets VSSP drift up toward VB, which shrinks the high-side gate drive and raises the voltage on M3's gate. The efficiency figures count a rail that takes in power on average as zero input, so they give the power that VSSP takes in no credit.
+
+Power-up order. Bring VDDD up with or before VB, VDDN and VSSP. While VB is up and VDDD is not, the stage can switch by itself with both switches conducting.
 
 ## Results at every corner
 
@@ -43,10 +47,10 @@ The figures below are from `signoff run signoff/iwads.toml` as `.ci/run` ran it 
 
 | Row | tt | ss_cold | ff_hot | sf_hot | fs_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| cross-conduction per edge, 60 mA (ps) | 0 | 0 | 0 | 0 | 0 | at most 20 | transistors |
-| cross-conduction per edge, 20 mA (ps) | 0 | 0 | 0 | 0 | 0 | at most 20 | transistors |
-| diode conduction per cycle, 60 mA (ps) | 32.3 | 41.1 | 27.7 | 31.8 | 43.7 | at most 100 | transistors |
-| diode conduction per cycle, 20 mA (ps) | 25.1 | 36.0 | 14.7 | 20.9 | 35.5 | at most 100 | transistors |
+| cross-conduction per edge, steady switching, 60 mA (ps) | 0 | 0 | 0 | 0 | 0 | at most 20 | transistors |
+| cross-conduction per edge, steady switching, 20 mA (ps) | 0 | 0 | 0 | 0 | 0 | at most 20 | transistors |
+| diode conduction per cycle, steady switching, 60 mA (ps) | 32.3 | 41.1 | 27.7 | 31.8 | 43.7 | at most 100 | transistors |
+| diode conduction per cycle, steady switching, 20 mA (ps) | 25.1 | 36.0 | 14.7 | 20.9 | 35.5 | at most 100 | transistors |
 | efficiency at 60 mA (%) | 71.4 | 69.7 | 70.7 | 70.7 | 69.3 | at least 65 at tt, 55 elsewhere | transistors |
 | VOUT at 60 mA, nominal duty (V) | 1.223 | 1.169 | 1.246 | 1.257 | 1.153 | 1.164 to 1.236 at tt, 1.14 to 1.26 elsewhere | transistors |
 | enable to VOUT within 5 % (ns) | 51.5 | 39.6 | 50.6 | 51.1 | 36.9 | at most 1000 | transistors |
@@ -64,8 +68,8 @@ The figures below are from `signoff run signoff/iwads.toml` as `.ci/run` ran it 
 | drain-source voltage, start-up at 20 mA (V) | 2.229 | 2.239 | 2.037 | 2.220 | 2.044 | at most 2.0 (project) | transistors, missed |
 | oxide voltage, re-enable after 100 ns (V) | 2.023 | 1.911 | 2.056 | 2.142 | 1.826 | at most 1.65 (project) | transistors, missed |
 | drain-source voltage, re-enable after 100 ns (V) | 2.319 | 2.286 | 2.174 | 2.339 | 2.115 | at most 2.0 (project) | transistors, missed |
-| highest VOUT at power-up with EN low (mV) | 1.10 | 1.32 | 1.34 | 1.19 | 1.23 | at most 50 (project) | transistors |
-| the same with PWM running (mV) | 1.11 | 1.17 | 1.40 | 1.15 | 1.22 | at most 50 (project) | transistors |
+| highest VOUT at power-up with EN low, all rails ramping together (mV) | 1.10 | 1.32 | 1.34 | 1.19 | 1.23 | at most 50 (project) | transistors |
+| the same with PWM running, all rails ramping together (mV) | 1.11 | 1.17 | 1.40 | 1.15 | 1.22 | at most 50 (project) | transistors |
 | low-side trip point (V) | 0.485 | 0.312 | 0.660 | 0.643 | 0.399 | at least 0.4 (project) | ls_driver extracted, missed |
 | rising-edge lead, arm before release (ps) | 397 | 648 | 272 | 324 | 505 | 50 to 300 (project) | transistors, missed |
 
@@ -106,7 +110,7 @@ Each of these is listed in `signoff/pending` and was attempted at least three ti
 | oxide and drain-source voltage at start-up, at most 1.65 and 2.0 V | 1.78 to 2.12 V and 2.04 to 2.32 V (60 and 20 mA) | in the first periods the valley current is positive, so every rising edge is hard and VX waits on the low side's diode for MF and M1; at 2.6 V M3's oxide also needs VX above -0.25 V, which the low side's own drop passes above about 150 mA. A stand-in soft start of the on-time met drain-source but not oxide |
 | the same after a re-enable 100 ns after a disable | 1.83 to 2.14 V and 2.12 to 2.34 V | the stage starts nearly from rest, as above |
 
-At the crossings of the ranges the level shifter and det_dio are mended and kept as rows of signoff/crossings.toml. det_xc misses the 350 ps overlaps at ff with wcs passives (thresholds 400 and 410 ps), where its timer resistors are slow and its stretch fast, and is listed after three attempts (design notes, Cross-conduction detector rebuilt): the kit's resistors move 22 % between their bcs and wcs corners, and an RC timer that meets this crossing leaves another corner out of the window. hs_driver's LVS through signoff stands open with a reason that starts with 'tool:', because signoff refuses the kit's isolbox. The kit's KLayout LVS matches the cell in `make test`.
+At the crossings of the ranges the level shifter and det_dio are mended and kept as rows of signoff/crossings.toml. det_xc misses the 350 ps overlaps at ff with wcs passives and VDDD at 1.32 V (thresholds 400 and 410 ps), where its timer resistors are slow and its stretch fast, and at ss and fs, -20 C, with VDDD at 1.32 V (ss with VB at 2.2 or 2.6 V, fs with VB at 2.6 V). It is listed after three attempts at the first of these (design notes, Cross-conduction detector rebuilt): the kit's resistors move 22 % between their bcs and wcs corners, and an RC timer that meets this crossing leaves another corner out of the window. No attempt has been made at the second. hs_driver's LVS through signoff stands open with a reason that starts with 'tool:', because signoff refuses the kit's isolbox. The kit's KLayout LVS matches the cell in `make test`.
 
 ## Normal operation
 
@@ -133,7 +137,7 @@ These curves and the table come from `make datasheet-plots` on commit 1609773 (t
 
 ## Start-up
 
-From rest (no coil current, VOUT at 0) the stage starts on the enable alone. The low side, held on while EN was low, lets go at the first PWM rising edge, and MF turns the high side on after it, while no reverse current exists. VOUT enters the 5 % band in 51.5 ns on transistors and 43.4 ns in the model, against 1 us allowed.
+From rest (no coil current, VOUT at 0) the stage starts on the enable alone. The low side, held on while EN was low, lets go at the first PWM rising edge, and MF turns the high side on after it, while no reverse current exists. VOUT enters the 5 % band in 51.5 ns on transistors and 43.4 ns in the model, against 1 us allowed. In the first periods the rising edges are hard, and VX spends longer on the low side's diode each cycle than in steady switching.
 
 ![Start-up at tt, 60 mA](datasheet_startup.png)
 
@@ -163,9 +167,9 @@ The real-number model (model/iwads_model.sv) carries the records that transistor
 
 ## Detectors
 
-det_xc compares PDR and NDR each with the middle of its own swing and times their overlap; det_dio times VX below -0.3 V. Each raises its flag for an event longer than its threshold and holds it at least 300 ps. Shortest flagged event in 10 ps steps (`make thresholds`, commit dbd876f, trains of events 8 ns apart, detectors on their schematics):
+det_xc compares PDR and NDR each with the middle of its own swing and times their overlap; det_dio times VX below its own level. Each raises its flag for an event longer than its threshold and holds it at least 300 ps. det_dio's level lies below -0.3 V at tt and ss_cold, so a shallow dip just past -0.3 V can go unflagged there; the table gives its timing for dips to -0.6 V. Each of the five corners' columns has that corner's VDDD (Operating conditions), and each crossing column names its own. Shortest flagged event in 10 ps steps (`make thresholds`, commit dbd876f, trains of events 8 ns apart, detectors on their schematics):
 
-| Event | tt | ss_cold | ff_hot | sf_hot | fs_hot | ss, 2.6 V, -20 C | ff, 2.2 V, 100 C | ff, wcs passives | ss, bcs passives |
+| Event | tt | ss_cold | ff_hot | sf_hot | fs_hot | ss, 2.6 V, -20 C, VDDD 1.08 V | ff, 2.2 V, 100 C, VDDD 1.32 V | ff, 2.6 V, 100 C, wcs passives, VDDD 1.32 V | ss, 2.2 V, -20 C, bcs passives, VDDD 1.08 V |
 |---|---|---|---|---|---|---|---|---|---|
 | VX to -0.6 V (det_dio, ps) | 300 | 340 | 270 | 290 | 290 | 340 | 270 | 330 | 280 |
 | NDR rising under a low PDR (det_xc, ps) | 320 | 330 | 290 | 270 | 340 | 320 | 310 | 400 | 300 |
