@@ -112,7 +112,7 @@ make test
 
 `make` netlists the schematics into `build/`, draws the three driver cells into `build/gds/`, extracts them into `build/pex/` (Magic's devices with their fingers merged, and Magic's wiring capacitance) and compiles the test logic for ngspice's d_cosim. `make test` adds the unit tests, the logic smoke deck, the kit's KLayout LVS of hs_driver and a drawing of the cells with the kit's fixed temporary file name blocked (`make gds-own-tmp`: every KLayout run gets a temporary folder of its own, because signoff builds planted faults side by side). `make run` simulates steady switching at tt and 60 mA and writes `build/steady_tt.png` (VX, PDR and NDR over two cycles), and `make figures` redraws the layout pictures in `doc/`. `make logic` runs the test logic's self-checking bench and its reset test in Icarus and prints their figures. `make model-params` writes the model's tt parameters for the logic bench (`model/params_tt.txt`), and `make datasheet-plots` runs the datasheet's simulations at tt into `build/datasheet/` and draws its curves into `doc/`. `make flow` takes the test logic through OpenROAD-flow-scripts (from `$FLOW_HOME`, platform ihp-sg13g2) into `build/flow/` and prints its worst setup slack at the slow corner, its worst hold slack at the fast corner and the router's remaining violations, and `make flow-picture` then draws the routed block into `doc/logic_flow.png`. `signoff run signoff/iwads.toml` runs every bench at every corner and judges the figures, and `.ci/run` runs every configuration in `signoff/`.
 
-Four sweeps run outside CI and their tables are in the design notes: `make zvs` runs the steady bench at 2.2 V and 60 mA over duty at ss_cold, fs_hot and tt, and `make -j4 crossings` runs the block benches at the crossings of the ranges (ss at 2.6 V and -20 C, ff at 2.2 V and 100 C, and ff and ss with the passives skewed against them). `make enfall` drops EN at four points of the period at 20 and 60 mA at every corner, raises it again 20, 50 and 100 ns later at each corner's worst case, and writes the figures of every run to `build/enfall/table.md` (`ENFALL_JOBS` runs at once, 3 by default). `make thresholds` sends a train of events of 150 to 600 ps, in 10 ps steps and 8 ns apart, into each detector (det_dio's VX event, and det_xc's overlap formed by NDR rising or by PDR falling) at every corner and crossing, through `benches/thresholds.toml`, which CI does not run. It writes the shortest event flagged at each to `build/thresholds/table.md` (`THRESHOLD_JOBS` runs at once, 3 by default).
+Four sweeps run outside CI and their tables are in the design notes: `make zvs` runs the steady bench at 2.2 V and 60 mA over duty at ss_cold, fs_hot and tt, and `make -j4 crossings` runs the block benches at the crossings of the ranges (ss at 2.6 V and -20 C, ff at 2.2 V and 100 C, and ff and ss with the passives skewed against them, each with VDDD tied to the process: 1.08 V at ss, 1.32 V at ff). `make enfall` drops EN at four points of the period at 20 and 60 mA at every corner, raises it again 20, 50 and 100 ns later at each corner's worst case, and writes the figures of every run to `build/enfall/table.md` (`ENFALL_JOBS` runs at once, 3 by default). `make thresholds` sends a train of events of 150 to 600 ps, in 10 ps steps and 8 ns apart, into each detector (det_dio's VX event, and det_xc's overlap formed by NDR rising or by PDR falling) at every corner and crossing, through `benches/thresholds.toml`, which CI does not run. It writes the shortest event flagged at each to `build/thresholds/table.md` (`THRESHOLD_JOBS` runs at once, 3 by default).
 
 ## Tools
 
